@@ -1,37 +1,11 @@
 MBAK calibration: keeper code search against the replica, and an exhaustive code sweep
 
+.include $ROOT/spice/clock_gen.sp
 .include $ROOT/spice/replica.sp
 .include $ROOT/spice/code_buffer.sp
 .include $ROOT/spice/mbak_cal.sp
 
-.param vdd=1.2
-.model mbak_cal_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mbak_cal.vvp"] delay=100p
-
-* CLOCK PHASES
-* Stands in for the clock generator. ph_eval is the buffered clock, and ph_pre falls about 0.3 ns after it.
-.subckt phases clk ph_eval ph_pre vdd vss
-* CLOCK BUFFER
-XMPB1 clock_b clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMNB1 clock_b clk vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMPB2 ph_eval clock_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XMNB2 ph_eval clock_b vss vss sg13_lv_nmos w=0.6u l=0.13u
-
-* PRECHARGE DELAY AND OR
-XMPD1 delay1 ph_eval vdd vdd sg13_lv_pmos w=0.3u l=0.3u
-XMND1 delay1 ph_eval vss vss sg13_lv_nmos w=0.15u l=0.3u
-XMPD2 delay2 delay1 vdd vdd sg13_lv_pmos w=0.3u l=0.3u
-XMND2 delay2 delay1 vss vss sg13_lv_nmos w=0.15u l=0.3u
-XMPD3 delay3 delay2 vdd vdd sg13_lv_pmos w=0.3u l=0.3u
-XMND3 delay3 delay2 vss vss sg13_lv_nmos w=0.15u l=0.3u
-XMPD4 delay4 delay3 vdd vdd sg13_lv_pmos w=0.3u l=0.3u
-XMND4 delay4 delay3 vss vss sg13_lv_nmos w=0.15u l=0.3u
-XMPO1 pre_or ph_eval vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMPO2 pre_b delay4 pre_or vdd sg13_lv_pmos w=0.6u l=0.13u
-XMNO1 pre_b ph_eval vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMNO2 pre_b delay4 vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMPP ph_pre pre_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMNP ph_pre pre_b vss vss sg13_lv_nmos w=0.3u l=0.13u
-.ends phases
+.model mbak_cal_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mbak_cal.vvp"]
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -46,7 +20,7 @@ vclk clk_source 0 pwl(0 0 1u 0 1.0001u {vdd} 1.5u {vdd} 1.5001u 0 2u 0 2.0001u {
 + 15.5001u 0 16u 0 16.0001u {vdd} 16.5u {vdd} 16.5001u 0 17u 0 17.0001u {vdd} 17.5u {vdd} 17.5001u 0 18u 0
 + 18.0001u {vdd} 18.5u {vdd} 18.5001u 0)
 rclk clk_source clk 200
-xphases clk ph_eval ph_pre vdd 0 phases
+xclock clk ph_eval ph_pre ph_latch wpulse clk_in_n vdd 0 clock_gen
 
 vrst rst_source 0 pwl(0 0 2.001u 0 2.0011u {vdd})
 rrst rst_source rst_n 1k
@@ -54,7 +28,7 @@ xrst_load rst_n 0 cparasitic c=5f   $ the logic's reset pins and wire
 
 * CALIBRATION
 xlogic ph_eval rst_n replica_fail code0 code1 code2 cal_done replica_en edge_toggle vdd 0 mbak_cal_logic
-xbuffer code0 code1 code2 kn0 kn1 kn2 vdd 0 code_buffer
+xbuffer code0 code1 code2 cal_done kn0 kn1 kn2 keeper_code0 keeper_code1 keeper_code2 cal_done_pin vdd 0 code_buffer
 xreplica ph_eval ph_pre replica_en kn0 kn1 kn2 replica_fail vdd 0 replica
 
 * LOADS
@@ -82,7 +56,7 @@ vcode2 sweep_code2_source 0 pwl(0 0 7.001u 0 7.0011u {vdd})
 rcode0 sweep_code0_source sweep_code0 1k
 rcode1 sweep_code1_source sweep_code1 1k
 rcode2 sweep_code2_source sweep_code2 1k
-xsweep_buffer sweep_code0 sweep_code1 sweep_code2 sweep_kn0 sweep_kn1 sweep_kn2 vdd 0 code_buffer
+xsweep_buffer sweep_code0 sweep_code1 sweep_code2 0 sweep_kn0 sweep_kn1 sweep_kn2 sweep_pin0 sweep_pin1 sweep_pin2 sweep_done_pin vdd 0 code_buffer
 xsweep_replica ph_eval ph_pre sweep_en sweep_kn0 sweep_kn1 sweep_kn2 sweep_fail vdd 0 replica
 XMSLOAD0 vdd sweep_kn0 vdd vdd sg13_lv_pmos w=9.6u l=0.13u
 XMSLOAD1 vdd sweep_kn1 vdd vdd sg13_lv_pmos w=9.6u l=0.13u

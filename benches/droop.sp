@@ -183,12 +183,13 @@ cw_kn2 kn2 0 16f
 
 .control
 set num_threads=1
-save v(clk) v(cal_done) v(keeper_code0) v(keeper_code1) v(keeper_code2) v(xcol.fara) v(xreplica.node) v(ramp) v(trip_sensed)
+save v(clk) v(cal_done) v(keeper_code0) v(keeper_code1) v(keeper_code2) v(xcol.fara) v(xreplica.bitline) v(ramp) v(trip_sensed)
 tran 50p 9.6u 0 50n
 
+set numdgt=12
 set wr_singlescale
 set wr_vecnames
 set wr_ascii
-wrdata droop.dat v(clk) v(cal_done) v(keeper_code0) v(keeper_code1) v(keeper_code2) v(xcol.fara) v(xreplica.node) v(ramp) v(trip_sensed)
+wrdata droop.dat v(clk) v(cal_done) v(keeper_code0) v(keeper_code1) v(keeper_code2) v(xcol.fara) v(xreplica.bitline) v(ramp) v(trip_sensed)
 .endc
 .end

@@ -1,80 +1,131 @@
-MBAK input capture: setup and hold of the address and enable latches
+MBAK input capture: setup and hold of the read and write port latches and decoders
 .include $ROOT/spice/clock_gen.sp
 .include $ROOT/spice/input_latch.sp
 .include $ROOT/spice/decoder.sp
 .include $ROOT/spice/read_ctrl.sp
 
-* Each input steps from o to n at toff and from n to r at tback, both taken
-* from the rising clock edge at the source (midpoints of 100 ps ramps).
-.param tedge=1.6n
-.param toff=-1.5n tback=6n
-.param o0=0 o1=0 o2=0 o3=0 oe=1
-.param n0=0 n1=0 n2=0 n3=0 ne=1
-.param r0=0 r1=0 r2=0 r3=0 re=1
-
 * SUPPLY AND CLOCK
+* 100 MHz. The control section places the first rising edge before each run.
 vdd vdd 0 {vdd}
-vclk clk_source 0 pulse(0 {vdd} {tedge-50p} 100p 100p 4.9n 10n)
+vclk clk_source 0 pulse(0 {vdd} 1.45n 100p 100p 4.9n 10n)
 rclk clk_source clk 200
 
 * INPUTS
-va0 a0_source 0 pwl(0 {o0*vdd} {tedge+toff-50p} {o0*vdd} {tedge+toff+50p} {n0*vdd} {tedge+tback-50p} {n0*vdd} {tedge+tback+50p} {r0*vdd})
-va1 a1_source 0 pwl(0 {o1*vdd} {tedge+toff-50p} {o1*vdd} {tedge+toff+50p} {n1*vdd} {tedge+tback-50p} {n1*vdd} {tedge+tback+50p} {r1*vdd})
-va2 a2_source 0 pwl(0 {o2*vdd} {tedge+toff-50p} {o2*vdd} {tedge+toff+50p} {n2*vdd} {tedge+tback-50p} {n2*vdd} {tedge+tback+50p} {r2*vdd})
-va3 a3_source 0 pwl(0 {o3*vdd} {tedge+toff-50p} {o3*vdd} {tedge+toff+50p} {n3*vdd} {tedge+tback-50p} {n3*vdd} {tedge+tback+50p} {r3*vdd})
-ven en_source 0 pwl(0 {oe*vdd} {tedge+toff-50p} {oe*vdd} {tedge+toff+50p} {ne*vdd} {tedge+tback-50p} {ne*vdd} {tedge+tback+50p} {re*vdd})
+* The control section sets the steps of every input before each run.
+vra0 ra0_source 0 pwl(0 0 1n 0)
+vra1 ra1_source 0 pwl(0 0 1n 0)
+vra2 ra2_source 0 pwl(0 0 1n 0)
+vra3 ra3_source 0 pwl(0 0 1n 0)
+vra_en ra_en_source 0 pwl(0 0 1n 0)
+vwa0 wa0_source 0 pwl(0 0 1n 0)
+vwa1 wa1_source 0 pwl(0 0 1n 0)
+vwa2 wa2_source 0 pwl(0 0 1n 0)
+vwa3 wa3_source 0 pwl(0 0 1n 0)
+vwa_en wa_en_source 0 pwl(0 0 1n 0)
 vcal cal_source 0 {vdd}
-ra0 a0_source a0 1k
-ra1 a1_source a1 1k
-ra2 a2_source a2 1k
-ra3 a3_source a3 1k
-ren en_source en 1k
+rra0 ra0_source ra0 1k
+rra1 ra1_source ra1 1k
+rra2 ra2_source ra2 1k
+rra3 ra3_source ra3 1k
+rra_en ra_en_source ra_en 1k
+rwa0 wa0_source wa0 1k
+rwa1 wa1_source wa1 1k
+rwa2 wa2_source wa2 1k
+rwa3 wa3_source wa3 1k
+rwa_en wa_en_source wa_en 1k
 rcal cal_source cal_done 1k
 
-* CIRCUIT
+* CLOCK AND LATCHES
 xclock clk ph_eval ph_pre ph_latch wpulse clk_in_n vdd 0 clock_gen
-xlatch0 a0 clk_in_n q0 vdd 0 input_latch
-xlatch1 a1 clk_in_n q1 vdd 0 input_latch
-xlatch2 a2 clk_in_n q2 vdd 0 input_latch
-xlatch3 a3 clk_in_n q3 vdd 0 input_latch
-xlatch_en en clk_in_n q_en vdd 0 input_latch
-xcontrol ph_eval ph_pre ph_latch q_en far cal_done act pren_n pref_n footn footf split latch_clk vdd 0 read_ctrl
-xdecoder q0 q1 q2 q3 act ph_eval wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 far vdd 0 decoder
+xlatch_ra0 ra0 clk_in_n rq0 vdd 0 input_latch
+xlatch_ra1 ra1 clk_in_n rq1 vdd 0 input_latch
+xlatch_ra2 ra2 clk_in_n rq2 vdd 0 input_latch
+xlatch_ra3 ra3 clk_in_n rq3 vdd 0 input_latch
+xlatch_ra_en ra_en clk_in_n rq_en vdd 0 input_latch
+xlatch_wa0 wa0 clk_in_n wq0 vdd 0 input_latch
+xlatch_wa1 wa1 clk_in_n wq1 vdd 0 input_latch
+xlatch_wa2 wa2 clk_in_n wq2 vdd 0 input_latch
+xlatch_wa3 wa3 clk_in_n wq3 vdd 0 input_latch
+xlatch_wa_en wa_en clk_in_n wq_en vdd 0 input_latch
+
+* READ PORT
+xcontrol ph_eval ph_pre ph_latch rq_en far cal_done act pren_n pref_n footn footf split latch_clk vdd 0 read_ctrl
+xread rq0 rq1 rq2 rq3 act ph_eval rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14
++ rwl15 far vdd 0 decoder
+
+* WRITE PORT
+xwrite wq0 wq1 wq2 wq3 wq_en wpulse wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14
++ wwl15 far_write vdd 0 decoder
 
 * READ WORDLINE LOADS
 * One gate of 16 read stacks' width, and the 16 fF of wire that the macro adds.
-xload_wl0 0 wl0 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_wl1 0 wl1 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_wl2 0 wl2 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_wl3 0 wl3 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_wl4 0 wl4 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_wl5 0 wl5 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_wl6 0 wl6 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_wl7 0 wl7 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_wl8 0 wl8 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_wl9 0 wl9 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_wl10 0 wl10 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_wl11 0 wl11 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_wl12 0 wl12 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_wl13 0 wl13 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_wl14 0 wl14 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_wl15 0 wl15 0 0 sg13_lv_nmos w=4.8u l=0.13u
-cwl0 wl0 0 16f
-cwl1 wl1 0 16f
-cwl2 wl2 0 16f
-cwl3 wl3 0 16f
-cwl4 wl4 0 16f
-cwl5 wl5 0 16f
-cwl6 wl6 0 16f
-cwl7 wl7 0 16f
-cwl8 wl8 0 16f
-cwl9 wl9 0 16f
-cwl10 wl10 0 16f
-cwl11 wl11 0 16f
-cwl12 wl12 0 16f
-cwl13 wl13 0 16f
-cwl14 wl14 0 16f
-cwl15 wl15 0 16f
+xload_rwl0 0 rwl0 0 0 sg13_lv_nmos w=4.8u l=0.13u
+xload_rwl1 0 rwl1 0 0 sg13_lv_nmos w=4.8u l=0.13u
+xload_rwl2 0 rwl2 0 0 sg13_lv_nmos w=4.8u l=0.13u
+xload_rwl3 0 rwl3 0 0 sg13_lv_nmos w=4.8u l=0.13u
+xload_rwl4 0 rwl4 0 0 sg13_lv_nmos w=4.8u l=0.13u
+xload_rwl5 0 rwl5 0 0 sg13_lv_nmos w=4.8u l=0.13u
+xload_rwl6 0 rwl6 0 0 sg13_lv_nmos w=4.8u l=0.13u
+xload_rwl7 0 rwl7 0 0 sg13_lv_nmos w=4.8u l=0.13u
+xload_rwl8 0 rwl8 0 0 sg13_lv_nmos w=4.8u l=0.13u
+xload_rwl9 0 rwl9 0 0 sg13_lv_nmos w=4.8u l=0.13u
+xload_rwl10 0 rwl10 0 0 sg13_lv_nmos w=4.8u l=0.13u
+xload_rwl11 0 rwl11 0 0 sg13_lv_nmos w=4.8u l=0.13u
+xload_rwl12 0 rwl12 0 0 sg13_lv_nmos w=4.8u l=0.13u
+xload_rwl13 0 rwl13 0 0 sg13_lv_nmos w=4.8u l=0.13u
+xload_rwl14 0 rwl14 0 0 sg13_lv_nmos w=4.8u l=0.13u
+xload_rwl15 0 rwl15 0 0 sg13_lv_nmos w=4.8u l=0.13u
+crwl0 rwl0 0 16f
+crwl1 rwl1 0 16f
+crwl2 rwl2 0 16f
+crwl3 rwl3 0 16f
+crwl4 rwl4 0 16f
+crwl5 rwl5 0 16f
+crwl6 rwl6 0 16f
+crwl7 rwl7 0 16f
+crwl8 rwl8 0 16f
+crwl9 rwl9 0 16f
+crwl10 rwl10 0 16f
+crwl11 rwl11 0 16f
+crwl12 rwl12 0 16f
+crwl13 rwl13 0 16f
+crwl14 rwl14 0 16f
+crwl15 rwl15 0 16f
+
+* WRITE WORDLINE LOADS
+* The 32 access gates of a register, and the same 16 fF of wire.
+xload_wwl0 0 wwl0 0 0 sg13_lv_nmos w=9.6u l=0.13u
+xload_wwl1 0 wwl1 0 0 sg13_lv_nmos w=9.6u l=0.13u
+xload_wwl2 0 wwl2 0 0 sg13_lv_nmos w=9.6u l=0.13u
+xload_wwl3 0 wwl3 0 0 sg13_lv_nmos w=9.6u l=0.13u
+xload_wwl4 0 wwl4 0 0 sg13_lv_nmos w=9.6u l=0.13u
+xload_wwl5 0 wwl5 0 0 sg13_lv_nmos w=9.6u l=0.13u
+xload_wwl6 0 wwl6 0 0 sg13_lv_nmos w=9.6u l=0.13u
+xload_wwl7 0 wwl7 0 0 sg13_lv_nmos w=9.6u l=0.13u
+xload_wwl8 0 wwl8 0 0 sg13_lv_nmos w=9.6u l=0.13u
+xload_wwl9 0 wwl9 0 0 sg13_lv_nmos w=9.6u l=0.13u
+xload_wwl10 0 wwl10 0 0 sg13_lv_nmos w=9.6u l=0.13u
+xload_wwl11 0 wwl11 0 0 sg13_lv_nmos w=9.6u l=0.13u
+xload_wwl12 0 wwl12 0 0 sg13_lv_nmos w=9.6u l=0.13u
+xload_wwl13 0 wwl13 0 0 sg13_lv_nmos w=9.6u l=0.13u
+xload_wwl14 0 wwl14 0 0 sg13_lv_nmos w=9.6u l=0.13u
+xload_wwl15 0 wwl15 0 0 sg13_lv_nmos w=9.6u l=0.13u
+cwwl0 wwl0 0 16f
+cwwl1 wwl1 0 16f
+cwwl2 wwl2 0 16f
+cwwl3 wwl3 0 16f
+cwwl4 wwl4 0 16f
+cwwl5 wwl5 0 16f
+cwwl6 wwl6 0 16f
+cwwl7 wwl7 0 16f
+cwwl8 wwl8 0 16f
+cwwl9 wwl9 0 16f
+cwwl10 wwl10 0 16f
+cwwl11 wwl11 0 16f
+cwwl12 wwl12 0 16f
+cwwl13 wwl13 0 16f
+cwwl14 wwl14 0 16f
+cwwl15 wwl15 0 16f
 
 * COLUMN CONTROL LOADS
 * Gates of the 16 columns' precharge, foot, split and output latch devices,
@@ -95,325 +146,395 @@ clatch latch_clk 0 16f
 cfar far 0 10f
 
 * CLOCK LOADS
-* The second read decoder and read_ctrl, the write decoder, the replica and the
-* 26 other input latches as gate widths, and an estimate of the clock wires.
+* The second read decoder and read_ctrl, the replica and the 21 other input
+* latches as gate widths, and an estimate of the clock wires.
 xload_eval_n 0 ph_eval 0 0 sg13_lv_nmos w=13.6u l=0.13u
 xload_eval_p vdd ph_eval vdd vdd sg13_lv_pmos w=11.8u l=0.13u
 xload_pre_n 0 ph_pre 0 0 sg13_lv_nmos w=3.2u l=0.13u
 xload_pre_p vdd ph_pre vdd vdd sg13_lv_pmos w=2.2u l=0.13u
 xload_latch_clock_n 0 ph_latch 0 0 sg13_lv_nmos w=1u l=0.13u
 xload_latch_clock_p vdd ph_latch vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xload_write_n 0 wpulse 0 0 sg13_lv_nmos w=9.6u l=0.13u
-xload_write_p vdd wpulse vdd vdd sg13_lv_pmos w=9.6u l=0.13u
-xload_in_n 0 clk_in_n 0 0 sg13_lv_nmos w=11.7u l=0.13u
-xload_in_p vdd clk_in_n vdd vdd sg13_lv_pmos w=11.7u l=0.13u
+xload_in_n 0 clk_in_n 0 0 sg13_lv_nmos w=9.45u l=0.13u
+xload_in_p vdd clk_in_n vdd vdd sg13_lv_pmos w=9.45u l=0.13u
 ceval ph_eval 0 30f
 cpre ph_pre 0 20f
 cph_latch ph_latch 0 20f
 cwrite wpulse 0 20f
 cin clk_in_n 0 30f
 
+* The operating point goes straight to source stepping, which converges in a
+* quarter of the iterations that gmin stepping takes on this circuit.
+.option noopiter gminsteps=0
+
+
 .control
 set num_threads=1
-save clk a0 en q0 q1 q2 q3 q_en ph_eval wpulse clk_in_n pren_n pref_n latch_clk wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd
+save clk ra0 ra_en wa0 wa_en rq0 rq1 rq2 rq3 rq_en wq0 wq1 wq2 wq3 wq_en act
+save ph_eval wpulse clk_in_n pren_n pref_n latch_clk
+save rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
+save wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
+
 * STATE
 * Vectors made before the first transient live in the constant plot and so
 * survive every later run.
-foreach name runs errors vh vlow vhigh eval_ns wordline_ns latch_close_ns wpulse_ns wpulse_lead_ns release_lead_ns precharge_lag_ns
+foreach name runs errors supply vhalf vquarter vlow vhigh normal_worst
   let $name = 0
 end
-foreach name stage number setup selected expect0 expect3 x_enable mode steps passes halvings last_pass first_fail pass_arrival reference setup_ns hold_ns glitch_mv
+foreach name eval_ns wordline_ns write_wordline_ns latch_close_ns wpulse_ns wpulse_lead_ns release_lead_ns precharge_lag_ns
   let $name = 0
 end
+foreach name stage searches search number setup attempt attempts x_code y_code port_index code_from code_to code_back
+  let $name = 0
+end
+foreach name bit level_from level_to level_back t_edge t_stop t_a t_b t_c t_d t_check selected worst pass slot
+  let $name = 0
+end
+foreach name setup_ns hold_ns glitch_mv value figure peak from_address to_address
+  let $name = 0
+end
+let supply = @vdd[dc]
+let vhalf = supply/2
+let vquarter = supply/4
+let vlow = 0.1*supply
+let vhigh = 0.9*supply
 
-* CAPTURE CASES
-* Each case has the captured value x and the other value y. A setup case
-* steps from y to x before the edge and a hold case from x to y after it.
-* Cases: single bit 4 and 5, all bits 7 and 8 both ways, enable at address 9.
-let case_setup = vector(8)
-let case_x_address = vector(8)
-let case_y_address = vector(8)
-let case_x_enable = vector(8)
-let case_y_enable = vector(8)
-let case_x_address[0] = 5
-let case_y_address[0] = 4
-let case_x_address[1] = 8
-let case_y_address[1] = 7
-let case_x_address[2] = 7
-let case_y_address[2] = 8
-let case_x_address[3] = 9
-let case_y_address[3] = 9
-let case_y_enable[3] = 1
-let case_x_address[4] = 5
-let case_y_address[4] = 4
-let case_x_address[5] = 8
-let case_y_address[5] = 7
-let case_x_address[6] = 7
-let case_y_address[6] = 8
-let case_x_address[7] = 9
-let case_y_address[7] = 9
-let case_x_enable[7] = 1
-foreach number 0 1 2 4 5 6
-  let case_x_enable[$number] = 1
-  let case_y_enable[$number] = 1
-end
-foreach number 0 1 2 3
-  let case_setup[$number] = 1
-end
-let case_time = vector(8)
-let case_shift = vector(8)
-let case_found = vector(8)
-let case_peak = vector(8)
-let check_pass = vector(8)
+* CASES
+* Each case holds the captured value x and the other value y as the address
+* plus 16 for the enable. Its setup search steps from y to x before the edge
+* and its hold search from x to y after it, on both ports at once.
+let case_x = vector(5)
+let case_y = vector(5)
+let case_x[0] = 24
+let case_y[0] = 23
+let case_x[1] = 23
+let case_y[1] = 24
+let case_x[2] = 31
+let case_y[2] = 16
+let case_x[3] = 9
+let case_y[3] = 25
+let case_x[4] = 25
+let case_y[4] = 9
 
-* NORMAL CYCLE
-* Address 3 to 8 well before the edge, then back to 3 with the port disabled
-* one nanosecond after it, as a controller launches its inputs.
-alterparam o0=1
-alterparam o1=1
-alterparam n3=1
-alterparam r0=1
-alterparam r1=1
-alterparam re=0
-alterparam toff=-1n
-alterparam tback=1n
-reset
-tran 5p 8.6n 0 20p
-let runs = runs + 1
-let vh = v(vdd)[0]/2
-let vlow = 0.1*v(vdd)[0]
-let vhigh = 0.9*v(vdd)[0]
-meas tran t_clk when v(clk)=$&vh rise=1
-meas tran t_clk_fall when v(clk)=$&vh fall=1
-meas tran t_eval when v(ph_eval)=$&vh rise=1
-meas tran t_in_n when v(clk_in_n)=$&vh fall=1
-meas tran t_wl when v(wl8)=$&vh rise=1
-meas tran t_wl_start when v(wl8)=$&vlow rise=1
-meas tran t_wl_end when v(wl8)=$&vlow fall=1
-meas tran t_pren_off when v(pren_n)=$&vhigh rise=1
-meas tran t_pref_off when v(pref_n)=$&vhigh rise=1
-meas tran t_pren_on when v(pren_n)=$&vhigh fall=1
-meas tran t_pref_on when v(pref_n)=$&vhigh fall=1
-meas tran t_latch_end when v(latch_clk)=$&vlow fall=1
-meas tran t_write_start when v(wpulse)=$&vh rise=1
-meas tran t_write_end when v(wpulse)=$&vh fall=1
-let t_check = t_clk_fall - 0.2e-9
-meas tran normal_q0 find v(q0) at=$&t_check
-meas tran normal_q3 find v(q3) at=$&t_check
-let t_settled = t_wl + 0.2e-9
-meas tran normal_low min v(wl8) from=$&t_settled to=$&t_check
-let normal_peak = 0
-foreach row 0 1 2 3 4 5 6 7 9 10 11 12 13 14 15
-  meas tran peak max v(wl$row) from=0.2e-9 to=8.5e-9
-  if peak gt normal_peak
-    let normal_peak = peak
-  end
-end
-if (normal_q0 gt vh) | (normal_q3 lt vh) | (normal_low lt vhigh) | (normal_peak gt vh)
-  let errors = errors + 1
-  echo "inputs: the normal cycle failed"
-end
-let eval_ns = (t_eval - t_clk)*1e9
-let wordline_ns = (t_wl - t_clk)*1e9
-let latch_close_ns = (t_in_n - t_clk)*1e9
-let wpulse_ns = (t_write_end - t_write_start)*1e9
-let wpulse_lead_ns = (t_clk_fall - t_write_end)*1e9
-let release_lead_ns = (t_wl_start - max(t_pren_off, t_pref_off))*1e9
-let precharge_lag_ns = (min(t_pren_on, t_pref_on) - max(t_wl_end, t_latch_end))*1e9
+* per port, read then write
+let port_offset = vector(2)
+let port_return = vector(2)
+let port_from = vector(2)
+let port_to = vector(2)
+let port_back = vector(2)
+let port_selected = vector(2)
+let port_pass = vector(2)
+let port_peak = vector(2)
+let port_arrival = vector(2)
+let last_pass = vector(2)
+let first_fail = vector(2)
+let passes = vector(2)
 
-* SEARCH
-* A coarse scan from the safe side finds the first failing offset, and a
-* bisection narrows it. The check pass runs every case at the stated figure.
+* per search and port, slot 2*search + port
+let result_arrival = vector(20)
+let result_shift = vector(20)
+let result_passes = vector(20)
+let check_pass = vector(20)
+let check_peak = vector(20)
+
+* RUNS
+* Stage 0 is a normal cycle. Stage 1 bisects each case in six steps inside a
+* 1.6 ns bracket, whose safe end is taken to pass. Stage 2 runs every case at
+* the stated figures, the hold cases through the falling edge, where the
+* latches open again.
 let stage = 0
-while stage lt 2
-  let number = 0
-  while number lt 8
-    let setup = case_setup[number]
-    let x_address = case_x_address[number]
-    let y_address = case_y_address[number]
-    let x_enable = case_x_enable[number]
-    let y_enable = case_y_enable[number]
-    if setup
-      let from_address = y_address
-      let to_address = x_address
-      let from_enable = y_enable
-      let to_enable = x_enable
-      let direction = 1
-      let start = -1.0e-9
+while stage lt 3
+  if stage eq 0
+    let searches = 1
+    let attempts = 1
+  else
+    let searches = 10
+    let attempts = 1 + 5*(stage eq 1)
+  end
+  let search = 0
+  while search lt searches
+    let setup = search lt 5
+    let number = search - 5*floor(search/5)
+    let x_code = case_x[number]
+    let y_code = case_y[number]
+    if x_code - 16*floor(x_code/16) eq y_code - 16*floor(y_code/16)
+      set pin = a_en
     else
-      let from_address = x_address
-      let to_address = y_address
-      let from_enable = x_enable
-      let to_enable = y_enable
-      let direction = -1
-      let start = 0.8e-9
-    end
-    foreach bit 0 1 2 3
-      let old_bit = floor(from_address/2^$bit) - 2*floor(from_address/2^($bit+1))
-      let new_bit = floor(to_address/2^$bit) - 2*floor(to_address/2^($bit+1))
-      alterparam o$bit = $&old_bit
-      alterparam n$bit = $&new_bit
-    end
-    alterparam oe = $&from_enable
-    alterparam ne = $&to_enable
-    if from_enable eq to_enable
       set pin = a0
-    else
-      set pin = en
     end
-    if x_enable
-      let selected = x_address
-    else
-      let selected = -1
-    end
-    let expect0 = floor(x_address/1) - 2*floor(x_address/2)
-    let expect3 = floor(x_address/8) - 2*floor(x_address/16)
-
-    let mode = stage
-    let steps = 0
-    let passes = 0
-    let halvings = 0
-    let last_pass = 0
-    let first_fail = 0
-    let pass_arrival = 0
-    while (mode lt 2) & (steps lt 16)
-      if stage eq 1
-        if setup
-          let offset = -setup_ns*1e-9 - case_shift[number]
-        else
-          let offset = hold_ns*1e-9 - case_shift[number]
-        end
+    let port_index = 0
+    while port_index lt 2
+      if setup
+        let port_from[port_index] = y_code
+        let port_to[port_index] = x_code
+        let last_pass[port_index] = -1.2e-9
+        let first_fail[port_index] = 0.4e-9
       else
-        if mode eq 0
-          let offset = start + direction*0.2e-9*steps
-        else
-          let offset = (last_pass + first_fail)/2
-        end
+        let port_from[port_index] = x_code
+        let port_to[port_index] = y_code
+        let last_pass[port_index] = 1.0e-9
+        let first_fail[port_index] = -0.6e-9
       end
-      alterparam toff = $&offset
-      reset
-      tran 5p 3.7n 0 20p
+      let port_back[port_index] = port_to[port_index]
+      let port_return[port_index] = 100e-9
+      if x_code ge 16
+        let port_selected[port_index] = x_code - 16
+      else
+        let port_selected[port_index] = -1
+      end
+      if stage eq 0
+        let port_from[port_index] = 19
+        let port_to[port_index] = 24
+        let port_back[port_index] = 3
+        let port_offset[port_index] = -1e-9
+        let port_return[port_index] = 1e-9
+      end
+      let passes[port_index] = 0
+      let port_index = port_index + 1
+    end
+
+    let attempt = 0
+    while attempt lt attempts
+      let port_index = 0
+      while port_index lt 2
+        let slot = 2*search + port_index
+        if stage eq 1
+          let port_offset[port_index] = (last_pass[port_index] + first_fail[port_index])/2
+        end
+        if stage eq 2
+          if setup
+            let port_offset[port_index] = -setup_ns*1e-9 - result_shift[slot]
+          else
+            let port_offset[port_index] = hold_ns*1e-9 - result_shift[slot]
+          end
+        end
+        let port_index = port_index + 1
+      end
+
+      * edge and steps
+      * The edge is placed so that the earliest step comes 150 ps into the run,
+      * and the run ends once the late step and the wordlines have settled.
+      let t_edge = 0.15e-9 + max(0, -min(port_offset[0], port_offset[1]))
+      let t_stop = max(t_edge + 1.2e-9, t_edge + max(port_offset[0], port_offset[1]) + 0.4e-9)
+      if stage eq 0
+        let t_stop = t_edge + 7e-9
+      end
+      if (stage eq 2) & (setup eq 0)
+        let t_stop = t_edge + 6.2e-9
+      end
+      let t_a = t_edge - 50e-12
+      alter @vclk[pulse] = [ 0 $&supply $&t_a 1e-10 1e-10 4.9e-9 1e-8 ]
+      let port_index = 0
+      foreach port r w
+        let t_a = t_edge + port_offset[port_index] - 50e-12
+        let t_b = t_a + 100e-12
+        let t_c = t_edge + port_return[port_index] - 50e-12
+        let t_d = t_c + 100e-12
+        let code_from = port_from[port_index]
+        let code_to = port_to[port_index]
+        let code_back = port_back[port_index]
+        let bit = 0
+        foreach input a0 a1 a2 a3 a_en
+          let level_from = supply*(floor(code_from/2^bit) - 2*floor(code_from/2^(bit+1)))
+          let level_to = supply*(floor(code_to/2^bit) - 2*floor(code_to/2^(bit+1)))
+          let level_back = supply*(floor(code_back/2^bit) - 2*floor(code_back/2^(bit+1)))
+          alter @v{$port}{$input}[pwl] = [ 0 $&level_from $&t_a $&level_from $&t_b $&level_to $&t_c $&level_to $&t_d $&level_back ]
+          let bit = bit + 1
+        end
+        let port_index = port_index + 1
+      end
+      tran 5p $&t_stop 0 20p
       let runs = runs + 1
+      meas tran t_clk when v(clk)=$&vhalf rise=1
 
-      * judge one run
-      meas tran t_clk when v(clk)=$&vh rise=1
-      meas tran t_pin when v($pin)=$&vh cross=1
-      let arrival = t_pin - t_clk
-      let t_check = t_clk + 2e-9
-      let worst = 0
-      foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-        if $row ne selected
-          meas tran peak max v(wl$row) from=0.2e-9 to=3.6e-9
-          if peak gt worst
-            let worst = peak
-          end
+      * judge a normal cycle
+      if stage eq 0
+        meas tran t_clk_fall when v(clk)=$&vhalf fall=1
+        meas tran t_eval when v(ph_eval)=$&vhalf rise=1
+        meas tran t_in_n when v(clk_in_n)=$&vhalf fall=1
+        meas tran t_wl when v(rwl8)=$&vhalf rise=1
+        meas tran t_wl_start when v(rwl8)=$&vlow rise=1
+        meas tran t_wl_end when v(rwl8)=$&vlow fall=1
+        meas tran t_write_wl when v(wwl8)=$&vhalf rise=1
+        meas tran t_pren_off when v(pren_n)=$&vhigh rise=1
+        meas tran t_pref_off when v(pref_n)=$&vhigh rise=1
+        meas tran t_pren_on when v(pren_n)=$&vhigh fall=1
+        meas tran t_pref_on when v(pref_n)=$&vhigh fall=1
+        meas tran t_latch_end when v(latch_clk)=$&vlow fall=1
+        meas tran t_write_start when v(wpulse)=$&vhalf rise=1
+        meas tran t_write_end when v(wpulse)=$&vhalf fall=1
+        let t_check = t_clk_fall - 0.2e-9
+        let t_a = t_wl + 0.2e-9
+        meas tran read_held min v(rwl8) from=$&t_a to=$&t_check
+        meas tran write_peak max v(wwl8) from=$&t_a to=$&t_check
+        let pass = (read_held gt vhigh) & (write_peak gt vhigh)
+        let normal_worst = 0
+        foreach row 0 1 2 3 4 5 6 7 9 10 11 12 13 14 15
+          let normal_worst = max(normal_worst, vecmax(v(rwl$row)))
+          let normal_worst = max(normal_worst, vecmax(v(wwl$row)))
         end
-      end
-      let pass = worst lt vh
-      if selected ge 0
-        if steps eq 0
-          meas tran t_selected when v(wl$&selected)=$&vh rise=1
-          let reference = t_selected - t_clk
+        let pass = pass & (normal_worst lt vquarter)
+        foreach port r w
+          meas tran captured find v({$port}q0) at=$&t_check
+          let pass = pass & (captured lt vhalf)
+          meas tran captured find v({$port}q3) at=$&t_check
+          let pass = pass & (captured gt vhalf)
         end
-        let t_late = t_clk + 1.1*reference
-        meas tran selected_low min v(wl$&selected) from=$&t_late to=$&t_check
-        let pass = pass & (selected_low gt vh)
+        if pass eq 0
+          let errors = errors + 1
+          echo "inputs: the normal cycle fails"
+        end
+        let eval_ns = (t_eval - t_clk)*1e9
+        let wordline_ns = (t_wl - t_clk)*1e9
+        let write_wordline_ns = (t_write_wl - t_clk)*1e9
+        let latch_close_ns = (t_in_n - t_clk)*1e9
+        let wpulse_ns = (t_write_end - t_write_start)*1e9
+        let wpulse_lead_ns = (t_clk_fall - t_write_end)*1e9
+        let release_lead_ns = (t_wl_start - max(t_pren_off, t_pref_off))*1e9
+        let precharge_lag_ns = (min(t_pren_on, t_pref_on) - max(t_wl_end, t_latch_end))*1e9
       end
-      meas tran captured0 find v(q0) at=$&t_check
-      meas tran captured3 find v(q3) at=$&t_check
-      meas tran captured_enable find v(q_en) at=$&t_check
-      let pass = pass & ((captured0 gt vh) eq expect0) & ((captured3 gt vh) eq expect3)
-      let pass = pass & ((captured_enable gt vh) eq x_enable)
 
-      * next offset
-      if stage eq 1
-        let check_pass[number] = pass
-        let case_peak[number] = worst
-        let mode = 2
-      else
-        if mode eq 0
-          if pass
-            let last_pass = offset
-            let pass_arrival = arrival
-            let passes = passes + 1
-            if steps eq 7
-              let mode = 3
-            end
-          else
-            let first_fail = offset
-            if passes eq 0
-              let mode = 3
-            else
-              let mode = 1
+      * judge a capture on both ports
+      if stage gt 0
+        let t_check = t_clk + 1.1e-9
+        let port_index = 0
+        foreach port r w
+          meas tran t_pin when v({$port}$pin)=$&vhalf cross=1
+          let port_arrival[port_index] = t_pin - t_clk
+          let selected = port_selected[port_index]
+          let worst = 0
+          foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+            if $row ne selected
+              let worst = max(worst, vecmax(v({$port}wl$row)))
             end
           end
-        else
-          if pass
-            let last_pass = offset
-            let pass_arrival = arrival
-          else
-            let first_fail = offset
+          let pass = worst lt vquarter
+          if selected ge 0
+            let pass = pass & (vecmax(v({$port}wl$&selected)) gt vhalf)
           end
-          let halvings = halvings + 1
-          if halvings eq 5
-            let mode = 2
+          let bit = 0
+          foreach input q0 q1 q2 q3 q_en
+            meas tran captured find v({$port}$input) at=$&t_check
+            let value = floor(x_code/2^bit) - 2*floor(x_code/2^(bit+1))
+            let pass = pass & ((captured gt vhalf) eq value)
+            let bit = bit + 1
           end
+          let port_pass[port_index] = pass
+          let port_peak[port_index] = worst
+          let port_index = port_index + 1
         end
       end
-      let steps = steps + 1
+
+      * next offsets
+      let port_index = 0
+      while port_index lt 2
+        let slot = 2*search + port_index
+        if stage eq 1
+          if port_pass[port_index]
+            let last_pass[port_index] = port_offset[port_index]
+            let passes[port_index] = passes[port_index] + 1
+          else
+            let first_fail[port_index] = port_offset[port_index]
+          end
+          let result_shift[slot] = port_arrival[port_index] - port_offset[port_index]
+        end
+        if stage eq 2
+          let check_pass[slot] = port_pass[port_index]
+          let check_peak[slot] = port_peak[port_index]
+        end
+        let port_index = port_index + 1
+      end
+      let attempt = attempt + 1
     end
 
-    if stage eq 0
-      if mode eq 2
-        let case_found[number] = 1
-        let case_time[number] = pass_arrival
-        let case_shift[number] = pass_arrival - last_pass
-      else
-        echo "inputs: case $&number has no bracketed boundary"
-        let errors = errors + 1
+    if stage eq 1
+      let port_index = 0
+      while port_index lt 2
+        let slot = 2*search + port_index
+        let result_arrival[slot] = last_pass[port_index] + result_shift[slot]
+        let result_passes[slot] = passes[port_index]
+        let port_index = port_index + 1
       end
     end
-    let number = number + 1
+    let search = search + 1
   end
 
   * stated figures
-  if stage eq 0
-    let setup_ns = 0
+  if stage eq 1
+    let setup_ns = -10
     let hold_ns = -10
-    let number = 0
-    while number lt 8
-      if case_setup[number]
-        let setup_ns = max(setup_ns, -case_time[number]*1e9)
+    let slot = 0
+    while slot lt 20
+      if slot lt 10
+        let setup_ns = max(setup_ns, -result_arrival[slot]*1e9)
       else
-        let hold_ns = max(hold_ns, case_time[number]*1e9)
+        let hold_ns = max(hold_ns, result_arrival[slot]*1e9)
       end
-      let number = number + 1
+      let slot = slot + 1
     end
   end
   let stage = stage + 1
 end
 
 * RESULTS
-let glitch_mv = 0
-let number = 0
-while number lt 8
-  if check_pass[number] eq 0
-    echo "inputs: case $&number fails at the stated figure"
+* A search whose every step failed reports its untried safe end, and the
+* check at the stated figure then fails with it.
+let slot = 0
+while slot lt 20
+  let search = floor(slot/2)
+  let setup = search lt 5
+  let number = search - 5*floor(search/5)
+  if setup
+    let code_from = case_y[number]
+    let code_to = case_x[number]
+    let figure = -result_arrival[slot]*1e9
+    set kind = setup
+  else
+    let code_from = case_x[number]
+    let code_to = case_y[number]
+    let figure = result_arrival[slot]*1e9
+    set kind = hold
+  end
+  if slot eq 2*search
+    set port = read
+  else
+    set port = write
+  end
+  let from_address = code_from - 16*floor(code_from/16)
+  let to_address = code_to - 16*floor(code_to/16)
+  let figure = floor(figure*1000 + 0.5)/1000
+  let peak = floor(check_peak[slot]*1000 + 0.5)
+  if code_from lt 16
+    set change = "enable rises at address $&to_address"
+  else
+    if code_to lt 16
+      set change = "enable falls at address $&from_address"
+    else
+      set change = "address $&from_address to $&to_address"
+    end
+  end
+  if check_pass[slot]
+    set verdict = passes
+  else
+    set verdict = fails
     let errors = errors + 1
   end
-  if case_setup[number]
-    let glitch_mv = max(glitch_mv, case_peak[number]*1e3)
+  if result_passes[slot] eq 0
+    set verdict = "$verdict, no step passed"
   end
-  let number = number + 1
+  if result_passes[slot] eq 6
+    set verdict = "$verdict, every step passed"
+  end
+  echo "inputs: $port $kind, $change: $&figure ns, $&peak mV at the stated figure, $verdict"
+  let glitch_mv = max(glitch_mv, check_peak[slot]*1e3)
+  let slot = slot + 1
 end
-if vecmin(case_found) eq 1
-  echo "setup_ns = $&setup_ns"
-  echo "hold_ns = $&hold_ns"
-  echo "glitch_mv = $&glitch_mv"
-end
+echo "setup_ns = $&setup_ns"
+echo "hold_ns = $&hold_ns"
+echo "glitch_mv = $&glitch_mv"
 echo "capture_errors = $&errors"
 echo "eval_ns = $&eval_ns"
 echo "wordline_ns = $&wordline_ns"
+echo "write_wordline_ns = $&write_wordline_ns"
 echo "latch_close_ns = $&latch_close_ns"
 echo "wpulse_ns = $&wpulse_ns"
 echo "wpulse_lead_ns = $&wpulse_lead_ns"

@@ -80,6 +80,11 @@ cl_keeper_code2 keeper_code2 0 10f
 .include $ROOT/benches/stim/macro_ic.sp
 .csparam pattern_number = {pattern}
 
+* SOLVER
+* KLU and xtrtol=7 cut the run time about threefold. ngspice drops trtol to 1 when a circuit holds
+* XSPICE devices, which here are only the logic's bridges with 100 ps edges.
+.option klu xtrtol=7 reltol=1e-3
+
 .control
 set num_threads=1
 if pattern_number < 0 or pattern_number > 4 or pattern_number ne floor(pattern_number)
@@ -87,7 +92,7 @@ if pattern_number < 0 or pattern_number > 4 or pattern_number ne floor(pattern_n
   quit 1
 end
 
-* 16 slow clocks after reset release, then 20 cycles at 100 MHz
+* 12 slow clocks after reset release, then 20 cycles at 100 MHz
 save v(clk) v(rst_n) v(cal_done) i(vdd) v(ra_data0) v(ra_data1) v(ra_data2) v(ra_data3) v(ra_data4) v(ra_data5)
 save v(ra_data6) v(ra_data7) v(ra_data8) v(ra_data9) v(ra_data10) v(ra_data11) v(ra_data12) v(ra_data13) v(ra_data14) v(ra_data15)
 save v(rb_data0) v(rb_data1) v(rb_data2) v(rb_data3) v(rb_data4) v(rb_data5) v(rb_data6) v(rb_data7) v(rb_data8) v(rb_data9)
@@ -99,8 +104,11 @@ save v(xdut.xcol7.farb) v(xdut.xcol8.rbla) v(xdut.xcol8.rblb) v(xdut.xcol8.fara)
 save v(xdut.xcol10.rblb) v(xdut.xcol10.fara) v(xdut.xcol10.farb) v(xdut.xcol11.rbla) v(xdut.xcol11.rblb) v(xdut.xcol11.fara) v(xdut.xcol11.farb) v(xdut.xcol12.rbla) v(xdut.xcol12.rblb) v(xdut.xcol12.fara)
 save v(xdut.xcol12.farb) v(xdut.xcol13.rbla) v(xdut.xcol13.rblb) v(xdut.xcol13.fara) v(xdut.xcol13.farb) v(xdut.xcol14.rbla) v(xdut.xcol14.rblb) v(xdut.xcol14.fara) v(xdut.xcol14.farb) v(xdut.xcol15.rbla)
 save v(xdut.xcol15.rblb) v(xdut.xcol15.fara) v(xdut.xcol15.farb)
-tran 50p 19.202u 0 50n
+* The bitcells start from their random states and every other node from 0 V, with the supply up.
+* An operating point of the whole macro costs more than a minute of gmin stepping and sets no state that reset does not.
+tran 50p 14.202u 0 50n uic
 
+set numdgt=12
 set wr_singlescale
 set wr_vecnames
 set wr_ascii

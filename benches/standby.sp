@@ -142,10 +142,18 @@ set num_threads=1
 save v(vdd) v(cal_done) i(vdd)
 tran 50p 12u 0 50n
 let half = v(vdd)[0] / 2
+
+* A failed meas keeps the old value, so both start where the checks below catch them.
+let cal_at = 1
+let idd_avg = 1
 meas tran cal_at when v(cal_done)=half rise=1
 meas tran idd_avg avg i(vdd) from=10u to=12u
 if cal_at > 8.5u
   echo "error: calibration did not end before the clock stopped"
+  quit 1
+end
+if idd_avg > 0
+  echo "error: the supply current was not measured"
   quit 1
 end
 let idd_ua = -idd_avg * 1e6

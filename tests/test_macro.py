@@ -19,8 +19,8 @@ def test_clean_run(pattern, tmp_path):
 
 
 def test_cal_clocks_count_the_edge_that_raises_cal_done(tmp_path):
-    assert measure(MacroRun(0, cal_edge=3), tmp_path).cal_clocks == 1
-    assert measure(MacroRun(0, cal_edge=13), tmp_path).cal_clocks == 11
+    assert measure(MacroRun(0, cal_edge=2), tmp_path).cal_clocks == 1
+    assert measure(MacroRun(0, cal_edge=12), tmp_path).cal_clocks == 11
 
 
 def test_cal_done_never_rises(tmp_path):
@@ -32,7 +32,7 @@ def test_cal_done_never_rises(tmp_path):
 
 def test_cal_done_high_during_reset(tmp_path):
     run = MacroRun(0)
-    run.cal_steps = [(1.2e-6, 1), (1.4e-6, 0), (slow_edge(9) + 0.2e-9, 1)]
+    run.cal_steps = [(0.5e-6, 1), (0.8e-6, 0), (slow_edge(8) + 0.2e-9, 1)]
     result = measure(run, tmp_path)
     assert result.cal_clocks == CAL_FAILED
     assert result.problems == ["cal_done is high during reset"]
@@ -139,12 +139,12 @@ def test_missing_vector_fails(tmp_path):
 def test_clock_off_schedule_fails(tmp_path):
     run = MacroRun(0)
     run.edge_shift = {schedule.SLOW_EDGES + 7: 3e-9}
-    with pytest.raises(MacroError, match="clk edge 25"):
+    with pytest.raises(MacroError, match="clk edge 20"):
         measure(run, tmp_path)
 
 
 def test_truncated_run_fails(tmp_path):
     run = MacroRun(4)
     run.stop = fast_edge(15) + 2e-9
-    with pytest.raises(MacroError, match="34 rising edges"):
+    with pytest.raises(MacroError, match="29 rising edges"):
         measure(run, tmp_path)

@@ -46,11 +46,11 @@ def test_energy_windows_hold_the_right_cycles():
 
 def test_timing():
     assert schedule.rising_edges_ps()[0] == 1_000_000
-    assert schedule.rising_edges_ps()[17] == 18_000_000
-    assert schedule.rising_edges_ps()[18:] == [19_000_000 + 10_000 * k for k in range(21)]
-    assert schedule.launch_ps(0) == 18_001_000
-    assert schedule.launch_ps(5) == 19_041_000
-    assert schedule.STOP_PS == 19_202_000
+    assert schedule.rising_edges_ps()[12] == 13_000_000
+    assert schedule.rising_edges_ps()[13:] == [14_000_000 + 10_000 * k for k in range(21)]
+    assert schedule.launch_ps(0) == 13_001_000
+    assert schedule.launch_ps(5) == 14_041_000
+    assert schedule.STOP_PS == 14_202_000
 
 
 @pytest.mark.parametrize("pattern", [5, -1, "0", 1.0, True, None])

@@ -86,14 +86,14 @@ def test_clock_edges():
     clock = points["clk"]
     rises = [round(t0 * 1e12) for (t0, v0), (t1, v1) in zip(clock, clock[1:]) if v1 > v0]
     assert rises == schedule.rising_edges_ps()
-    assert level(clock, 19.0049e-6) == 1 and level(clock, 19.0052e-6) == 0
+    assert level(clock, 14.0049e-6) == 1 and level(clock, 14.0052e-6) == 0
     assert level(clock, 1.4999e-6) == 1 and level(clock, 1.5002e-6) == 0
 
 
 def test_reset_and_boot_reads():
     points, _ = sources((STIM / "macro_p2.sp").read_text())
-    assert level(points["rst_n"], 2.0009e-6) == 0 and level(points["rst_n"], 2.0012e-6) == 1
-    for when in (0.5e-6, 10e-6, 18.0009e-6):
+    assert level(points["rst_n"], 1.0009e-6) == 0 and level(points["rst_n"], 1.0012e-6) == 1
+    for when in (0.5e-6, 10e-6, 13.0009e-6):
         assert level(points["ra_en"], when) == 1 and level(points["rb_en"], when) == 1
         assert sum(level(points[f"ra_addr{bit}"], when) << bit for bit in range(4)) == schedule.BOOT_READS["a"]
         assert sum(level(points[f"rb_addr{bit}"], when) << bit for bit in range(4)) == schedule.BOOT_READS["b"]
