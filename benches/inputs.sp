@@ -162,9 +162,10 @@ cph_latch ph_latch 0 20f
 cwrite wpulse 0 20f
 cin clk_in_n 0 30f
 
-* The operating point goes straight to source stepping, which converges in a
-* quarter of the iterations that gmin stepping takes on this circuit.
-.option noopiter gminsteps=0
+* The operating point skips the plain Newton attempt, which never converges on
+* this circuit, and goes straight to gmin stepping in coarser steps than the
+* default, which saves a fifth of its iterations.
+.option noopiter gminfactor=5
 
 
 .control
@@ -237,19 +238,14 @@ let check_pass = vector(20)
 let check_peak = vector(20)
 
 * RUNS
-* Stage 0 is a normal cycle. Stage 1 bisects each case in six steps inside a
-* 1.6 ns bracket, whose safe end is taken to pass. Stage 2 runs every case at
-* the stated figures, the hold cases through the falling edge, where the
+* Stage 0 is a normal cycle. Stage 1 bisects each case to 25 ps, setup in
+* five steps inside 0.8 ns and hold in four inside 0.4 ns, and takes the safe
+* end of each bracket to pass. Stage 2 holds x on each case from the stated
+* setup to the stated hold, and runs through the falling edge, where the
 * latches open again.
 let stage = 0
 while stage lt 3
-  if stage eq 0
-    let searches = 1
-    let attempts = 1
-  else
-    let searches = 10
-    let attempts = 1 + 5*(stage eq 1)
-  end
+  let searches = 1 + 9*(stage eq 1) + 4*(stage eq 2)
   let search = 0
   while search lt searches
     let setup = search lt 5
@@ -263,16 +259,17 @@ while stage lt 3
     end
     let port_index = 0
     while port_index lt 2
+      let slot = 2*search + port_index
       if setup
         let port_from[port_index] = y_code
         let port_to[port_index] = x_code
-        let last_pass[port_index] = -1.2e-9
-        let first_fail[port_index] = 0.4e-9
+        let last_pass[port_index] = -0.8e-9
+        let first_fail[port_index] = 0
       else
         let port_from[port_index] = x_code
         let port_to[port_index] = y_code
-        let last_pass[port_index] = 1.0e-9
-        let first_fail[port_index] = -0.6e-9
+        let last_pass[port_index] = 0.2e-9
+        let first_fail[port_index] = -0.2e-9
       end
       let port_back[port_index] = port_to[port_index]
       let port_return[port_index] = 100e-9
@@ -288,37 +285,35 @@ while stage lt 3
         let port_offset[port_index] = -1e-9
         let port_return[port_index] = 1e-9
       end
+      if stage eq 2
+        let port_back[port_index] = y_code
+        let port_offset[port_index] = -setup_ns*1e-9 - result_shift[slot]
+        let port_return[port_index] = hold_ns*1e-9 - result_shift[slot + 10]
+      end
       let passes[port_index] = 0
       let port_index = port_index + 1
     end
 
+    let attempts = 1 + (3 + setup)*(stage eq 1)
     let attempt = 0
     while attempt lt attempts
-      let port_index = 0
-      while port_index lt 2
-        let slot = 2*search + port_index
-        if stage eq 1
+      if stage eq 1
+        let port_index = 0
+        while port_index lt 2
           let port_offset[port_index] = (last_pass[port_index] + first_fail[port_index])/2
+          let port_index = port_index + 1
         end
-        if stage eq 2
-          if setup
-            let port_offset[port_index] = -setup_ns*1e-9 - result_shift[slot]
-          else
-            let port_offset[port_index] = hold_ns*1e-9 - result_shift[slot]
-          end
-        end
-        let port_index = port_index + 1
       end
 
       * edge and steps
       * The edge is placed so that the earliest step comes 150 ps into the run,
       * and the run ends once the late step and the wordlines have settled.
       let t_edge = 0.15e-9 + max(0, -min(port_offset[0], port_offset[1]))
-      let t_stop = max(t_edge + 1.2e-9, t_edge + max(port_offset[0], port_offset[1]) + 0.4e-9)
+      let t_stop = t_edge + max(1e-9, max(port_offset[0], port_offset[1]) + 0.4e-9)
       if stage eq 0
         let t_stop = t_edge + 7e-9
       end
-      if (stage eq 2) & (setup eq 0)
+      if stage eq 2
         let t_stop = t_edge + 6.2e-9
       end
       let t_a = t_edge - 50e-12
@@ -342,7 +337,11 @@ while stage lt 3
         end
         let port_index = port_index + 1
       end
-      tran 5p $&t_stop 0 20p
+      if stage eq 0
+        tran 5p $&t_stop 0 20p
+      else
+        tran 5p $&t_stop 0 50p
+      end
       let runs = runs + 1
       meas tran t_clk when v(clk)=$&vhalf rise=1
 
@@ -395,7 +394,7 @@ while stage lt 3
 
       * judge a capture on both ports
       if stage gt 0
-        let t_check = t_clk + 1.1e-9
+        let t_check = t_clk + 0.9e-9
         let port_index = 0
         foreach port r w
           meas tran t_pin when v({$port}$pin)=$&vhalf cross=1
@@ -440,6 +439,8 @@ while stage lt 3
         if stage eq 2
           let check_pass[slot] = port_pass[port_index]
           let check_peak[slot] = port_peak[port_index]
+          let check_pass[slot + 10] = port_pass[port_index]
+          let check_peak[slot + 10] = port_peak[port_index]
         end
         let port_index = port_index + 1
       end
@@ -477,7 +478,8 @@ end
 
 * RESULTS
 * A search whose every step failed reports its untried safe end, and the
-* check at the stated figure then fails with it.
+* check at the stated figures then fails with it. Both searches of a case
+* share its check.
 let slot = 0
 while slot lt 20
   let search = floor(slot/2)
@@ -516,15 +518,15 @@ while slot lt 20
     set verdict = passes
   else
     set verdict = fails
-    let errors = errors + 1
+    let errors = errors + (slot lt 10)
   end
   if result_passes[slot] eq 0
     set verdict = "$verdict, no step passed"
   end
-  if result_passes[slot] eq 6
+  if result_passes[slot] eq 4 + setup
     set verdict = "$verdict, every step passed"
   end
-  echo "inputs: $port $kind, $change: $&figure ns, $&peak mV at the stated figure, $verdict"
+  echo "inputs: $port $kind, $change: $&figure ns, $&peak mV at the stated figures, $verdict"
   let glitch_mv = max(glitch_mv, check_peak[slot]*1e3)
   let slot = slot + 1
 end

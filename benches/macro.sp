@@ -80,10 +80,11 @@ cl_keeper_code2 keeper_code2 0 10f
 .include $ROOT/benches/stim/macro_ic.sp
 .csparam pattern_number = {pattern}
 
+
 * SOLVER
-* KLU and xtrtol=7 cut the run time about threefold. ngspice drops trtol to 1 when a circuit holds
-* XSPICE devices, which here are only the logic's bridges with 100 ps edges.
-.option klu xtrtol=7 reltol=1e-3
+* KLU, a looser truncation error and uic cut the run time about threefold. xtrtol is set too,
+* because ngspice otherwise drops trtol to 1 for the logic's bridges.
+.option klu reltol=1e-3 trtol=20 xtrtol=20
 
 .control
 set num_threads=1

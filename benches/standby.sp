@@ -137,10 +137,16 @@ vw_data15 w_data15_src 0 0
 rw_data15 w_data15_src w_data15 1k
 .include $ROOT/benches/stim/macro_ic.sp
 
+* SOLVER
+* KLU, a looser truncation error and uic cut the run time about threefold. xtrtol is set too,
+* because ngspice otherwise drops trtol to 1 for the logic's bridges.
+.option klu reltol=1e-3 trtol=20 xtrtol=20
+
 .control
 set num_threads=1
 save v(vdd) v(cal_done) i(vdd)
-tran 50p 12u 0 50n
+* The bitcells start from their power-up states and every other node from 0 V, with the supply up.
+tran 50p 12u 0 50n uic
 let half = v(vdd)[0] / 2
 
 * A failed meas keeps the old value, so both start where the checks below catch them.
