@@ -70,7 +70,7 @@ xsweep_fail_wire sweep_fail 0 cparasitic c=5f
 * Same sizes as the replica's sense inverter, under a slow ramp from vdd to 0.
 vtrip trip_source 0 pwl(0 {vdd} 1u {vdd} 17u 0)
 rtrip trip_source trip_in 1k
-XMTRIPP trip_out trip_in vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMTRIPP trip_out trip_in vdd vdd sg13_lv_pmos w=3.4u l=0.3u
 XMTRIPN trip_out trip_in 0 0 sg13_lv_nmos w=0.15u l=1u
 xtrip_load trip_out 0 cparasitic c=2f
 

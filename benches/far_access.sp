@@ -169,6 +169,9 @@ set num_threads=1
 tran 20p 9.06u 0 50n
 
 let half = v(vdd)[0] / 2
+
+* A failed meas keeps the old value, so cal_at starts where the check below catches it.
+let cal_at = 1
 meas tran cal_at when v(cal_done)=half rise=1
 meas tran t_far_s trig v(clk) val=half rise=10 targ v(ra_data) val=half rise=1 td=9.005u
 meas tran t_near_s trig v(clk) val=half rise=12 targ v(ra_data) val=half rise=2 td=9.005u

@@ -109,7 +109,7 @@ XMK4C bitline feedback leg4 vdd sg13_lv_pmos w=0.15u l=4u
 XMK4D bitline feedback leg4 vdd sg13_lv_pmos w=0.15u l=4u
 
 * SENSE INVERTER
-XMSP sense bitline vdd vdd sg13_lv_pmos w=2u l=0.13u    $ read_out sense size, trips close below vdd
+XMSP sense bitline vdd vdd sg13_lv_pmos w=3.4u l=0.3u  $ read_out sense size, trips close below vdd
 XMSN sense bitline vss vss sg13_lv_nmos w=0.15u l=1u
 
 * FALLING-EDGE FLOP
