@@ -11,7 +11,8 @@ vclk clk_source 0 pulse(0 {vdd} 1.45n 100p 100p 4.9n 10n)
 rclk clk_source clk 200
 
 * INPUTS
-* The control section sets the steps of every input before each run.
+* Each input drives its pin through 1 kohm with 100 ps edges, and the control
+* section sets its steps before each run.
 vra0 ra0_source 0 pwl(0 0 1n 0)
 vra1 ra1_source 0 pwl(0 0 1n 0)
 vra2 ra2_source 0 pwl(0 0 1n 0)
@@ -59,22 +60,22 @@ xwrite wq0 wq1 wq2 wq3 wq_en wpulse wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8
 
 * READ WORDLINE LOADS
 * One gate of 16 read stacks' width, and the 16 fF of wire that the macro adds.
-xload_rwl0 0 rwl0 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_rwl1 0 rwl1 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_rwl2 0 rwl2 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_rwl3 0 rwl3 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_rwl4 0 rwl4 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_rwl5 0 rwl5 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_rwl6 0 rwl6 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_rwl7 0 rwl7 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_rwl8 0 rwl8 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_rwl9 0 rwl9 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_rwl10 0 rwl10 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_rwl11 0 rwl11 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_rwl12 0 rwl12 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_rwl13 0 rwl13 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_rwl14 0 rwl14 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_rwl15 0 rwl15 0 0 sg13_lv_nmos w=4.8u l=0.13u
+xload_rwl0 0 rwl0 0 0 sg13_lv_nmos w=4.8u l=0.13u   $ 16 read stacks of 0.3 um
+xload_rwl1 0 rwl1 0 0 sg13_lv_nmos w=4.8u l=0.13u   $ 16 read stacks of 0.3 um
+xload_rwl2 0 rwl2 0 0 sg13_lv_nmos w=4.8u l=0.13u   $ 16 read stacks of 0.3 um
+xload_rwl3 0 rwl3 0 0 sg13_lv_nmos w=4.8u l=0.13u   $ 16 read stacks of 0.3 um
+xload_rwl4 0 rwl4 0 0 sg13_lv_nmos w=4.8u l=0.13u   $ 16 read stacks of 0.3 um
+xload_rwl5 0 rwl5 0 0 sg13_lv_nmos w=4.8u l=0.13u   $ 16 read stacks of 0.3 um
+xload_rwl6 0 rwl6 0 0 sg13_lv_nmos w=4.8u l=0.13u   $ 16 read stacks of 0.3 um
+xload_rwl7 0 rwl7 0 0 sg13_lv_nmos w=4.8u l=0.13u   $ 16 read stacks of 0.3 um
+xload_rwl8 0 rwl8 0 0 sg13_lv_nmos w=4.8u l=0.13u   $ 16 read stacks of 0.3 um
+xload_rwl9 0 rwl9 0 0 sg13_lv_nmos w=4.8u l=0.13u   $ 16 read stacks of 0.3 um
+xload_rwl10 0 rwl10 0 0 sg13_lv_nmos w=4.8u l=0.13u $ 16 read stacks of 0.3 um
+xload_rwl11 0 rwl11 0 0 sg13_lv_nmos w=4.8u l=0.13u $ 16 read stacks of 0.3 um
+xload_rwl12 0 rwl12 0 0 sg13_lv_nmos w=4.8u l=0.13u $ 16 read stacks of 0.3 um
+xload_rwl13 0 rwl13 0 0 sg13_lv_nmos w=4.8u l=0.13u $ 16 read stacks of 0.3 um
+xload_rwl14 0 rwl14 0 0 sg13_lv_nmos w=4.8u l=0.13u $ 16 read stacks of 0.3 um
+xload_rwl15 0 rwl15 0 0 sg13_lv_nmos w=4.8u l=0.13u $ 16 read stacks of 0.3 um
 crwl0 rwl0 0 16f
 crwl1 rwl1 0 16f
 crwl2 rwl2 0 16f
@@ -94,22 +95,22 @@ crwl15 rwl15 0 16f
 
 * WRITE WORDLINE LOADS
 * The 32 access gates of a register, and the same 16 fF of wire.
-xload_wwl0 0 wwl0 0 0 sg13_lv_nmos w=9.6u l=0.13u
-xload_wwl1 0 wwl1 0 0 sg13_lv_nmos w=9.6u l=0.13u
-xload_wwl2 0 wwl2 0 0 sg13_lv_nmos w=9.6u l=0.13u
-xload_wwl3 0 wwl3 0 0 sg13_lv_nmos w=9.6u l=0.13u
-xload_wwl4 0 wwl4 0 0 sg13_lv_nmos w=9.6u l=0.13u
-xload_wwl5 0 wwl5 0 0 sg13_lv_nmos w=9.6u l=0.13u
-xload_wwl6 0 wwl6 0 0 sg13_lv_nmos w=9.6u l=0.13u
-xload_wwl7 0 wwl7 0 0 sg13_lv_nmos w=9.6u l=0.13u
-xload_wwl8 0 wwl8 0 0 sg13_lv_nmos w=9.6u l=0.13u
-xload_wwl9 0 wwl9 0 0 sg13_lv_nmos w=9.6u l=0.13u
-xload_wwl10 0 wwl10 0 0 sg13_lv_nmos w=9.6u l=0.13u
-xload_wwl11 0 wwl11 0 0 sg13_lv_nmos w=9.6u l=0.13u
-xload_wwl12 0 wwl12 0 0 sg13_lv_nmos w=9.6u l=0.13u
-xload_wwl13 0 wwl13 0 0 sg13_lv_nmos w=9.6u l=0.13u
-xload_wwl14 0 wwl14 0 0 sg13_lv_nmos w=9.6u l=0.13u
-xload_wwl15 0 wwl15 0 0 sg13_lv_nmos w=9.6u l=0.13u
+xload_wwl0 0 wwl0 0 0 sg13_lv_nmos w=9.6u l=0.13u   $ 32 access gates of 0.3 um
+xload_wwl1 0 wwl1 0 0 sg13_lv_nmos w=9.6u l=0.13u   $ 32 access gates of 0.3 um
+xload_wwl2 0 wwl2 0 0 sg13_lv_nmos w=9.6u l=0.13u   $ 32 access gates of 0.3 um
+xload_wwl3 0 wwl3 0 0 sg13_lv_nmos w=9.6u l=0.13u   $ 32 access gates of 0.3 um
+xload_wwl4 0 wwl4 0 0 sg13_lv_nmos w=9.6u l=0.13u   $ 32 access gates of 0.3 um
+xload_wwl5 0 wwl5 0 0 sg13_lv_nmos w=9.6u l=0.13u   $ 32 access gates of 0.3 um
+xload_wwl6 0 wwl6 0 0 sg13_lv_nmos w=9.6u l=0.13u   $ 32 access gates of 0.3 um
+xload_wwl7 0 wwl7 0 0 sg13_lv_nmos w=9.6u l=0.13u   $ 32 access gates of 0.3 um
+xload_wwl8 0 wwl8 0 0 sg13_lv_nmos w=9.6u l=0.13u   $ 32 access gates of 0.3 um
+xload_wwl9 0 wwl9 0 0 sg13_lv_nmos w=9.6u l=0.13u   $ 32 access gates of 0.3 um
+xload_wwl10 0 wwl10 0 0 sg13_lv_nmos w=9.6u l=0.13u $ 32 access gates of 0.3 um
+xload_wwl11 0 wwl11 0 0 sg13_lv_nmos w=9.6u l=0.13u $ 32 access gates of 0.3 um
+xload_wwl12 0 wwl12 0 0 sg13_lv_nmos w=9.6u l=0.13u $ 32 access gates of 0.3 um
+xload_wwl13 0 wwl13 0 0 sg13_lv_nmos w=9.6u l=0.13u $ 32 access gates of 0.3 um
+xload_wwl14 0 wwl14 0 0 sg13_lv_nmos w=9.6u l=0.13u $ 32 access gates of 0.3 um
+xload_wwl15 0 wwl15 0 0 sg13_lv_nmos w=9.6u l=0.13u $ 32 access gates of 0.3 um
 cwwl0 wwl0 0 16f
 cwwl1 wwl1 0 16f
 cwwl2 wwl2 0 16f
@@ -130,13 +131,13 @@ cwwl15 wwl15 0 16f
 * COLUMN CONTROL LOADS
 * Gates of the 16 columns' precharge, foot, split and output latch devices,
 * each with 16 fF of wire.
-xload_pren vdd pren_n vdd vdd sg13_lv_pmos w=4.8u l=0.13u
-xload_pref vdd pref_n vdd vdd sg13_lv_pmos w=4.8u l=0.13u
-xload_footn 0 footn 0 0 sg13_lv_nmos w=9.6u l=0.13u
-xload_footf 0 footf 0 0 sg13_lv_nmos w=9.6u l=0.13u
-xload_split 0 split 0 0 sg13_lv_nmos w=9.6u l=0.13u
-xload_latch_n 0 latch_clk 0 0 sg13_lv_nmos w=4.8u l=0.13u
-xload_latch_p vdd latch_clk vdd vdd sg13_lv_pmos w=4.8u l=0.13u
+xload_pren vdd pren_n vdd vdd sg13_lv_pmos w=4.8u l=0.13u        $ 16 precharge gates of 0.3 um
+xload_pref vdd pref_n vdd vdd sg13_lv_pmos w=4.8u l=0.13u        $ 16 precharge gates of 0.3 um
+xload_footn 0 footn 0 0 sg13_lv_nmos w=9.6u l=0.13u              $ 16 foot gates of 0.6 um
+xload_footf 0 footf 0 0 sg13_lv_nmos w=9.6u l=0.13u              $ 16 foot gates of 0.6 um
+xload_split 0 split 0 0 sg13_lv_nmos w=9.6u l=0.13u              $ 16 split gates of 0.6 um
+xload_latch_n 0 latch_clk 0 0 sg13_lv_nmos w=7.2u l=0.13u        $ 16 output latches of 0.45 um
+xload_latch_p vdd latch_clk vdd vdd sg13_lv_pmos w=7.2u l=0.13u  $ 16 output latches of 0.45 um
 cpren pren_n 0 16f
 cpref pref_n 0 16f
 cfootn footn 0 16f
@@ -146,16 +147,17 @@ clatch latch_clk 0 16f
 cfar far 0 10f
 
 * CLOCK LOADS
-* The second read decoder and read_ctrl, the replica and the 21 other input
-* latches as gate widths, and an estimate of the clock wires.
-xload_eval_n 0 ph_eval 0 0 sg13_lv_nmos w=13.6u l=0.13u
-xload_eval_p vdd ph_eval vdd vdd sg13_lv_pmos w=11.8u l=0.13u
-xload_pre_n 0 ph_pre 0 0 sg13_lv_nmos w=3.2u l=0.13u
-xload_pre_p vdd ph_pre vdd vdd sg13_lv_pmos w=2.2u l=0.13u
-xload_latch_clock_n 0 ph_latch 0 0 sg13_lv_nmos w=1u l=0.13u
-xload_latch_clock_p vdd ph_latch vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xload_in_n 0 clk_in_n 0 0 sg13_lv_nmos w=9.45u l=0.13u
-xload_in_p vdd clk_in_n vdd vdd sg13_lv_pmos w=9.45u l=0.13u
+* Port B's read_ctrl idles with its enable low. The second read decoder, the
+* replica and the 21 other input latches stand as gate widths, beside an
+* estimate of the clock wires.
+xcontrol_b ph_eval ph_pre ph_latch 0 0 cal_done act_b pren_b_n pref_b_n footn_b footf_b split_b latch_clk_b vdd 0
++ read_ctrl
+xload_eval_n 0 ph_eval 0 0 sg13_lv_nmos w=10.05u l=0.13u                  $ decoder 9.6 and replica 0.45 um
+xload_eval_p vdd ph_eval vdd vdd sg13_lv_pmos w=10.2u l=0.13u              $ decoder 9.6 and replica 0.6 um
+xload_pre_n 0 ph_pre 0 0 sg13_lv_nmos w=0.3u l=0.13u                      $ the replica
+xload_pre_p vdd ph_pre vdd vdd sg13_lv_pmos w=0.3u l=0.13u                $ the replica
+xload_in_n 0 clk_in_n 0 0 sg13_lv_nmos w=9.45u l=0.13u                    $ 21 latches of 0.45 um
+xload_in_p vdd clk_in_n vdd vdd sg13_lv_pmos w=9.45u l=0.13u              $ 21 latches of 0.45 um
 ceval ph_eval 0 30f
 cpre ph_pre 0 20f
 cph_latch ph_latch 0 20f
@@ -237,15 +239,24 @@ let result_passes = vector(20)
 let check_pass = vector(20)
 let check_peak = vector(20)
 
+* setup, hold
+let check_needed = vector(2)
+let check_needed[0] = 1
+let check_needed[1] = 1
+
 * RUNS
 * Stage 0 is a normal cycle. Stage 1 bisects each case to 25 ps, setup in
-* five steps inside 0.8 ns and hold in four inside 0.4 ns, and takes the safe
-* end of each bracket to pass. Stage 2 holds x on each case from the stated
-* setup to the stated hold, and runs through the falling edge, where the
+* five steps inside 0.8 ns and hold in three inside 0.2 ns, and takes the safe
+* end of each bracket to pass. The hold bracket ends just past the 0.1 ns
+* limit, so a longer hold shows as a failure. Stages 2 to 4 run every case at
+* the stated figures, the hold cases through the falling edge, where the
 * latches open again.
+* A case that sets a figure sits on a cliff where a few picoseconds of
+* numerical noise turn a pass into a fail, so when its check fails, its figure
+* moves one step to the safe side and its kind is checked again, at most twice.
 let stage = 0
-while stage lt 3
-  let searches = 1 + 9*(stage eq 1) + 4*(stage eq 2)
+while stage lt 5
+  let searches = 1 + 9*(stage gt 0)
   let search = 0
   while search lt searches
     let setup = search lt 5
@@ -268,8 +279,8 @@ while stage lt 3
       else
         let port_from[port_index] = x_code
         let port_to[port_index] = y_code
-        let last_pass[port_index] = 0.2e-9
-        let first_fail[port_index] = -0.2e-9
+        let last_pass[port_index] = 0.125e-9
+        let first_fail[port_index] = -0.075e-9
       end
       let port_back[port_index] = port_to[port_index]
       let port_return[port_index] = 100e-9
@@ -285,16 +296,20 @@ while stage lt 3
         let port_offset[port_index] = -1e-9
         let port_return[port_index] = 1e-9
       end
-      if stage eq 2
-        let port_back[port_index] = y_code
-        let port_offset[port_index] = -setup_ns*1e-9 - result_shift[slot]
-        let port_return[port_index] = hold_ns*1e-9 - result_shift[slot + 10]
+      if stage ge 2
+        let port_offset[port_index] = hold_ns*1e-9 - result_shift[slot]
+        if setup
+          let port_offset[port_index] = -setup_ns*1e-9 - result_shift[slot]
+        end
       end
       let passes[port_index] = 0
       let port_index = port_index + 1
     end
 
-    let attempts = 1 + (3 + setup)*(stage eq 1)
+    let attempts = 1 + (2 + 2*setup)*(stage eq 1)
+    if stage ge 2
+      let attempts = check_needed[1 - setup]
+    end
     let attempt = 0
     while attempt lt attempts
       if stage eq 1
@@ -306,14 +321,15 @@ while stage lt 3
       end
 
       * edge and steps
-      * The edge is placed so that the earliest step comes 150 ps into the run,
-      * and the run ends once the late step and the wordlines have settled.
+      * The edge is placed so that the earliest step comes 150 ps into the run.
+      * Short runs end 1 ns after the edge, and the selected wordline has to
+      * reach vdd/2 by then, so an enable late enough to delay it that far fails.
       let t_edge = 0.15e-9 + max(0, -min(port_offset[0], port_offset[1]))
-      let t_stop = t_edge + max(1e-9, max(port_offset[0], port_offset[1]) + 0.4e-9)
+      let t_stop = t_edge + 1e-9
       if stage eq 0
         let t_stop = t_edge + 7e-9
       end
-      if stage eq 2
+      if (stage ge 2) & (setup eq 0)
         let t_stop = t_edge + 6.2e-9
       end
       let t_a = t_edge - 50e-12
@@ -337,11 +353,7 @@ while stage lt 3
         end
         let port_index = port_index + 1
       end
-      if stage eq 0
-        tran 5p $&t_stop 0 20p
-      else
-        tran 5p $&t_stop 0 50p
-      end
+      tran 5p $&t_stop 0 50p
       let runs = runs + 1
       meas tran t_clk when v(clk)=$&vhalf rise=1
 
@@ -436,11 +448,9 @@ while stage lt 3
           end
           let result_shift[slot] = port_arrival[port_index] - port_offset[port_index]
         end
-        if stage eq 2
+        if stage ge 2
           let check_pass[slot] = port_pass[port_index]
           let check_peak[slot] = port_peak[port_index]
-          let check_pass[slot + 10] = port_pass[port_index]
-          let check_peak[slot + 10] = port_peak[port_index]
         end
         let port_index = port_index + 1
       end
@@ -459,27 +469,44 @@ while stage lt 3
     let search = search + 1
   end
 
-  * stated figures
-  if stage eq 1
-    let setup_ns = -10
-    let hold_ns = -10
+  * failed checks
+  if (stage ge 2) & (stage lt 4)
+    let check_needed[0] = 0
+    let check_needed[1] = 0
     let slot = 0
     while slot lt 20
-      if slot lt 10
-        let setup_ns = max(setup_ns, -result_arrival[slot]*1e9)
-      else
-        let hold_ns = max(hold_ns, result_arrival[slot]*1e9)
+      if check_pass[slot] eq 0
+        if (slot lt 10) & (-result_arrival[slot]*1e9 gt setup_ns - 1e-6)
+          let result_arrival[slot] = result_arrival[slot] - 25e-12
+          let check_needed[0] = 1
+        end
+        if (slot ge 10) & (result_arrival[slot]*1e9 gt hold_ns - 1e-6)
+          let result_arrival[slot] = result_arrival[slot] + 25e-12
+          let check_needed[1] = 1
+        end
       end
       let slot = slot + 1
     end
+  end
+
+  * stated figures
+  let setup_ns = -10
+  let hold_ns = -10
+  let slot = 0
+  while slot lt 20
+    if slot lt 10
+      let setup_ns = max(setup_ns, -result_arrival[slot]*1e9)
+    else
+      let hold_ns = max(hold_ns, result_arrival[slot]*1e9)
+    end
+    let slot = slot + 1
   end
   let stage = stage + 1
 end
 
 * RESULTS
 * A search whose every step failed reports its untried safe end, and the
-* check at the stated figures then fails with it. Both searches of a case
-* share its check.
+* check at the stated figure then fails with it.
 let slot = 0
 while slot lt 20
   let search = floor(slot/2)
@@ -503,7 +530,6 @@ while slot lt 20
   end
   let from_address = code_from - 16*floor(code_from/16)
   let to_address = code_to - 16*floor(code_to/16)
-  let figure = floor(figure*1000 + 0.5)/1000
   let peak = floor(check_peak[slot]*1000 + 0.5)
   if code_from lt 16
     set change = "enable rises at address $&to_address"
@@ -518,15 +544,22 @@ while slot lt 20
     set verdict = passes
   else
     set verdict = fails
-    let errors = errors + (slot lt 10)
+    let errors = errors + 1
   end
   if result_passes[slot] eq 0
     set verdict = "$verdict, no step passed"
   end
-  if result_passes[slot] eq 4 + setup
+  if result_passes[slot] eq 3 + 2*setup
     set verdict = "$verdict, every step passed"
   end
-  echo "inputs: $port $kind, $change: $&figure ns, $&peak mV at the stated figures, $verdict"
+  if (setup eq 1) & (figure gt setup_ns - 1e-6)
+    set verdict = "$verdict, sets setup_ns"
+  end
+  if (setup eq 0) & (figure gt hold_ns - 1e-6)
+    set verdict = "$verdict, sets hold_ns"
+  end
+  let figure = floor(figure*1000 + 0.5)/1000
+  echo "inputs: $port $kind, $change: $&figure ns, $&peak mV at the stated figure, $verdict"
   let glitch_mv = max(glitch_mv, check_peak[slot]*1e3)
   let slot = slot + 1
 end
