@@ -1,6 +1,6 @@
 .subckt read_ctrl ph_eval ph_pre ph_latch en far cal_done act pren_n pref_n footn footf split latch_clk vdd vss
 
-* Every line idles low in standby, so each output pull-up is off and uses 0.3u length to cut its leakage.
+* Every line idles low in standby, so each output pull-up is off and uses a long channel to cut its leakage.
 
 * PORT ACTIVE
 XMP1 act_b en vdd vdd sg13_lv_pmos w=0.3u l=0.13u             $ minimum ratio
@@ -15,19 +15,19 @@ XMN4 far_b far vss vss sg13_lv_nmos w=0.15u l=0.13u           $ one gate
 * NEAR PRECHARGE
 XMP5 pren_b ph_pre vdd vdd sg13_lv_pmos w=1.2u l=0.13u        $ parallel pull-up, on in standby
 XMP6 pren_b act vdd vdd sg13_lv_pmos w=1.2u l=0.13u           $ parallel pull-up, on in standby
-XMN5 pren_b ph_pre pren_s vss sg13_lv_nmos w=1u l=0.13u       $ two in series, fast release
-XMN6 pren_s act vss vss sg13_lv_nmos w=1u l=0.13u             $ two in series, fast release
-XMP7 pren_n pren_b vdd vdd sg13_lv_pmos w=4u l=0.3u           $ 16 precharge gates and wire
+XMN5 pren_b ph_pre pren_s vss sg13_lv_nmos w=1.5u l=0.13u     $ two in series, fast release
+XMN6 pren_s act vss vss sg13_lv_nmos w=1.5u l=0.13u           $ two in series, fast release
+XMP7 pren_n pren_b vdd vdd sg13_lv_pmos w=6u l=0.2u           $ 16 precharge gates and wire, off before the wordline rises
 XMN7 pren_n pren_b vss vss sg13_lv_nmos w=1u l=0.13u          $ precharge start is not critical
 
 * FAR PRECHARGE
 XMP8 pref_b ph_pre vdd vdd sg13_lv_pmos w=1.2u l=0.13u        $ parallel pull-up, on in standby
 XMP9 pref_b act vdd vdd sg13_lv_pmos w=1.2u l=0.13u           $ parallel pull-up, on in standby
 XMP10 pref_b far vdd vdd sg13_lv_pmos w=1.2u l=0.13u          $ parallel pull-up, on in standby
-XMN8 pref_b ph_pre pref_s1 vss sg13_lv_nmos w=1.2u l=0.13u    $ three in series, fast release
-XMN9 pref_s1 act pref_s2 vss sg13_lv_nmos w=1.2u l=0.13u      $ three in series, fast release
-XMN10 pref_s2 far vss vss sg13_lv_nmos w=1.2u l=0.13u         $ three in series, fast release
-XMP11 pref_n pref_b vdd vdd sg13_lv_pmos w=4u l=0.3u          $ 16 precharge gates and wire
+XMN8 pref_b ph_pre pref_s1 vss sg13_lv_nmos w=1.8u l=0.13u    $ three in series, fast release
+XMN9 pref_s1 act pref_s2 vss sg13_lv_nmos w=1.8u l=0.13u      $ three in series, fast release
+XMN10 pref_s2 far vss vss sg13_lv_nmos w=1.8u l=0.13u         $ three in series, fast release
+XMP11 pref_n pref_b vdd vdd sg13_lv_pmos w=6u l=0.2u          $ 16 precharge gates and wire, off before the wordline rises
 XMN11 pref_n pref_b vss vss sg13_lv_nmos w=1u l=0.13u         $ precharge start is not critical
 
 * NEAR FOOT
