@@ -184,7 +184,9 @@ cw_kn2 kn2 0 16f
 .control
 set num_threads=1
 save v(clk) v(cal_done) v(keeper_code0) v(keeper_code1) v(keeper_code2) v(xcol.fara) v(xreplica.bitline) v(ramp) v(trip_sensed)
-tran 50p 9.6u 0 50n
+* The cells start from their .ic states and every other node from 0 V with the supply up, under reset.
+* The decoders' switched driver supplies float in standby, which leaves the operating point marginal.
+tran 50p 9.6u 0 50n uic
 
 set numdgt=12
 set wr_singlescale

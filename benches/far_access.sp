@@ -163,10 +163,25 @@ cw_kn2 kn2 0 16f
 
 .ic v(xcol.xfar.xcell15.q)={vdd} v(xcol.xfar.xcell15.qb)=0 v(xcol.xfar.xcell14.q)=0 v(xcol.xfar.xcell14.qb)={vdd}
 .ic v(xcol.xnear.xcell3.q)={vdd} v(xcol.xnear.xcell3.qb)=0 v(xcol.xnear.xcell2.q)=0 v(xcol.xnear.xcell2.qb)={vdd}
+* The other cells hold ones, the worst leakage for the zeros that are read.
+.ic v(xcol.xnear.xcell0.q)={vdd} v(xcol.xnear.xcell0.qb)=0
+.ic v(xcol.xnear.xcell1.q)={vdd} v(xcol.xnear.xcell1.qb)=0
+.ic v(xcol.xfar.xcell4.q)={vdd} v(xcol.xfar.xcell4.qb)=0
+.ic v(xcol.xfar.xcell5.q)={vdd} v(xcol.xfar.xcell5.qb)=0
+.ic v(xcol.xfar.xcell6.q)={vdd} v(xcol.xfar.xcell6.qb)=0
+.ic v(xcol.xfar.xcell7.q)={vdd} v(xcol.xfar.xcell7.qb)=0
+.ic v(xcol.xfar.xcell8.q)={vdd} v(xcol.xfar.xcell8.qb)=0
+.ic v(xcol.xfar.xcell9.q)={vdd} v(xcol.xfar.xcell9.qb)=0
+.ic v(xcol.xfar.xcell10.q)={vdd} v(xcol.xfar.xcell10.qb)=0
+.ic v(xcol.xfar.xcell11.q)={vdd} v(xcol.xfar.xcell11.qb)=0
+.ic v(xcol.xfar.xcell12.q)={vdd} v(xcol.xfar.xcell12.qb)=0
+.ic v(xcol.xfar.xcell13.q)={vdd} v(xcol.xfar.xcell13.qb)=0
 
 .control
 set num_threads=1
-tran 20p 9.06u 0 50n
+* The cells start from their .ic states and every other node from 0 V with the supply up, under reset.
+* The decoders' switched driver supplies float in standby, which leaves the operating point marginal.
+tran 20p 9.06u 0 50n uic
 
 let half = v(vdd)[0] / 2
 

@@ -24,29 +24,30 @@ Findings
      - high
      - A fixed keeper leg is always on (code n turns on n + 1 units), so droop settles where leakage
        meets keeper current at every code.
-     - droop at ss_cold and sf_cold. Not yet run at those corners. At tt (schematic, droop bench)
-       the far node droops DROOP_TT mV at code 0.
+     - droop at ss_cold and sf_cold. Holds: the far node droops 0.41 mV at ss_cold and 0.36 mV at
+       sf_cold at code 0, and under 1 mV at every corner (schematic, droop bench).
    * - R2
      - The trip margin T of a mildly skewed sense inverter is 0.43 to 0.49 V, so T/3 is near the
        150 mV limit before mismatch.
      - high
      - Strongly skewed sense inverter (PMOS 2 um, NMOS 0.15/1 um). T must be at most 0.34 V (B2).
-     - droop and calibration print trip_margin_mv. Open: TRIP_TT mV at tt (droop bench). See B2.
+     - droop and calibration print trip_margin_mv. Open: T is 436 to 495 mV across the five corners
+       (schematic, droop bench). See B2.
    * - R3
      - An adc_bridge with in_low below in_high passes an unknown state, which Icarus takes as a
        second rising edge, so the search can step twice in one clock.
      - medium
      - Every bridge into the logic has in_low equal to in_high at vdd/2.
      - calibration prints edge_errors, the logic's edge count less the bench's clock count. 0 at
-       tt and at ss_cold (calibration bench).
+       every corner (schematic, calibration bench).
    * - R4
      - A replica_fail latch transparent in the high phase races the logic's rising-edge sample and
        powers up unknown.
      - medium
      - A falling-edge flop captures the sense output before precharge and holds it for the next
        cycle. replica_fail is forced high while replica_en is low.
-     - calibration at every corner: cal_code and code_error 0 at tt and ss_cold. The run with the
-       synthesised logic in place of d_cosim is not yet built.
+     - calibration at every corner: code 0 and code_error 0 at all five corners (schematic). The
+       run with the synthesised logic in place of d_cosim is not yet built.
    * - R5
      - If code 7 fails, cal_done was undefined, and the sweep had no answer when no code holds.
      - medium
@@ -87,12 +88,14 @@ Findings
      - high
      - Each far node carries a MOS capacitor (0.5/0.8 um) so that its capacitance is at least the
        replica node's.
-     - droop prints replica_droop_mv and droop_ratio. RATIO_TT at tt.
+     - droop prints replica_droop_mv and droop_ratio. Open at the cold corners: 0.38 at tt, 0.42 at
+       ss_cold and 0.40 at sf_cold, where both droops are under 1.1 mV. 0.18 at ff_hot and 0.23 at
+       fs_hot (schematic, droop bench).
    * - B2
      - The worst of 20 mismatch samples lies 1.87 sigma out, 163 mV at T = 0.38 V.
      - high
      - T at most 0.34 V at every corner.
-     - droop_mismatch at tt and fs_hot. Open: T is TRIP_TT mV at tt. A sense inverter with the NMOS
+     - droop_mismatch at tt and fs_hot. Open: T is 436 to 495 mV. A sense inverter with the NMOS
        at 0.15/4 um and the PMOS at 4 um still gives about 460 mV at ss_cold, because |Vtp| alone
        is most of T. The keeper is strong enough that droop stays at a few millivolts, so the droop
        rows do not rest on T.

@@ -3,15 +3,15 @@
 * INPUT BUFFER
 XMP1 clk_b clk vdd vdd sg13_lv_pmos w=3u l=0.13u         $ small load on the clk pin
 XMN1 clk_b clk vss vss sg13_lv_nmos w=1.5u l=0.13u         $ half the PMOS width
-XMP2 clk_buf clk_b vdd vdd sg13_lv_pmos w=4u l=0.13u     $ drives four branches
-XMN2 clk_buf clk_b vss vss sg13_lv_nmos w=2u l=0.13u     $ half the PMOS width
+XMP2 clk_buf clk_b vdd vdd sg13_lv_pmos w=4.7u l=0.15u   $ drives four branches, long to cut leakage
+XMN2 clk_buf clk_b vss vss sg13_lv_nmos w=2u l=0.13u     $ ends the phases
 
 * EVALUATE PHASE
 XMP3 eval_b clk_buf vdd vdd sg13_lv_pmos w=3u l=0.13u    $ fan-out three into the drivers
-XMN3 eval_b clk_buf vss vss sg13_lv_nmos w=1.5u l=0.13u  $ half the PMOS width
-XMP4 ph_eval eval_b vdd vdd sg13_lv_pmos w=8u l=0.13u    $ two decoders, two read_ctrl, replica and wire
+XMN3 eval_b clk_buf vss vss sg13_lv_nmos w=2u l=0.13u    $ pulls the long ph_eval driver gate
+XMP4 ph_eval eval_b vdd vdd sg13_lv_pmos w=11u l=0.18u   $ two decoders, two read_ctrl, replica and wire, long to cut leakage
 XMN4 ph_eval eval_b vss vss sg13_lv_nmos w=4u l=0.13u    $ fast fall ends the wordlines
-XMP5 ph_latch eval_b vdd vdd sg13_lv_pmos w=2u l=0.13u   $ two read_ctrl gates and wire
+XMP5 ph_latch eval_b vdd vdd sg13_lv_pmos w=2.4u l=0.2u  $ two read_ctrl gates and wire, long to cut leakage
 XMN5 ph_latch eval_b vss vss sg13_lv_nmos w=1u l=0.13u   $ falls with ph_eval
 
 * INPUT LATCH CLOCK
@@ -29,20 +29,26 @@ XMN8 clk_b_late pre_delay vss vss sg13_lv_nmos w=0.3u l=0.13u    $ restores the 
 * PRECHARGE PHASE
 * ph_pre is clk or its delayed copy, so it rises two stages ahead of ph_eval
 * and falls a delay line after it.
-XMP10 ph_pre clk_b vdd vdd sg13_lv_pmos w=6u l=0.13u        $ two read_ctrl, replica and wire
-XMP11 ph_pre clk_b_late vdd vdd sg13_lv_pmos w=6u l=0.13u   $ same as the other leg
+XMP10 ph_pre clk_b vdd vdd sg13_lv_pmos w=7u l=0.15u        $ two read_ctrl, replica and wire
+XMP11 ph_pre clk_b_late vdd vdd sg13_lv_pmos w=6u l=0.15u   $ completes the rise on slow corners, long to cut leakage
 XMN10 ph_pre clk_b pre_stack vss sg13_lv_nmos w=5u l=0.13u  $ series pair, twice the inverter width
 XMN11 pre_stack clk_b_late vss vss sg13_lv_nmos w=5u l=0.13u $ series pair, twice the inverter width
 
 * WRITE PULSE DELAY
+* The stages that are off in standby pull down through three shorter devices
+* in series instead of one long one, because a long NMOS leaks more here.
 XMP12 write_delay_a clk_b_late vdd vdd sg13_lv_pmos w=0.3u l=1u $ sets the pulse width
 XMN12 write_delay_a clk_b_late vss vss sg13_lv_nmos w=0.15u l=1u $ sets the pulse width
 XMP13 write_delay_b write_delay_a vdd vdd sg13_lv_pmos w=0.3u l=1u $ sets the pulse width
-XMN13 write_delay_b write_delay_a vss vss sg13_lv_nmos w=0.15u l=1u $ sets the pulse width
+XMN13 write_delay_b write_delay_a write_delay_b_1 vss sg13_lv_nmos w=0.15u l=0.25u $ three in series set the pulse width
+XMN13a write_delay_b_1 write_delay_a write_delay_b_2 vss sg13_lv_nmos w=0.15u l=0.25u $ three in series set the pulse width
+XMN13b write_delay_b_2 write_delay_a vss vss sg13_lv_nmos w=0.15u l=0.25u $ three in series set the pulse width
 XMP14 write_delay_c write_delay_b vdd vdd sg13_lv_pmos w=0.3u l=1u $ sets the pulse width
 XMN14 write_delay_c write_delay_b vss vss sg13_lv_nmos w=0.15u l=1u $ sets the pulse width
 XMP15 clk_b_end write_delay_c vdd vdd sg13_lv_pmos w=0.3u l=1u $ sets the pulse width
-XMN15 clk_b_end write_delay_c vss vss sg13_lv_nmos w=0.15u l=1u $ sets the pulse width
+XMN15 clk_b_end write_delay_c clk_b_end_1 vss sg13_lv_nmos w=0.15u l=0.25u $ three in series set the pulse width
+XMN15a clk_b_end_1 write_delay_c clk_b_end_2 vss sg13_lv_nmos w=0.15u l=0.25u $ three in series set the pulse width
+XMN15b clk_b_end_2 write_delay_c vss vss sg13_lv_nmos w=0.15u l=0.25u $ three in series set the pulse width
 
 * WRITE PULSE
 * Gating with clk_buf ends the pulse at the falling edge at the latest.
@@ -50,7 +56,7 @@ XMP16 write_b clk_buf vdd vdd sg13_lv_pmos w=1u l=0.13u     $ drives the pulse i
 XMP17 write_b clk_b_end vdd vdd sg13_lv_pmos w=1u l=0.13u   $ drives the pulse inverter
 XMN16 write_b clk_buf write_stack vss sg13_lv_nmos w=1u l=0.13u $ series pair
 XMN17 write_stack clk_b_end vss vss sg13_lv_nmos w=1u l=0.13u   $ series pair
-XMP18 wpulse write_b vdd vdd sg13_lv_pmos w=4u l=0.13u      $ write decoder phase input and wire
+XMP18 wpulse write_b vdd vdd sg13_lv_pmos w=5u l=0.2u       $ write decoder phase input and wire, long to cut leakage
 XMN18 wpulse write_b vss vss sg13_lv_nmos w=2u l=0.13u      $ half the PMOS width
 
 .ends

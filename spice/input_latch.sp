@@ -9,7 +9,7 @@ XMP2 d_late d_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u         $ long, slows the dat
 XMN2 d_late d_b vss vss sg13_lv_nmos w=0.15u l=0.5u        $ long, slows the data
 
 * LOCAL CLOCK
-XMP3 clk_p clk_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u       $ drives two gates
+XMP3 clk_p clk_n vdd vdd sg13_lv_pmos w=0.45u l=0.3u       $ drives two gates, long to cut leakage
 XMN3 clk_p clk_n vss vss sg13_lv_nmos w=0.15u l=0.13u      $ drives two gates
 
 * INPUT STAGE
@@ -25,7 +25,7 @@ XMN6 store clk_p fb_n vss sg13_lv_nmos w=0.15u l=0.13u     $ clocked, so minimum
 XMN7 fb_n q vss vss sg13_lv_nmos w=0.15u l=0.13u           $ clocked, so minimum
 
 * OUTPUT
-XMP8 q store vdd vdd sg13_lv_pmos w=0.8u l=0.13u           $ decoder or read_ctrl input and wire
+XMP8 q store vdd vdd sg13_lv_pmos w=1.5u l=0.3u            $ decoder or read_ctrl input and wire, long to cut leakage
 XMN8 q store vss vss sg13_lv_nmos w=0.4u l=0.13u           $ half the PMOS width
 
 .ends
