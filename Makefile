@@ -6,7 +6,7 @@ PYTHON ?= python3
 BENCHES := macro far_access droop calibration standby inputs
 STIMULUS := $(foreach p,0 1 2 3 4,benches/stim/macro_p$(p).sp) benches/stim/macro_ic.sp
 
-.PHONY: all test pytest signoff rtl stimulus levels $(BENCHES)
+.PHONY: all test pytest signoff inputs-corners rtl stimulus levels $(BENCHES)
 
 all: macro
 
@@ -39,4 +39,14 @@ signoff: rtl
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: pytest signoff
+# No locked row reads the inputs bench, so it runs here at every corner and fails its own run on a miss.
+CORNERS := tt,ss_cold,sf_cold,ff_hot,fs_hot
+
+inputs-corners: rtl
+	-$(SIGNOFF) sim $(CONFIG) inputs --corner $(CORNERS) --out build/inputs-corners
+	@for corner in $$(echo $(CORNERS) | tr , ' '); do \
+	  log=build/inputs-corners/spec/inputs/$$corner/run.log; \
+	  grep -q '^inputs check passed' $$log || { echo "inputs check failed at $$corner, see $$log"; exit 1; }; \
+	done
+
+test: pytest inputs-corners signoff

@@ -173,6 +173,10 @@ if search_failures = 0
   echo "cal_clocks = $&cal_clocks"
   echo "cal_code = $&cal_code"
   echo "edge_errors = $&edge_errors"
+  if edge_errors ne 0
+    echo "error: the logic took $&logic_edges clock edges against $&cal_clocks clocks"
+    quit 1
+  end
 end
 if sweep_failures = 0
   echo "sweep_code = $&sweep_code"

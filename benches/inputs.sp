@@ -576,5 +576,13 @@ echo "wpulse_lead_ns = $&wpulse_lead_ns"
 echo "release_lead_ns = $&release_lead_ns"
 echo "precharge_lag_ns = $&precharge_lag_ns"
 echo "transients = $&runs"
+
+* CHECK
+* No locked row reads this bench, so it fails its own run when a case or the hold time is out.
+if (errors gt 0) | (hold_ns gt 0.1)
+  echo "inputs check failed: $&errors capture errors, hold $&hold_ns ns against 0.1 ns"
+  quit 1
+end
+echo "inputs check passed"
 .endc
 .end

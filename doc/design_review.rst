@@ -31,7 +31,7 @@ Findings
        150 mV limit before mismatch.
      - high
      - Strongly skewed sense inverter (PMOS 2 um, NMOS 0.15/1 um). T must be at most 0.34 V (B2).
-     - droop and calibration print trip_margin_mv. Open: T is 436 to 495 mV across the five corners
+     - droop and calibration print trip_margin_mv. Open: T is 437 to 493 mV across the five corners
        (schematic, droop bench). See B2.
    * - R3
      - An adc_bridge with in_low below in_high passes an unknown state, which Icarus takes as a
@@ -80,7 +80,7 @@ Findings
      - medium
      - The latch's data path is delayed to match, setup and hold are measured, and the benches
        launch inputs 1 ns after the edge.
-     - inputs prints hold_ns (goal at most 0.1 ns). HOLD_TT. The macro case that launches inputs at
+     - inputs prints hold_ns (goal at most 0.1 ns). Hold is at most 0 ns at every corner (schematic, inputs bench). The macro case that launches inputs at
        the edge plus the stated hold is not yet built.
    * - B1
      - The far node settles faster than the replica node, so early in the evaluate real droop is
@@ -88,14 +88,14 @@ Findings
      - high
      - Each far node carries a MOS capacitor (0.5/0.8 um) so that its capacitance is at least the
        replica node's.
-     - droop prints replica_droop_mv and droop_ratio. Open at the cold corners: 0.38 at tt, 0.42 at
-       ss_cold and 0.40 at sf_cold, where both droops are under 1.1 mV. 0.18 at ff_hot and 0.23 at
+     - droop prints replica_droop_mv and droop_ratio. Open at the cold corners: 0.38 at tt, 0.43 at
+       ss_cold and 0.41 at sf_cold, where both droops are under 1.1 mV. 0.18 at ff_hot and 0.22 at
        fs_hot (schematic, droop bench).
    * - B2
      - The worst of 20 mismatch samples lies 1.87 sigma out, 163 mV at T = 0.38 V.
      - high
      - T at most 0.34 V at every corner.
-     - droop_mismatch at tt and fs_hot. Open: T is 436 to 495 mV. A sense inverter with the NMOS
+     - droop_mismatch at tt and fs_hot. Open: T is 437 to 493 mV. A sense inverter with the NMOS
        at 0.15/4 um and the PMOS at 4 um still gives about 460 mV at ss_cold, because |Vtp| alone
        is most of T. The keeper is strong enough that droop stays at a few millivolts, so the droop
        rows do not rest on T.
@@ -105,7 +105,8 @@ Findings
      - medium
      - Every transient gives TSTEP and TMAX. The macro uses KLU, xtrtol=7 and starts from its
        initial conditions without an operating point.
-     - CPU time of one macro run and of CI, in the README. MACRO_CPU.
+     - CPU time of one macro run and of CI, in the README. Open: one macro run took 8.0 to 9.5
+       CPU minutes at tt with other runs sharing the machine.
    * - S1
      - A late address can write or read the wrong register. w_addr changes from 7 to 8 just before
        the edge. The latch captures 8, but the predecoders still select 7 (or a mix such as 0 or 15)
@@ -115,4 +116,5 @@ Findings
      - Setup is the latest arrival at which the latch captures the new value and no unselected read
        or write wordline rises above vdd/4. The inputs bench measures it on both decoders, with
        multi-bit changes (7 to 8 and back, 0 to 15) and with enables that fall and rise late.
-     - inputs at the slow corners. SETUP_TT.
+     - inputs at every corner, in make test. Setup is 0.43 ns at tt and 0.63 ns at ss_cold, and no
+       case fails at its stated figure (schematic, inputs bench). Fixed.

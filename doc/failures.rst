@@ -34,31 +34,94 @@ Standby current at ff_hot
 -------------------------
 
 The standby bench gave 2.30 uA at ff_hot against the 1 uA limit. An operating point of each block
-at ff_hot with standby biases (clock low, ports disabled, inputs low) gives 2.11 uA in all:
+at ff_hot with standby biases (clock low, ports disabled, inputs low) gave 2.11 uA in all:
 
 .. list-table::
    :header-rows: 1
 
    * - Blocks
-     - Leakage (uA)
+     - First cut (uA)
+     - Now (uA)
    * - three decoders, mainly the 48 wordline driver PMOS
      - 0.55
+     - 0.12
    * - 32 read_out, mainly the 2 um sense PMOS and the output driver
      - 0.44
+     - 0.14
    * - 16 far segments, 12 bitcells and a keeper bank each
+     - 0.35
      - 0.35
    * - 31 input latches
      - 0.22
+     - 0.10
    * - two read_ctrl
      - 0.19
+     - 0.04
    * - clock_gen
      - 0.15
+     - 0.08
    * - 16 write drivers
      - 0.11
+     - 0.05
    * - 16 near segments
+     - 0.07
      - 0.07
    * - replica and code_buffer
      - 0.04
+     - 0.04
 
-Not fixed yet. Far access is 0.91 ns at tt against a 4.0 ns limit, so the periphery can trade speed
-for leakage with narrower drivers and longer PMOS channels. The row stays in signoff/pending.
+Every periphery device that is off in standby was given a longer channel (PMOS leakage at
+l = 0.3 um is about an eighth of that at 0.13 um per micron), a stack, or a narrower width, and the
+wordline drivers of each decoder take their supply through one header PMOS that is off while the
+decoder is disabled. NMOS leakage in this kit rises with channel length, so the long NMOS delay
+devices became stacks of short ones. Far access at tt went from 0.91 to 1.25 ns, and setup at
+ss_cold from 0.48 to 0.63 ns. The standby bench now gives 1.20 uA, still above the limit, so the row
+stays in signoff/pending. The bitcells and far segments are most of what is left.
+
+Precharge released after the wordline
+-------------------------------------
+
+Lengthening the read_ctrl precharge pull-ups to 0.3 um for leakage made the precharge release
+late. The inputs bench showed the read wordline starting to rise up to 50 ps before pren_n and
+pref_n were off (release_lead_ns of -0.050 at ff_hot and -0.024 at tt), where it had led by 0.1 ns.
+
+Fix: those two pull-ups are 6 um at 0.2 um length, and the NAND stacks that drive them are wider.
+The lead is now +0.057 ns at ff_hot.
+
+Marginal operating point with switched decoder supplies
+-------------------------------------------------------
+
+The decoder's header PMOS leaves the drivers' supply node nearly floating while the decoder is
+disabled. With a header of 8 um at 0.13 um, the far_access bench found no operating point at
+ss_cold, and swapping unrelated blocks changed the result.
+
+Fix: the far_access and droop benches start from initial conditions (uic) under reset, as the macro
+and standby benches do, and far_access now gives every cell a stated state.
+
+Input bench lost its search state
+---------------------------------
+
+The first inputs bench failed four of its cases at the stated figures and printed no setup or
+hold. Its search variables did not survive from one transient to the next, so every case after the
+first compared against missing vectors.
+
+Fix: the bench was rewritten to keep its state in vectors of the constant plot, to run the read and
+write ports side by side, and to check each case again at the stated figures.
+
+Writes fail at ss_cold
+----------------------
+
+The macro bench reads 36 wrong bits at ss_cold with the walking one (pattern 1) and 2 with the
+checkerboard (pattern 0). The all-zero pattern and every other corner read clean. In the walking
+one, the writes of registers 0 to 2 hold, but the write of register 3 in cycle 3 leaves four
+columns (1, 8, 10 and 13) at their power-up ones, and register 2, read correctly in cycle 3, reads
+those same ones in cycle 4. Register 4, written in cycle 4, keeps its power-up ones in eight
+columns.
+
+The cause is not yet found. The pattern of register 2 taking register 3's contents points at two
+write wordlines open at once, or at a write driver too weak at ss_cold to overcome a cell that a
+second wordline also loads. The write driver and the write decoder were both changed for standby
+leakage in this work, and the write wordline now rises about 80 ps later at ss_cold. An earlier
+ss_cold run, with the first-cut write driver and decoder, also read wrong bits (4 with pattern 1
+and 5 with pattern 2), but other blocks were being edited while it ran, so it is no clean
+reference. The function row stays in signoff/pending with these figures.

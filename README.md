@@ -38,7 +38,64 @@ with Icarus.
 Figures are from the schematic, taken by `signoff sim signoff/mbak.toml BENCH --corner CORNER`
 on the bench named in the table. No figure comes from an extracted layout or from the model yet.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corner | Source | Run | Status |
+|---|---|---|---|---|---|---|
+| function_tt | 0 bit errors | 0 (patterns 0, 1, 2) | tt | schematic | macro | met |
+| function | 0 bit errors, every corner | 36 (pattern 1), 2 (pattern 0) | ss_cold | schematic | macro | **unmet**, clean at the other four corners |
+| invariants | 0 events | 0 | all five | schematic | macro | met |
+| far_access | 4.0 ns, extracted | 1.87 ns (1.25 at tt) | ss_cold | schematic | far_access | met on the schematic, open until the far segment is drawn |
+| near_energy | 1.5 pJ, extracted | 0.667 pJ | tt | schematic | macro pattern 4 | met on the schematic, open until the far segment is drawn |
+| near_energy_stretch | 0.8 pJ | 0.667 pJ | tt | schematic | macro pattern 4 | met on the schematic (stretch) |
+| power | 1.0 mW | 0.480 mW | tt | schematic | macro pattern 3 | met |
+| standby | 1 uA | 1.20 uA | ff_hot | schematic, logic in d_cosim | standby | **unmet** |
+| standby_stretch | 0.5 uA | 1.20 uA | ff_hot | schematic | standby | **unmet** (stretch) |
+| droop | 150 mV | 0.99 mV | ff_hot | schematic | droop | met |
+| droop_mismatch | 150 mV, 20 samples | 0.52 mV | fs_hot, sample 19 | schematic | droop | met |
+| cal_time | 16 clocks | 4 clocks | all five | schematic | calibration | met |
+| cal_code | 0 codes | 0 | all five | schematic | calibration | met |
+| model_agreement | 15% | none | tt | model | none | **not built** |
+| logic_bench | 0 failures | none | tt | logic | none | **not built** |
+| logic_reset | 0 unknown outputs | none | tt | logic | none | **not built** |
+| flow_violations | 0 | none | tt | flow | none | **not built** |
+| flow_setup | slack at least 0 | none | tt | flow | none | **not built** |
+| flow_hold | slack at least 0 | none | tt | flow | none | **not built** |
+| far_segment_area | reported (stretch) | none | | layout | none | **not drawn** |
+
+Idle clock energy (clock running, both ports disabled, no write) is 0.775 pJ a cycle at tt, from
+the same run as near_energy. Far access at the other corners is 0.94 ns (ff_hot), 1.09 ns (fs_hot)
+and 1.57 ns (sf_cold). Calibration ends at code 0 in 4 clocks at every corner, and the exhaustive
+sweep agrees. Every run above is a `signoff run signoff/mbak.toml` of this tree.
+
+### Input timing
+
+Setup is the latest arrival at which the latch captures the new value and no unselected read or
+write wordline rises above vdd/4. The inputs bench searches it for address changes 7 to 8, 8 to 7
+and 0 to 15 and for enables that fall and rise, on a read and on the write decoder.
+
+| Corner | Setup (ns) | Hold (ns) | Largest unselected wordline (mV) | Write pulse ends before the falling edge (ns) |
+|---|---|---|---|---|
+| tt | 0.43 | -0.05 | 94 | 2.20 |
+| ss_cold | 0.63 | -0.05 | 225 | 1.39 |
+| sf_cold | 0.45 | -0.03 | 192 | 1.87 |
+| ff_hot | 0.30 | -0.03 | 204 | 2.53 |
+| fs_hot | 0.40 | -0.05 | 134 | 2.30 |
+
+Every capture case holds at these figures (schematic, `make inputs-corners`). The datasheet states
+0.63 ns setup and 0 ns hold. signoff's goals bound only the figures of locked rows, and no locked
+row runs this bench, so the bench fails its own run on a capture error or a hold above 0.1 ns, and
+`make test` runs it at every corner.
+
+### Open design figures
+
+| Figure | Aim | Now | Run |
+|---|---|---|---|
+| sense trip margin T | 0.34 V at every corner | 0.437 to 0.493 V | droop, calibration |
+| real over replica droop | one third | 0.38 (tt), 0.43 (ss_cold), 0.41 (sf_cold) | droop |
+| macro run CPU time | 8 minutes | 8.0 to 9.5 minutes | macro |
+
+Both droops are under 6 mV at every corner, so the droop rows do not rest on T or on the ratio
+yet. The unmet rows and parts not built are listed in `signoff/pending`, which CI prints.
+
 
 ## Tools
 
@@ -50,7 +107,7 @@ RESULTS_TABLE
 
 ## Use
 
-    make          # the macro bench at tt, pattern 0
+    make          # the macro bench at tt, all five patterns
     make test     # the Python tests, then signoff run on every configuration in signoff/
 
 `make BENCH CORNER=ss_cold` runs one bench at one corner. `.ci/run` installs what CI needs, makes
@@ -59,4 +116,17 @@ runs `make test` and prints `signoff/pending`.
 
 ## Run time
 
-RUN_TIME
+CPU times were taken with `/usr/bin/time` on this 8-core machine.
+
+| Run | CPU time | Wall time | Command |
+|---|---|---|---|
+| one macro run at tt | 8.0 to 9.5 min | same | `signoff sim signoff/mbak.toml macro --corner tt --at pattern=0`, with other runs sharing the machine |
+| far_access, one corner | about 2 min | same | `signoff sim signoff/mbak.toml far_access --corner tt` |
+| droop, one corner or sample | about 1 min | same | `signoff sim signoff/mbak.toml droop --corner tt --samples 0` |
+| inputs, one corner | about 2 min | same | `signoff sim signoff/mbak.toml inputs --corner tt` |
+| whole sign-off | 244 min | 31 min | `signoff run signoff/mbak.toml` |
+| CI | CI_CPU | CI_WALL | `.ci/run` on a clean clone |
+
+The macro run stays above the 8 CPU minutes that were planned for it. It already uses KLU, starts
+from initial conditions without an operating point, and loosens the truncation error. Every
+transient gives its step and its largest step (50 ns) explicitly.
