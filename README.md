@@ -80,8 +80,8 @@ and 0 to 15 and for enables that fall and rise, on a read and on the write decod
 | ff_hot | 0.30 | -0.03 | 204 | 2.53 |
 | fs_hot | 0.40 | -0.05 | 134 | 2.30 |
 
-Every capture case holds at these figures (schematic, `make inputs-corners`). The datasheet states
-0.63 ns setup and 0 ns hold. signoff's goals bound only the figures of locked rows, and no locked
+Every capture case holds at these figures (schematic, `make inputs-corners`). The pin timing is
+therefore 0.63 ns setup and 0 ns hold. signoff's goals bound only the figures of locked rows, and no locked
 row runs this bench, so the bench fails its own run on a capture error or a hold above 0.1 ns, and
 `make test` runs it at every corner.
 
