@@ -35,8 +35,9 @@ with Icarus.
 
 ## Results
 
-Figures are from the schematic, taken by `signoff sim signoff/mbak.toml BENCH --corner CORNER`
-on the bench named in the table. No figure comes from an extracted layout or from the model yet.
+Every figure is from the schematic and was taken by one `signoff run signoff/mbak.toml` of this
+tree, on the bench named in the table. No figure comes from an extracted layout or from the model
+yet. The corner is where the worst figure lies.
 
 | Row | Limit | Figure | Corner | Source | Run | Status |
 |---|---|---|---|---|---|---|
@@ -64,7 +65,7 @@ on the bench named in the table. No figure comes from an extracted layout or fro
 Idle clock energy (clock running, both ports disabled, no write) is 0.775 pJ a cycle at tt, from
 the same run as near_energy. Far access at the other corners is 0.94 ns (ff_hot), 1.09 ns (fs_hot)
 and 1.57 ns (sf_cold). Calibration ends at code 0 in 4 clocks at every corner, and the exhaustive
-sweep agrees. Every run above is a `signoff run signoff/mbak.toml` of this tree.
+sweep agrees.
 
 ### Input timing
 
@@ -125,7 +126,7 @@ CPU times were taken with `/usr/bin/time` on this 8-core machine.
 | droop, one corner or sample | about 1 min | same | `signoff sim signoff/mbak.toml droop --corner tt --samples 0` |
 | inputs, one corner | about 2 min | same | `signoff sim signoff/mbak.toml inputs --corner tt` |
 | whole sign-off | 244 min | 31 min | `signoff run signoff/mbak.toml` |
-| CI | CI_CPU | CI_WALL | `.ci/run` on a clean clone |
+| CI | 245 min | 32 min | `.ci/run` on a clean clone, ending in SIGNOFF OPEN |
 
 The macro run stays above the 8 CPU minutes that were planned for it. It already uses KLU, starts
 from initial conditions without an operating point, and loosens the truncation error. Every
