@@ -3,7 +3,7 @@ CONFIG := signoff/mbak.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-BENCHES := macro far_access droop calibration standby inputs
+BENCHES := macro far_access droop calibration standby inputs leakage
 STIMULUS := $(foreach p,0 1 2 3 4,benches/stim/macro_p$(p).sp) benches/stim/macro_ic.sp
 
 .PHONY: all test pytest signoff inputs-corners rtl stimulus levels $(BENCHES)

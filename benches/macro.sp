@@ -80,7 +80,6 @@ cl_keeper_code2 keeper_code2 0 10f
 .include $ROOT/benches/stim/macro_ic.sp
 .csparam pattern_number = {pattern}
 
-
 * SOLVER
 * KLU, a looser truncation error and uic cut the run time about threefold. xtrtol is set too,
 * because ngspice otherwise drops trtol to 1 for the logic's bridges.

@@ -1,22 +1,15 @@
 import math
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from measure.environment import setting, supply  # noqa: E402
 from measure.macro import measure_macro  # noqa: E402
 from measure.waveform import read_wrdata  # noqa: E402
 
 WAVEFORM = "macro.dat"
 EVENTS_SHOWN = 20
-
-
-def environment(name):
-    value = os.environ.get(name, "").strip()
-    if not value:
-        raise ValueError(f"{name} is not set")
-    return value
 
 
 def pattern_number(text):
@@ -29,21 +22,11 @@ def pattern_number(text):
     return int(number)
 
 
-def supply(text):
-    try:
-        vdd = float(text)
-    except ValueError:
-        raise ValueError(f"SIGNOFF_VDD {text!r} is not a number") from None
-    if not (math.isfinite(vdd) and vdd > 0):
-        raise ValueError(f"SIGNOFF_VDD {text!r} must be positive")
-    return vdd
-
-
 def main():
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        pattern = pattern_number(environment("SIGNOFF_PATTERN"))
-        vdd = supply(environment("SIGNOFF_VDD"))
+        folder = Path(setting("SIGNOFF_DIR"))
+        pattern = pattern_number(setting("SIGNOFF_PATTERN"))
+        vdd = supply(setting("SIGNOFF_VDD"))
         result = measure_macro(read_wrdata(folder / WAVEFORM), pattern, vdd)
     except ValueError as error:
         print(f"macro_post: error: {error}", file=sys.stderr)

@@ -33,8 +33,12 @@ droop is tens of millivolts.
 Standby current at ff_hot
 -------------------------
 
-The standby bench gave 2.30 uA at ff_hot against the 1 uA limit. An operating point of each block
-at ff_hot with standby biases (clock low, ports disabled, inputs low) gave 2.11 uA in all:
+The standby bench gave 2.30 uA at ff_hot against the 1 uA limit. The leakage bench
+(``signoff sim signoff/mbak.toml leakage --corner ff_hot``, one operating point of each block with
+its standby biases, schematic) splits it by block. The first column is the same split of the
+first-cut blocks, which summed to 2.11 uA. The second is this tree's, which sums to 1.00 uA
+against the standby bench's 1.20 uA. This bench ties every block input to a rail, and the 0.20 uA
+between the two is not split yet.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +60,7 @@ at ff_hot with standby biases (clock low, ports disabled, inputs low) gave 2.11 
      - 0.10
    * - two read_ctrl
      - 0.19
-     - 0.04
+     - 0.05
    * - clock_gen
      - 0.15
      - 0.08
@@ -68,7 +72,7 @@ at ff_hot with standby biases (clock low, ports disabled, inputs low) gave 2.11 
      - 0.07
    * - replica and code_buffer
      - 0.04
-     - 0.04
+     - 0.03
 
 Every periphery device that is off in standby was given a longer channel (PMOS leakage at
 l = 0.3 um is about an eighth of that at 0.13 um per micron), a stack, or a narrower width, and the
@@ -108,20 +112,26 @@ first compared against missing vectors.
 Fix: the bench was rewritten to keep its state in vectors of the constant plot, to run the read and
 write ports side by side, and to check each case again at the stated figures.
 
-Writes fail at ss_cold
-----------------------
+Cells flip at ss_cold
+---------------------
 
 The macro bench reads 36 wrong bits at ss_cold with the walking one (pattern 1) and 2 with the
 checkerboard (pattern 0). The all-zero pattern and every other corner read clean. In the walking
-one, the writes of registers 0 to 2 hold, but the write of register 3 in cycle 3 leaves four
-columns (1, 8, 10 and 13) at their power-up ones, and register 2, read correctly in cycle 3, reads
-those same ones in cycle 4. Register 4, written in cycle 4, keeps its power-up ones in eight
-columns.
+one, the first wrong reads are registers 3 and 2 in cycle 4, in columns 1, 8, 10 and 13, and
+register 4 in cycle 5 in eight columns.
 
-The cause is not yet found. The pattern of register 2 taking register 3's contents points at two
-write wordlines open at once, or at a write driver too weak at ss_cold to overcome a cell that a
-second wordline also loads. The write driver and the write decoder were both changed for standby
-leakage in this work, and the write wordline now rises about 80 ps later at ss_cold. An earlier
-ss_cold run, with the first-cut write driver and decoder, also read wrong bits (4 with pattern 1
-and 5 with pattern 2), but other blocks were being edited while it ran, so it is no clean
-reference. The function row stays in signoff/pending with these figures.
+A copy of the ss_cold walking-one run with extra saved nodes (write wordlines, write pulse,
+column 1 write bitlines and cells, schematic) shows two faults in column 1:
+
+- Register 3 is written correctly in cycle 3 (q falls 0.8 ns after the edge).
+- In cycle 4 the write of register 4, a far cell holding one, does not flip it, although wwl4 is
+  high from 0.8 to 3.4 ns with wbl at 0 V and wblb at 1.08 V.
+- At 3.8 ns into cycle 4, after the write pulse has ended and with every write wordline low, the
+  cells of registers 2 and 3 both flip from zero to one. Those are the two registers that ports B
+  and A read in that cycle.
+
+The cause is not found yet. None of the saved write wordlines (1 to 4) rises out of turn. The first
+fault points at the cell's write margin at ss_cold, and the second at a disturbance of the cells
+that are read. An earlier ss_cold run, with the first-cut write driver and decoder, also read wrong
+bits (4 with pattern 1 and 5 with pattern 2), but other blocks were being edited while it ran, so
+it is no clean reference. The function row stays in signoff/pending with these figures.

@@ -1,9 +1,7 @@
-* code_buffer: drives the keeper leg switches of the 32 far segments and the replica from the
-* calibration logic's code, and buffers the code and cal_done to the macro's pins.
-* A code bit of one turns its leg on, and the leg switches are PMOS, so kn is the inverted code.
 .subckt code_buffer code0 code1 code2 done kn0 kn1 kn2 keeper_code0 keeper_code1 keeper_code2 cal_done vdd vss
 
 * KEEPER LEG ENABLES
+* The leg switches are PMOS, so kn is the inverted code.
 * Each line carries 33 switch gates and its wire, about 50 fF. The code moves once per calibration step, so edges near 0.2 ns are ample.
 XMP0 kn0 code0 vdd vdd sg13_lv_pmos w=1u l=0.13u    $ about 0.2 mA into 50 fF
 XMN0 kn0 code0 vss vss sg13_lv_nmos w=0.5u l=0.13u  $ half the PMOS, balanced edges

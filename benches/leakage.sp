@@ -1,0 +1,72 @@
+MBAK standby leakage by block, one operating point of each block with its standby biases
+
+.include $ROOT/spice/bitcell.sp
+.include $ROOT/spice/near_segment.sp
+.include $ROOT/spice/far_segment.sp
+.include $ROOT/spice/read_out.sp
+.include $ROOT/spice/write_driver.sp
+.include $ROOT/spice/decoder.sp
+.include $ROOT/spice/input_latch.sp
+.include $ROOT/spice/clock_gen.sp
+.include $ROOT/spice/read_ctrl.sp
+.include $ROOT/spice/replica.sp
+.include $ROOT/spice/code_buffer.sp
+
+* STANDBY LEVELS
+* Clock low, ports and writes disabled, inputs low, bitlines precharged, code 0 and cal_done high.
+vhigh high 0 {vdd}
+
+* BLOCKS, EACH ON ITS OWN SUPPLY
+vnear near_supply 0 {vdd}
+xnear 0 0 0 0 0 0 0 0 0 0 0 0 0 high high high fna fnb 0 0 0 0 senseda sensedb near_supply 0 near_segment
+xsense_a high 0 douta senseda high 0 read_out
+xsense_b high 0 doutb sensedb high 0 read_out
+vfar far_supply 0 {vdd}
+xfar 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ high high high fara farb ffa ffb 0 0 0 0 0 0 high high high far_supply 0 far_segment
+vread_out read_out_supply 0 {vdd}
+xread_out high 0 dout sensed read_out_supply 0 read_out
+vlatch latch_supply 0 {vdd}
+xlatch 0 high q latch_supply 0 input_latch
+vclock clock_supply 0 {vdd}
+xclock 0 ph_eval ph_pre ph_latch wpulse clk_in_n clock_supply 0 clock_gen
+vdecoder decoder_supply 0 {vdd}
+xdecoder 0 0 0 0 0 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 far decoder_supply 0 decoder
+vcontrol control_supply 0 {vdd}
+xcontrol 0 0 0 0 0 high act pren_n pref_n footn footf split latch_clk control_supply 0 read_ctrl
+vwrite write_supply 0 {vdd}
+xwrite 0 wbl wblb write_supply 0 write_driver
+vreplica replica_supply 0 {vdd}
+xreplica 0 0 0 high high high replica_fail replica_supply 0 replica
+vbuffer buffer_supply 0 {vdd}
+xbuffer 0 0 0 high kn0 kn1 kn2 code0 code1 code2 cal_done buffer_supply 0 code_buffer
+
+.control
+set num_threads=1
+op
+
+* MACRO TOTALS BY INSTANCE COUNT, IN NANOAMPERES
+let near_segments_na = -i(vnear)*16e9
+let far_segments_na = -i(vfar)*16e9
+let read_outs_na = -i(vread_out)*32e9
+let input_latches_na = -i(vlatch)*31e9
+let clock_gen_na = -i(vclock)*1e9
+let decoders_na = -i(vdecoder)*3e9
+let read_ctrls_na = -i(vcontrol)*2e9
+let write_drivers_na = -i(vwrite)*16e9
+let replica_na = -i(vreplica)*1e9
+let code_buffer_na = -i(vbuffer)*1e9
+let total_na = near_segments_na + far_segments_na + read_outs_na + input_latches_na + clock_gen_na + decoders_na + read_ctrls_na + write_drivers_na + replica_na + code_buffer_na
+echo "near_segments_na = $&near_segments_na"
+echo "far_segments_na = $&far_segments_na"
+echo "read_outs_na = $&read_outs_na"
+echo "input_latches_na = $&input_latches_na"
+echo "clock_gen_na = $&clock_gen_na"
+echo "decoders_na = $&decoders_na"
+echo "read_ctrls_na = $&read_ctrls_na"
+echo "write_drivers_na = $&write_drivers_na"
+echo "replica_na = $&replica_na"
+echo "code_buffer_na = $&code_buffer_na"
+echo "total_na = $&total_na"
+.endc
+.end

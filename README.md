@@ -111,7 +111,8 @@ yet. The unmet rows and parts not built are listed in `signoff/pending`, which C
     make          # the macro bench at tt, all five patterns
     make test     # the Python tests, then signoff run on every configuration in signoff/
 
-`make BENCH CORNER=ss_cold` runs one bench at one corner. `.ci/run` installs what CI needs, makes
+`make BENCH CORNER=ss_cold` runs one bench at one corner. The leakage bench, which no row reads,
+splits the standby current by block (`signoff sim signoff/mbak.toml leakage --corner ff_hot`). `.ci/run` installs what CI needs, makes
 the generated files again and checks them against the committed ones, builds the logic for d_cosim,
 runs `make test` and prints `signoff/pending`.
 
