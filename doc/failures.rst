@@ -22,7 +22,8 @@ pattern=1,2,3,4 -j 4``), against 12.8 minutes with KLU, xtrtol=7 and uic alone.
 Droop below a millivolt moves with the solver settings
 ------------------------------------------------------
 
-At tt the far node droops by a fraction of a millivolt. With KLU and xtrtol=7 the droop bench gave
+At tt the far node droops by a fraction of a millivolt. With KLU and xtrtol=7 the droop bench at tt
+(schematic) gave
 0.42 mV and a droop ratio of 0.39, against 0.26 mV and 0.24 with the project's default settings
 (reltol=1e-4, gear). Both figures lie within the integration error, so the ratio is not meaningful
 at tt.
@@ -86,7 +87,7 @@ Precharge released after the wordline
 -------------------------------------
 
 Lengthening the read_ctrl precharge pull-ups to 0.3 um for leakage made the precharge release
-late. The inputs bench showed the read wordline starting to rise up to 50 ps before pren_n and
+late. The inputs bench (schematic) showed the read wordline starting to rise up to 50 ps before pren_n and
 pref_n were off (release_lead_ns of -0.050 at ff_hot and -0.024 at tt), where it had led by 0.1 ns.
 
 Fix: those two pull-ups are 6 um at 0.2 um length, and the NAND stacks that drive them are wider.

@@ -88,7 +88,7 @@ row runs this bench, so the bench fails its own run on a capture error or a hold
 
 ### Open design figures
 
-| Figure | Aim | Now | Run |
+| Figure | Aim | Now (schematic) | Run |
 |---|---|---|---|
 | sense trip margin T | 0.34 V at every corner | 0.437 to 0.493 V | droop, calibration |
 | real over replica droop | one third | 0.38 (tt), 0.43 (ss_cold), 0.41 (sf_cold) | droop |
@@ -127,7 +127,7 @@ CPU times were taken with `/usr/bin/time` on this 8-core machine.
 | droop, one corner or sample | about 1 min | same | `signoff sim signoff/mbak.toml droop --corner tt --samples 0` |
 | inputs, one corner | about 2 min | same | `signoff sim signoff/mbak.toml inputs --corner tt` |
 | whole sign-off | 244 min | 31 min | `signoff run signoff/mbak.toml` |
-| CI | 245 min | 32 min | `.ci/run` on a clean clone, ending in SIGNOFF OPEN |
+| CI | 246 min | 33 min | `.ci/run` on a clean clone, ending in SIGNOFF OPEN |
 
 The macro run stays above the 8 CPU minutes that were planned for it. It already uses KLU, starts
 from initial conditions without an operating point, and loosens the truncation error. Every
