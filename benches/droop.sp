@@ -3,6 +3,8 @@ MBAK far bitline droop through a 500 ns evaluate at the calibrated code
 * CELLS AND LEVELS
 .include $ROOT/spice/bitcell.sp
 .include $ROOT/spice/near_segment.sp
+.include $ROOT/spice/keeper_bank.sp
+.include $ROOT/spice/sense_inverter.sp
 .include $ROOT/spice/far_segment.sp
 .include $ROOT/spice/read_out.sp
 .include $ROOT/spice/write_driver.sp
@@ -108,7 +110,9 @@ vrwlb14 rwlb14 0 0
 vrwlb15 rwlb15 0 0
 
 * THE OTHER 15 COLUMNS AND THE WIRES
-* Each is one device of 15 times the column's gate width on the shared line, plus 16 fF of wire.
+* Each is one device of 15 times the column's gate width on the shared line, plus wire. A read
+* wordline carries 10.3 fF a column in the drawn far segment. Far rows get it for the other 15 columns,
+* near rows for all 16. Control lines keep 16 fF.
 xgl_rwla0 0 rwla0 0 0 sg13_lv_nmos w=4.5u l=0.13u
 xgl_rwla1 0 rwla1 0 0 sg13_lv_nmos w=4.5u l=0.13u
 xgl_rwla2 0 rwla2 0 0 sg13_lv_nmos w=4.5u l=0.13u
@@ -128,29 +132,29 @@ xgl_rwla15 0 rwla15 0 0 sg13_lv_nmos w=4.5u l=0.13u
 xgl_prena_n vdd prena_n vdd vdd sg13_lv_pmos w=4.5u l=0.13u
 xgl_prefa_n vdd prefa_n vdd vdd sg13_lv_pmos w=4.5u l=0.13u
 xgl_footna 0 footna 0 0 sg13_lv_nmos w=9u l=0.13u
-xgl_footfa 0 footfa 0 0 sg13_lv_nmos w=9u l=0.13u
-xgl_splita 0 splita 0 0 sg13_lv_nmos w=9u l=0.13u
+xgl_footfa 0 footfa 0 0 sg13_lv_nmos w=18u l=0.13u
+xgl_splita 0 splita 0 0 sg13_lv_nmos w=18u l=0.13u
 xgl_latcha_p vdd latcha vdd vdd sg13_lv_pmos w=6.75u l=0.13u
 xgl_latcha_n 0 latcha 0 0 sg13_lv_nmos w=6.75u l=0.13u
 xgl_kn0 vdd kn0 vdd vdd sg13_lv_pmos w=9u l=0.13u
 xgl_kn1 vdd kn1 vdd vdd sg13_lv_pmos w=9u l=0.13u
 xgl_kn2 vdd kn2 vdd vdd sg13_lv_pmos w=9u l=0.13u
-cw_rwla0 rwla0 0 16f
-cw_rwla1 rwla1 0 16f
-cw_rwla2 rwla2 0 16f
-cw_rwla3 rwla3 0 16f
-cw_rwla4 rwla4 0 16f
-cw_rwla5 rwla5 0 16f
-cw_rwla6 rwla6 0 16f
-cw_rwla7 rwla7 0 16f
-cw_rwla8 rwla8 0 16f
-cw_rwla9 rwla9 0 16f
-cw_rwla10 rwla10 0 16f
-cw_rwla11 rwla11 0 16f
-cw_rwla12 rwla12 0 16f
-cw_rwla13 rwla13 0 16f
-cw_rwla14 rwla14 0 16f
-cw_rwla15 rwla15 0 16f
+cw_rwla0 rwla0 0 165f
+cw_rwla1 rwla1 0 165f
+cw_rwla2 rwla2 0 165f
+cw_rwla3 rwla3 0 165f
+cw_rwla4 rwla4 0 155f
+cw_rwla5 rwla5 0 155f
+cw_rwla6 rwla6 0 155f
+cw_rwla7 rwla7 0 155f
+cw_rwla8 rwla8 0 155f
+cw_rwla9 rwla9 0 155f
+cw_rwla10 rwla10 0 155f
+cw_rwla11 rwla11 0 155f
+cw_rwla12 rwla12 0 155f
+cw_rwla13 rwla13 0 155f
+cw_rwla14 rwla14 0 155f
+cw_rwla15 rwla15 0 155f
 cw_prena_n prena_n 0 16f
 cw_prefa_n prefa_n 0 16f
 cw_footna footna 0 16f
@@ -164,22 +168,23 @@ cw_kn2 kn2 0 16f
 
 * STATES
 * Register 9 holds the zero that is read, and every other cell holds a one, near cells too.
+* Far cells are named as in the extracted far segment, a flat netlist (xcellN_q).
 .ic v(xcol.xnear.xcell0.q)={vdd} v(xcol.xnear.xcell0.qb)=0
 .ic v(xcol.xnear.xcell1.q)={vdd} v(xcol.xnear.xcell1.qb)=0
 .ic v(xcol.xnear.xcell2.q)={vdd} v(xcol.xnear.xcell2.qb)=0
 .ic v(xcol.xnear.xcell3.q)={vdd} v(xcol.xnear.xcell3.qb)=0
-.ic v(xcol.xfar.xcell4.q)={vdd} v(xcol.xfar.xcell4.qb)=0
-.ic v(xcol.xfar.xcell5.q)={vdd} v(xcol.xfar.xcell5.qb)=0
-.ic v(xcol.xfar.xcell6.q)={vdd} v(xcol.xfar.xcell6.qb)=0
-.ic v(xcol.xfar.xcell7.q)={vdd} v(xcol.xfar.xcell7.qb)=0
-.ic v(xcol.xfar.xcell8.q)={vdd} v(xcol.xfar.xcell8.qb)=0
-.ic v(xcol.xfar.xcell9.q)=0 v(xcol.xfar.xcell9.qb)={vdd}
-.ic v(xcol.xfar.xcell10.q)={vdd} v(xcol.xfar.xcell10.qb)=0
-.ic v(xcol.xfar.xcell11.q)={vdd} v(xcol.xfar.xcell11.qb)=0
-.ic v(xcol.xfar.xcell12.q)={vdd} v(xcol.xfar.xcell12.qb)=0
-.ic v(xcol.xfar.xcell13.q)={vdd} v(xcol.xfar.xcell13.qb)=0
-.ic v(xcol.xfar.xcell14.q)={vdd} v(xcol.xfar.xcell14.qb)=0
-.ic v(xcol.xfar.xcell15.q)={vdd} v(xcol.xfar.xcell15.qb)=0
+.ic v(xcol.xfar.xcell4_q)={vdd} v(xcol.xfar.xcell4_qb)=0
+.ic v(xcol.xfar.xcell5_q)={vdd} v(xcol.xfar.xcell5_qb)=0
+.ic v(xcol.xfar.xcell6_q)={vdd} v(xcol.xfar.xcell6_qb)=0
+.ic v(xcol.xfar.xcell7_q)={vdd} v(xcol.xfar.xcell7_qb)=0
+.ic v(xcol.xfar.xcell8_q)={vdd} v(xcol.xfar.xcell8_qb)=0
+.ic v(xcol.xfar.xcell9_q)=0 v(xcol.xfar.xcell9_qb)={vdd}
+.ic v(xcol.xfar.xcell10_q)={vdd} v(xcol.xfar.xcell10_qb)=0
+.ic v(xcol.xfar.xcell11_q)={vdd} v(xcol.xfar.xcell11_qb)=0
+.ic v(xcol.xfar.xcell12_q)={vdd} v(xcol.xfar.xcell12_qb)=0
+.ic v(xcol.xfar.xcell13_q)={vdd} v(xcol.xfar.xcell13_qb)=0
+.ic v(xcol.xfar.xcell14_q)={vdd} v(xcol.xfar.xcell14_qb)=0
+.ic v(xcol.xfar.xcell15_q)={vdd} v(xcol.xfar.xcell15_qb)=0
 
 .control
 set num_threads=1

@@ -1,7 +1,9 @@
-MBAK standby leakage by block, one operating point of each block with its standby biases
+MBAK standby leakage by block, each block at its standby biases
 
 .include $ROOT/spice/bitcell.sp
 .include $ROOT/spice/near_segment.sp
+.include $ROOT/spice/keeper_bank.sp
+.include $ROOT/spice/sense_inverter.sp
 .include $ROOT/spice/far_segment.sp
 .include $ROOT/spice/read_out.sp
 .include $ROOT/spice/write_driver.sp
@@ -41,21 +43,43 @@ xreplica 0 0 0 high high high replica_fail replica_supply 0 replica
 vbuffer buffer_supply 0 {vdd}
 xbuffer 0 0 0 high kn0 kn1 kn2 code0 code1 code2 cal_done buffer_supply 0 code_buffer
 
+* CELL STATES
+* Even registers hold one and odd registers zero, as half of the random power-up states do. The
+* operating point needs gmin stepping, which ignores a nodeset and leaves the symmetric cells at
+* their metastable point, so the states are held as initial conditions of a short transient.
+.ic v(xnear.xcell0.q)={vdd} v(xnear.xcell0.qb)=0
+.ic v(xnear.xcell1.q)=0 v(xnear.xcell1.qb)={vdd}
+.ic v(xnear.xcell2.q)={vdd} v(xnear.xcell2.qb)=0
+.ic v(xnear.xcell3.q)=0 v(xnear.xcell3.qb)={vdd}
+.ic v(xfar.xcell4.q)={vdd} v(xfar.xcell4.qb)=0
+.ic v(xfar.xcell5.q)=0 v(xfar.xcell5.qb)={vdd}
+.ic v(xfar.xcell6.q)={vdd} v(xfar.xcell6.qb)=0
+.ic v(xfar.xcell7.q)=0 v(xfar.xcell7.qb)={vdd}
+.ic v(xfar.xcell8.q)={vdd} v(xfar.xcell8.qb)=0
+.ic v(xfar.xcell9.q)=0 v(xfar.xcell9.qb)={vdd}
+.ic v(xfar.xcell10.q)={vdd} v(xfar.xcell10.qb)=0
+.ic v(xfar.xcell11.q)=0 v(xfar.xcell11.qb)={vdd}
+.ic v(xfar.xcell12.q)={vdd} v(xfar.xcell12.qb)=0
+.ic v(xfar.xcell13.q)=0 v(xfar.xcell13.qb)={vdd}
+.ic v(xfar.xcell14.q)={vdd} v(xfar.xcell14.qb)=0
+.ic v(xfar.xcell15.q)=0 v(xfar.xcell15.qb)={vdd}
+
 .control
 set num_threads=1
-op
+tran 10p 1n 0 10p
+let last = length(time) - 1
 
 * MACRO TOTALS BY INSTANCE COUNT, IN NANOAMPERES
-let near_segments_na = -i(vnear)*16e9
-let far_segments_na = -i(vfar)*16e9
-let read_outs_na = -i(vread_out)*32e9
-let input_latches_na = -i(vlatch)*31e9
-let clock_gen_na = -i(vclock)*1e9
-let decoders_na = -i(vdecoder)*3e9
-let read_ctrls_na = -i(vcontrol)*2e9
-let write_drivers_na = -i(vwrite)*16e9
-let replica_na = -i(vreplica)*1e9
-let code_buffer_na = -i(vbuffer)*1e9
+let near_segments_na = -i(vnear)[last]*16e9
+let far_segments_na = -i(vfar)[last]*16e9
+let read_outs_na = -i(vread_out)[last]*32e9
+let input_latches_na = -i(vlatch)[last]*31e9
+let clock_gen_na = -i(vclock)[last]*1e9
+let decoders_na = -i(vdecoder)[last]*3e9
+let read_ctrls_na = -i(vcontrol)[last]*2e9
+let write_drivers_na = -i(vwrite)[last]*16e9
+let replica_na = -i(vreplica)[last]*1e9
+let code_buffer_na = -i(vbuffer)[last]*1e9
 let total_na = near_segments_na + far_segments_na + read_outs_na + input_latches_na + clock_gen_na + decoders_na + read_ctrls_na + write_drivers_na + replica_na + code_buffer_na
 echo "near_segments_na = $&near_segments_na"
 echo "far_segments_na = $&far_segments_na"

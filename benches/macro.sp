@@ -3,6 +3,8 @@ MBAK whole macro, calibrate at 1 MHz then write and read at 100 MHz
 * CELLS AND LEVELS
 .include $ROOT/spice/bitcell.sp
 .include $ROOT/spice/near_segment.sp
+.include $ROOT/spice/keeper_bank.sp
+.include $ROOT/spice/sense_inverter.sp
 .include $ROOT/spice/far_segment.sp
 .include $ROOT/spice/read_out.sp
 .include $ROOT/spice/write_driver.sp
@@ -65,7 +67,8 @@ cl_keeper_code1 keeper_code1 0 10f
 cl_keeper_code2 keeper_code2 0 10f
 
 * STIMULUS
-* Patterns: 0 checkerboard, 1 walking one, 2 all zero, 3 power workload, 4 near read energy.
+* Patterns: 0 checkerboard, 1 walking one, 2 all zero, 3 power workload, 4 near read energy,
+* 5 walking one with the inputs launched at the edge plus the stated hold.
 .if (pattern == 0)
 .include $ROOT/benches/stim/macro_p0.sp
 .elseif (pattern == 1)
@@ -76,23 +79,25 @@ cl_keeper_code2 keeper_code2 0 10f
 .include $ROOT/benches/stim/macro_p3.sp
 .elseif (pattern == 4)
 .include $ROOT/benches/stim/macro_p4.sp
+.elseif (pattern == 5)
+.include $ROOT/benches/stim/macro_p5.sp
 .endif
 .include $ROOT/benches/stim/macro_ic.sp
 .csparam pattern_number = {pattern}
 
 * SOLVER
-* KLU, a looser truncation error and uic cut the run time about threefold. xtrtol is set too,
-* because ngspice otherwise drops trtol to 1 for the logic's bridges.
-.option klu reltol=1e-3 trtol=20 xtrtol=20
+* KLU and uic cut the run time. trtol and xtrtol are set, because ngspice otherwise drops trtol
+* to 1 for the logic's bridges.
+.option klu reltol=1e-3 trtol=7 xtrtol=7
 
 .control
 set num_threads=1
-if pattern_number < 0 or pattern_number > 4 or pattern_number ne floor(pattern_number)
-  echo "error: pattern must be 0, 1, 2, 3 or 4"
+if pattern_number < 0 or pattern_number > 5 or pattern_number ne floor(pattern_number)
+  echo "error: pattern must be 0, 1, 2, 3, 4 or 5"
   quit 1
 end
 
-* 12 slow clocks after reset release, then 20 cycles at 100 MHz
+* 6 slow clocks after reset release, then 20 cycles at 100 MHz
 save v(clk) v(rst_n) v(cal_done) i(vdd) v(ra_data0) v(ra_data1) v(ra_data2) v(ra_data3) v(ra_data4) v(ra_data5)
 save v(ra_data6) v(ra_data7) v(ra_data8) v(ra_data9) v(ra_data10) v(ra_data11) v(ra_data12) v(ra_data13) v(ra_data14) v(ra_data15)
 save v(rb_data0) v(rb_data1) v(rb_data2) v(rb_data3) v(rb_data4) v(rb_data5) v(rb_data6) v(rb_data7) v(rb_data8) v(rb_data9)
@@ -106,7 +111,7 @@ save v(xdut.xcol12.farb) v(xdut.xcol13.rbla) v(xdut.xcol13.rblb) v(xdut.xcol13.f
 save v(xdut.xcol15.rblb) v(xdut.xcol15.fara) v(xdut.xcol15.farb)
 * The bitcells start from their random states and every other node from 0 V, with the supply up.
 * An operating point of the whole macro costs more than a minute of gmin stepping and sets no state that reset does not.
-tran 50p 14.202u 0 50n uic
+tran 50p 8.202u 0 50n uic
 
 set numdgt=12
 set wr_singlescale

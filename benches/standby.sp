@@ -3,6 +3,8 @@ MBAK standby current with the clock stopped low after calibration
 * CELLS AND LEVELS
 .include $ROOT/spice/bitcell.sp
 .include $ROOT/spice/near_segment.sp
+.include $ROOT/spice/keeper_bank.sp
+.include $ROOT/spice/sense_inverter.sp
 .include $ROOT/spice/far_segment.sp
 .include $ROOT/spice/read_out.sp
 .include $ROOT/spice/write_driver.sp
@@ -12,10 +14,9 @@ MBAK standby current with the clock stopped low after calibration
 .include $ROOT/spice/read_ctrl.sp
 .include $ROOT/spice/replica.sp
 .include $ROOT/spice/code_buffer.sp
-.include $ROOT/spice/mbak_cal.sp
+.include $ROOT/spice/mbak_cal_cells.sp
 .include $ROOT/spice/column.sp
 .include $ROOT/spice/mbak.sp
-.model mbak_cal_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mbak_cal.vvp"]
 
 * SUPPLY AND MACRO
 vdd vdd 0 {vdd}
@@ -138,9 +139,8 @@ rw_data15 w_data15_src w_data15 1k
 .include $ROOT/benches/stim/macro_ic.sp
 
 * SOLVER
-* KLU, a looser truncation error and uic cut the run time about threefold. xtrtol is set too,
-* because ngspice otherwise drops trtol to 1 for the logic's bridges.
-.option klu reltol=1e-3 trtol=20 xtrtol=20
+* KLU and uic cut the run time.
+.option klu reltol=1e-3
 
 .control
 set num_threads=1

@@ -58,7 +58,7 @@ def input_steps(pattern):
 
     # Idle address and data inputs hold their last value to keep the breakpoints few.
     for cycle in schedule.cycles(pattern):
-        when = schedule.launch_ps(cycle.index)
+        when = schedule.launch_ps(cycle.index, pattern)
         for port in schedule.PORTS:
             register = cycle.read(port)
             if register is not None:
@@ -137,10 +137,13 @@ def power_up_deck():
     lines = banner(f"random power-up states, seed {SEED}")
     for column in range(schedule.COLUMNS):
         for row in range(schedule.REGISTERS):
-            segment = "xnear" if row < schedule.NEAR_REGISTERS else "xfar"
-            cell = f"xdut.xcol{column}.{segment}.xcell{row}"
+            # The far segment is simulated from its extraction, a flat netlist whose cell nets are xcellN_q.
+            if row < schedule.NEAR_REGISTERS:
+                q = f"xdut.xcol{column}.xnear.xcell{row}.q"
+            else:
+                q = f"xdut.xcol{column}.xfar.xcell{row}_q"
             bit = generator.getrandbits(1)
-            lines.append(f".ic v({cell}.q)={level(bit)} v({cell}.qb)={level(1 - bit)}")
+            lines.append(f".ic v({q})={level(bit)} v({q}b)={level(1 - bit)}")
     return "\n".join(lines) + "\n"
 
 

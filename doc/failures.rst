@@ -35,53 +35,157 @@ Standby current at ff_hot
 -------------------------
 
 The standby bench gave 2.30 uA at ff_hot against the 1 uA limit. The leakage bench
-(``signoff sim signoff/mbak.toml leakage --corner ff_hot``, one operating point of each block with
-its standby biases, schematic) splits it by block. The first column is the same split of the
-first-cut blocks, which summed to 2.11 uA. The second is this tree's, which sums to 1.00 uA
-against the standby bench's 1.20 uA. This bench ties every block input to a rail, and the 0.20 uA
-between the two is not split yet.
+(``signoff sim signoff/mbak.toml leakage --corner ff_hot``, schematic) splits it by block, each
+block on its own supply at its standby biases. It holds the cells of even registers at one and of
+odd registers at zero, as half of the random power-up states do, because the bench's operating point
+needs gmin stepping, which ignores a nodeset and would leave the symmetric cells at their
+metastable point. The first two columns were taken before the bench held the cells, with the cells
+wherever the operating point left them. The second cut's blocks read 1.06 uA with the cells held
+(far segments 0.40 uA, near segments 0.08 uA). The third cut's column has the far cells on the far
+node and sums to 0.70 uA. The fourth cut's column sums to 0.60 uA, from the same bench on this
+tree (far segment extracted, the rest schematic).
 
 .. list-table::
    :header-rows: 1
 
    * - Blocks
      - First cut (uA)
-     - Now (uA)
+     - Second cut (uA)
+     - Third cut (uA)
+     - Fourth cut (uA)
    * - three decoders, mainly the 48 wordline driver PMOS
      - 0.55
      - 0.12
-   * - 32 read_out, mainly the 2 um sense PMOS and the output driver
+     - 0.12
+     - 0.11
+   * - 32 read_out, mainly the sense PMOS and the output driver
      - 0.44
      - 0.14
-   * - 16 far segments, 12 bitcells and a keeper bank each
+     - 0.12
+     - 0.10
+   * - 16 far segments, 12 bitcells and two keeper banks each
      - 0.35
      - 0.35
+     - 0.14
+     - 0.14
    * - 31 input latches
      - 0.22
      - 0.10
+     - 0.10
+     - 0.07
    * - two read_ctrl
      - 0.19
      - 0.05
+     - 0.05
+     - 0.06
    * - clock_gen
      - 0.15
      - 0.08
+     - 0.08
+     - 0.05
    * - 16 write drivers
      - 0.11
      - 0.05
+     - 0.03
+     - 0.03
    * - 16 near segments
      - 0.07
      - 0.07
+     - 0.03
+     - 0.03
    * - replica and code_buffer
      - 0.04
      - 0.03
+     - 0.02
+     - 0.01
 
-Every periphery device that is off in standby was given a longer channel (PMOS leakage at
-l = 0.3 um is about an eighth of that at 0.13 um per micron), a stack, or a narrower width, and the
-wordline drivers of each decoder take their supply through one header PMOS that is off while the
-decoder is disabled. NMOS leakage in this kit rises with channel length, so the long NMOS delay
-devices became stacks of short ones. Far access at tt went from 0.91 to 1.25 ns, and setup at
-ss_cold from 0.48 to 0.63 ns. The standby bench now gives 1.20 uA, still above the limit, so the row
-stays in signoff/pending. The bitcells and far segments are most of what is left.
+In the second cut every periphery device that is off in standby was given a longer channel (PMOS
+leakage at l = 0.3 um is about an eighth of that at 0.13 um per micron), a stack, or a narrower
+width, and the wordline drivers of each decoder take their supply through one header PMOS that is
+off while the decoder is disabled. NMOS leakage in this kit rises with channel length, so the long
+NMOS delay devices became stacks of short ones. Far access at tt went from 0.91 to 1.25 ns, and
+setup at ss_cold from 0.48 to 0.63 ns. The standby bench then gave 1.20 uA.
+
+The third cut went into the cells and the far segment. At ff_hot a minimum NMOS leaks 0.53 nA
+whether it is 0.15 or 0.3 um wide, and a stack of two leaks a quarter of that. A bitcell storing
+one leaked 1.5 nA and one storing zero 1.0 nA, through its off pull-down, its off pull-up and,
+for a one, through both write access devices into the write bitlines. The pull-downs and the
+access devices are now stacks of two, and the pull-ups are 0.5 um long, which brings the cell to
+0.46 and 0.33 nA. In each far segment the NMOS MOS capacitor on the far node leaked 2.2 nA through
+its gate, twenty times what a PMOS of the same area leaks, so it became a PMOS with its gate at vss.
+The far segment has since lost that capacitor. The keeper feedback PMOS is 0.3 um long. The 14 keeper legs of a far segment still leak 2.4 nA
+through their gates, which sets the far segment's floor. The write drivers and code_buffer have
+longer pull-ups and stacked pull-downs where they are off in standby, and so do the latch clock
+inverter and feedback of read_out. The sense inverter and the pin driver of read_out keep their
+sizes, because a smaller sense PMOS and a longer pin driver cost 0.18 ns of far access at ss_cold.
+
+The standby bench, with the calibration logic in d_cosim (schematic, ``signoff sim
+signoff/mbak.toml standby --corner ff_hot``), gave 1.20 uA with the second cut and 0.77 uA with
+the third, and 0.04 uA at tt. Those runs still had the PMOS capacitor and the 0.6 um foot and
+split. With the routed logic as kit cells, which draw about 0.31 uA at ff_hot, and the far segment
+extracted, the third cut gave 1.085 uA.
+
+The fourth cut went into the periphery that stays schematic. The decoder and read_ctrl had just
+been made faster for the far read, and with the 165 fF of extracted wire on each read wordline the
+inputs bench failed at ss_cold before any leakage was cut. The selected wordline took 0.33 ns from
+vdd/2 to 90% of vdd, where the bench allows 0.2 ns, and a read enable that rose 0.8 ns before the
+edge raised its wordline 1.12 ns after the edge, where the bench allows 1 ns. The wordline drivers
+are now 12 um wide under an 80/0.3 um header, whose gate is pulled down by two 4 um devices in
+series, and the act driver of read_ctrl is 4/0.3 um with a 3 um pull-down, so that a late rising
+enable still turns the header on and a late falling enable still ends the row select. The wider
+header costs about 6 nA over the three decoders.
+
+The leakage was then cut where the timing allows it. The address only sets the setup time, so the
+predecoder outputs are 0.3 um long, their NAND pull-ups 0.2 um long and their pull-downs 0.4 um
+wide, and the address complements have stacked pull-downs. In clock_gen the second ph_pre pull-up
+only holds ph_pre high through the precharge lag and is 2/0.3 um instead of 6/0.15 um, the clk_buf
+and ph_pre pull-ups are 0.2 um long instead of 0.15 um, ph_latch has a 0.3 um pull-up, and the
+clk_in_n pull-down is a stack of two 5 um devices. The precharge pull-ups of read_ctrl are 0.25 um
+long, which still releases the precharge 0.08 ns ahead of the wordline at ff_hot. Each input latch
+has a stacked input pull-down and a 0.6/0.3 um output pull-up. The read_out pin driver PMOS is
+0.3 um long, and the NMOS that drives its gate is a stack of two. Five replica PMOS that are off in
+standby are 0.2 um long. Gate tunnelling is now a large part of what is left. An NMOS of 1/0.13 um
+that is on leaks 0.3 nA through its gate at ff_hot, and the three decoders lose about 35 nA that
+way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic, far segment extracted where the bench holds it)
+     - Third cut
+     - Fourth cut
+     - Run
+   * - standby current, ff_hot
+     - 1.085 uA
+     - 0.981 uA
+     - ``signoff sim signoff/mbak.toml standby --corner ff_hot``
+   * - standby current, tt
+     - not run
+     - 0.046 uA
+     - ``signoff sim signoff/mbak.toml standby --corner tt``
+   * - far access, ss_cold
+     - 3.35 ns
+     - 3.35 ns
+     - ``signoff sim signoff/mbak.toml far_access --corner ss_cold``
+   * - setup and hold, ss_cold
+     - 0.85 and -0.05 ns, two capture errors
+     - 0.75 and 0.07 ns, no capture error
+     - ``signoff sim signoff/mbak.toml inputs --corner ss_cold``
+   * - setup and hold, ff_hot
+     - not run
+     - 0.28 and 0.07 ns, no capture error
+     - ``signoff sim signoff/mbak.toml inputs --corner ff_hot``
+   * - calibration code_error and edge_errors, ss_cold and ff_hot
+     - not run
+     - 0 and 0
+     - ``signoff sim signoff/mbak.toml calibration --corner ss_cold`` (and ff_hot)
+
+The stacked clk_in_n pull-down closes the latches 0.06 to 0.09 ns later, which moves hold at
+ss_cold from -0.05 to 0.07 ns, against the 0.1 ns row. The faster wordline gained 0.13 ns of far
+access at ss_cold, and the longer clk_buf and pin driver pull-ups spent it again. The standby
+figure meets the 1 uA limit by 19 nA only. Most of what is left is the sense inverters of
+read_out (about 2.7 nA each), the far segments, the decoders' header and gate leakage, and the
+clock_gen devices that switch at the rising edge.
 
 Precharge released after the wordline
 -------------------------------------
@@ -116,23 +220,129 @@ write ports side by side, and to check each case again at the stated figures.
 Cells flip at ss_cold
 ---------------------
 
-The macro bench reads 36 wrong bits at ss_cold with the walking one (pattern 1) and 2 with the
-checkerboard (pattern 0). The all-zero pattern and every other corner read clean. In the walking
-one, the first wrong reads are registers 3 and 2 in cycle 4, in columns 1, 8, 10 and 13, and
-register 4 in cycle 5 in eight columns.
+The macro bench read 36 wrong bits at ss_cold with the walking one (pattern 1) and 2 with the
+checkerboard (pattern 0). The all-zero pattern and every other corner read clean. A copy of the
+run with extra saved nodes showed a far cell in column 1 that did not take its write although wwl4
+was high for 2.6 ns with wbl at 0 V, and two near cells that flipped while ports A and B read them,
+with every write wordline low.
 
-A copy of the ss_cold walking-one run with extra saved nodes (write wordlines, write pulse,
-column 1 write bitlines and cells, schematic) shows two faults in column 1:
+The cause was the integrator, not the circuit. The macro deck ran with trtol=20 and xtrtol=20 to
+save time. The same ss_cold walking-one run with trtol=7 and xtrtol=7 reads 0 wrong bits at
+reltol 1e-3 and at reltol 1e-4, with no change to the circuit. The first reading of these runs
+blamed the cell's write margin and a read disturbance, which was wrong.
 
-- Register 3 is written correctly in cycle 3 (q falls 0.8 ns after the edge).
-- In cycle 4 the write of register 4, a far cell holding one, does not flip it, although wwl4 is
-  high from 0.8 to 3.4 ns with wbl at 0 V and wblb at 1.08 V.
-- At 3.8 ns into cycle 4, after the write pulse has ended and with every write wordline low, the
-  cells of registers 2 and 3 both flip from zero to one. Those are the two registers that ports B
-  and A read in that cycle.
+Fix: every deck keeps trtol and xtrtol at 7. The macro and standby decks still set reltol=1e-3,
+so each carries a convergence case (``make convergence`` for the macro), recorded below.
 
-The cause is not found yet. None of the saved write wordlines (1 to 4) rises out of turn. The first
-fault points at the cell's write margin at ss_cold, and the second at a disturbance of the cells
-that are read. An earlier ss_cold run, with the first-cut write driver and decoder, also read wrong
-bits (4 with pattern 1 and 5 with pattern 2), but other blocks were being edited while it ran, so
-it is no clean reference. The function row stays in signoff/pending with these figures.
+Convergence cases
+-----------------
+
+The macro and standby decks set reltol=1e-3 against the project's 1e-4, so each is run once at its
+hardest corner at 1e-4 (``make convergence``, ``make standby-convergence``). The macro runs below
+are one netlist, written by ``make convergence`` at reltol 1e-4 and run again at 1e-3 with only the
+deck's option line changed. They were taken before the last leakage cut of the periphery.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck and corner
+     - reltol 1e-3
+     - reltol 1e-4
+     - CPU time at 1e-3 and 1e-4
+   * - standby, ff_hot, logic as kit cells (drawn far segment)
+     - 1.06466 uA, calibration ends at 6.0007 us
+     - 1.06468 uA, calibration ends at 6.0007 us
+     - 218 to 237 s and 431 s
+   * - macro, ss_cold, patterns 0, 1 and 2 (drawn far segment)
+     - 0 bit errors, 0 invariant errors, cal_done at 5.00182 us, supply charge of the 20 fast
+       cycles 79.03, 43.59 and 38.50 pC
+     - 0 bit errors, 0 invariant errors, cal_done at 5.00176 us, supply charge 79.61, 43.67 and
+       38.64 pC (within 0.73%)
+     - 739 to 814 s and about 1,620 s
+
+Far cells on the near bitline
+-----------------------------
+
+The first far segment netlist tied the read-stack drains of its twelve cells to rbla and rblb, the
+near side of the split device, where the architecture puts them on the far node. The far node then
+held only the precharge, the keeper bank and the MOS capacitor, so the droop benches measured a node
+that nothing leaked onto, and far access (1.87 ns at ss_cold) never waited for the split device.
+LVS of the first drawing matched, because the drawing followed the netlist. The fault was found by
+reading the netlist against the architecture while the block was drawn.
+
+Fix: the cells' read drains are on fara and farb, in the netlist and in the drawing, and rbla and
+rblb reach the far segment only through the split devices. Far access at ss_cold became 3.30 ns on
+the corrected schematic and 3.81 ns on the drawn block (far_access bench, with 16 fF wordline
+estimates), and far_hold droop across the five corners rose from 0.05 to 0.47 mV to 1.1 to 3.3 mV.
+
+Far access over 4 ns with the drawn wordline loads
+--------------------------------------------------
+
+The drawn far segment is 21 um wide, and one column's width of a read wordline carries 10.3 fF of
+wire, where the schematics had assumed 1.0 fF per bitcell pitch. With that wire on the other 15
+columns of the far_access bench and on the near rows, far access at ss_cold was 4.46 ns and near
+access 2.47 ns (drawn far segment). A probe of the bench's nodes showed 0.66 ns from ph_eval to the
+wordline, 1.34 ns for the far node to fall to 0.6 V, and 1.06 ns from the sense node to the pin.
+
+Fix: the wordline drivers are 6 um (were 2.5 um) behind a 20/0.3 um header (was 10/0.18 um), with
+1 um NAND stacks; the far foot and split devices are 1.2 um (were 0.6 um), with 8 um drivers in
+read_ctrl; and the far node's MOS capacitor is gone, since the far node's own wiring now gives it
+more capacitance than the replica node. Far access at ss_cold is 3.91 ns after the driver change and
+3.35 ns after the far segment change (drawn far segment, far_access bench). Near read energy at tt
+rose from 0.667 to 0.896 pJ, mostly the wordline wire.
+
+Cell nets of the drawn block in initial conditions
+--------------------------------------------------
+
+With the far segment's layout key in place, every deck that sets a far cell's state with
+``.ic v(xdut.xcol0.xfar.xcell4.q)`` stopped with ".ic syntax error". signoff renames such names one
+level below a listed cell, but the far segment sits inside column, and the extracted netlist is flat
+with nets named xcell4_q.
+
+Fix: the decks and the generated power-up states name far cells as in the extraction
+(``v(xdut.xcol0.xfar.xcell4_q)``). These decks no longer run with ``--schematic``.
+
+Drawing errors of the first layout
+----------------------------------
+
+DRC and LVS of the first drawing found, in turn: Via1 and Via2 landings one row too high (LVS opens),
+Metal1 landings under the 0.09 um2 area rule and 0.16 um wires meeting 0.21 um ones (M1.a), a
+0.3 by 0.3 um substrate tie under the Activ and pSD area rules, a 0.55 um buried-layer step beside
+port B's well tie (NBL.a), two implant lines 0.275 um apart (pSD.b), a Metal1 notch at a tap
+(M1.b), and Metal2 gate tracks too close to landings (M2.b). Each was fixed in layout/far_segment.py
+by placing from the device's own coordinates, 0.31 by 0.3 um landings and 0.21 um stubs, a
+0.3 by 0.8 um tie, a wider well, a wider line pitch, and sideways landings.
+
+The far_hold bench first read 89.8 mV at tt, because the near bitline floated and shared its
+charge with the far node when the split device turned on. It now carries a copy of the near
+precharge device.
+
+Calibration logic over its leakage budget
+-----------------------------------------
+
+The architecture budgets 0.06 uA at ff_hot for the calibration logic. Routed by the stock flow,
+its first netlist of 39 cells drew 0.372 uA at ff_hot, about half of it in the eight reset flops.
+The flow had also buffered every port and put a hold delay cell on rst_n, because the SDC gave
+rst_n a minimum input delay of 0.1 ns, shorter than the clock tree.
+
+Fix: no port buffers, a clock tree of buf_1, fill without decaps, and a minimum input delay of
+0.5 ns on rst_n (the controller releases it 1 ns after its clock edge). The netlist has 31 cells and
+draws 0.309 uA at ff_hot (calibration_cells bench, logic supply alone), still five times the
+budget. The rest of the macro was cut to leave room for it (see "Standby current at ff_hot").
+
+The stock power grid failed at 30% core utilisation (PDN-0185), because its TopMetal1 stripes need
+a core of about 60 um. The flow uses 15%.
+
+A [[cell]] named mbak_cal_logic for the routed netlist made signoff drop spice/mbak_cal.sp from
+every deck, so the macro, droop and far_access benches would have switched to the cells. The
+netlist is the cell mbak_cal_cells, reached through the wrapper spice/mbak_cal_cells.sp.
+
+Leakage bench at the cells' metastable point
+--------------------------------------------
+
+The leakage bench's operating point needs gmin stepping, which ignores a nodeset, so the bitcells
+settled at their metastable point and the bench read 1.8 mA. It now holds the cell states as
+initial conditions of a 1 ns transient.
+
+A smaller sense PMOS and a longer pin driver in read_out, tried for leakage, cost 0.18 ns of far
+access at ss_cold. Both kept their sizes.

@@ -6,14 +6,15 @@ PS = 1e-12
 EDGE_PS = 100
 SLOW_PERIOD_PS = 1_000_000
 SLOW_HIGH_PS = 500_000
-SLOW_EDGES = 13                          # rising edges at 1 .. 13 us
+SLOW_EDGES = 7                           # rising edges at 1 .. 7 us
 RELEASE_PS = SLOW_PERIOD_PS + 1_000      # rst_n launched 1 ns after the 1 us edge
-FAST_START_PS = 14_000_000
+FAST_START_PS = 8_000_000
 FAST_PERIOD_PS = 10_000
 FAST_HIGH_PS = 5_000
 FAST_CYCLES = 20
 STOP_PS = FAST_START_PS + FAST_CYCLES * FAST_PERIOD_PS + 2_000
 LAUNCH_DELAY_PS = 1_000
+HOLD_PS = 100                            # stated hold time of every input
 
 # CHECK WINDOWS
 SAMPLE_MARGIN_PS = 200                   # read data sampled this long before the next edge
@@ -28,13 +29,14 @@ REGISTERS = 16
 NEAR_REGISTERS = 4
 COLUMNS = WORD_BITS
 PORTS = ("a", "b")
-PATTERNS = (0, 1, 2, 3, 4)
+PATTERNS = (0, 1, 2, 3, 4, 5)
 PATTERN_NAMES = {
     0: "checkerboard",
     1: "walking one",
     2: "all zero",
     3: "power workload",
     4: "near read energy",
+    5: "walking one, launched at the stated hold",
 }
 
 # Both ports are enabled from power-up until the first fast cycle's inputs are launched, so the
@@ -78,11 +80,12 @@ def fast_edge_ps(k):
     return FAST_START_PS + k * FAST_PERIOD_PS
 
 
-def launch_ps(k):
-    """Launch time of fast cycle k's inputs, 1 ns after the edge before it."""
+def launch_ps(k, pattern=0):
+    """Launch time of fast cycle k's inputs after the edge before it: 1 ns, or the stated hold in pattern 5."""
+    delay = HOLD_PS if check_pattern(pattern) == 5 else LAUNCH_DELAY_PS
     if k == 0:
-        return slow_edge_ps(SLOW_EDGES) + LAUNCH_DELAY_PS
-    return fast_edge_ps(k - 1) + LAUNCH_DELAY_PS
+        return slow_edge_ps(SLOW_EDGES) + delay
+    return fast_edge_ps(k - 1) + delay
 
 
 def rising_edges_ps():
@@ -95,7 +98,7 @@ def rising_edges_ps():
 def register_word(pattern, register):
     if pattern == 0:
         return 0xAAAA if register % 2 == 0 else 0x5555
-    if pattern == 1:
+    if pattern in (1, 5):
         return 1 << register
     if pattern == 2:
         return 0x0000
@@ -109,7 +112,7 @@ def cycles(pattern):
     plan = []
     for k in range(FAST_CYCLES):
         write = read_a = read_b = None
-        if pattern in (0, 1, 2):
+        if pattern in (0, 1, 2, 5):
             if k < REGISTERS:
                 write = (k, register_word(pattern, k))
             if 1 <= k <= REGISTERS:

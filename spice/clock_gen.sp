@@ -3,7 +3,7 @@
 * INPUT BUFFER
 XMP1 clk_b clk vdd vdd sg13_lv_pmos w=3u l=0.13u         $ small load on the clk pin
 XMN1 clk_b clk vss vss sg13_lv_nmos w=1.5u l=0.13u         $ half the PMOS width
-XMP2 clk_buf clk_b vdd vdd sg13_lv_pmos w=4.7u l=0.15u   $ drives four branches, long to cut leakage
+XMP2 clk_buf clk_b vdd vdd sg13_lv_pmos w=4.7u l=0.2u    $ drives four branches, 0.2 um long leaks half as much as 0.15 um
 XMN2 clk_buf clk_b vss vss sg13_lv_nmos w=2u l=0.13u     $ ends the phases
 
 * EVALUATE PHASE
@@ -11,12 +11,13 @@ XMP3 eval_b clk_buf vdd vdd sg13_lv_pmos w=3u l=0.13u    $ fan-out three into th
 XMN3 eval_b clk_buf vss vss sg13_lv_nmos w=2u l=0.13u    $ pulls the long ph_eval driver gate
 XMP4 ph_eval eval_b vdd vdd sg13_lv_pmos w=11u l=0.18u   $ two decoders, two read_ctrl, replica and wire, long to cut leakage
 XMN4 ph_eval eval_b vss vss sg13_lv_nmos w=4u l=0.13u    $ fast fall ends the wordlines
-XMP5 ph_latch eval_b vdd vdd sg13_lv_pmos w=2.4u l=0.2u  $ two read_ctrl gates and wire, long to cut leakage
+XMP5 ph_latch eval_b vdd vdd sg13_lv_pmos w=2.4u l=0.3u  $ two read_ctrl gates and wire, opens the latches well ahead of the data, long to cut leakage
 XMN5 ph_latch eval_b vss vss sg13_lv_nmos w=1u l=0.13u   $ falls with ph_eval
 
 * INPUT LATCH CLOCK
 XMP6 clk_in_n clk_buf vdd vdd sg13_lv_pmos w=6u l=0.13u  $ 31 latches and wire
-XMN6 clk_in_n clk_buf vss vss sg13_lv_nmos w=4u l=0.13u  $ sharp fall closes the latches
+XMN6 clk_in_n clk_buf in_stack vss sg13_lv_nmos w=5u l=0.13u $ closes the latches, stacked because clk_in_n rests high
+XMN6S in_stack clk_buf vss vss sg13_lv_nmos w=5u l=0.13u $ stacked
 
 * PRECHARGE RELEASE DELAY
 * The delay lines use long channels because their delay then moves little
@@ -29,8 +30,8 @@ XMN8 clk_b_late pre_delay vss vss sg13_lv_nmos w=0.3u l=0.13u    $ restores the 
 * PRECHARGE PHASE
 * ph_pre is clk or its delayed copy, so it rises two stages ahead of ph_eval
 * and falls a delay line after it.
-XMP10 ph_pre clk_b vdd vdd sg13_lv_pmos w=7u l=0.15u        $ two read_ctrl, replica and wire
-XMP11 ph_pre clk_b_late vdd vdd sg13_lv_pmos w=6u l=0.15u   $ completes the rise on slow corners, long to cut leakage
+XMP10 ph_pre clk_b vdd vdd sg13_lv_pmos w=7u l=0.2u         $ two read_ctrl, replica and wire, 0.2 um long leaks half as much as 0.15 um
+XMP11 ph_pre clk_b_late vdd vdd sg13_lv_pmos w=2u l=0.3u    $ only holds ph_pre through the precharge lag, long to cut leakage
 XMN10 ph_pre clk_b pre_stack vss sg13_lv_nmos w=5u l=0.13u  $ series pair, twice the inverter width
 XMN11 pre_stack clk_b_late vss vss sg13_lv_nmos w=5u l=0.13u $ series pair, twice the inverter width
 

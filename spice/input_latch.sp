@@ -4,7 +4,8 @@
 * The latch closes one clock buffer delay after the clk pin rises, so the data
 * path carries a matching delay to keep the hold time near zero.
 XMP1 d_b d vdd vdd sg13_lv_pmos w=0.3u l=0.13u             $ small load on the input pin
-XMN1 d_b d vss vss sg13_lv_nmos w=0.15u l=0.13u            $ small load on the input pin
+XMN1 d_b d d_s vss sg13_lv_nmos w=0.15u l=0.13u            $ small load on the input pin, stacked because inputs rest low
+XMN1S d_s d vss vss sg13_lv_nmos w=0.15u l=0.13u            $ stacked
 XMP2 d_late d_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u         $ long, slows the data
 XMN2 d_late d_b vss vss sg13_lv_nmos w=0.15u l=0.5u        $ long, slows the data
 
@@ -25,7 +26,7 @@ XMN6 store clk_p fb_n vss sg13_lv_nmos w=0.15u l=0.13u     $ clocked, so minimum
 XMN7 fb_n q vss vss sg13_lv_nmos w=0.15u l=0.13u           $ clocked, so minimum
 
 * OUTPUT
-XMP8 q store vdd vdd sg13_lv_pmos w=1.5u l=0.3u            $ decoder or read_ctrl input and wire, long to cut leakage
+XMP8 q store vdd vdd sg13_lv_pmos w=0.6u l=0.3u            $ decoder or read_ctrl input and wire, settles in the low phase, long to cut leakage
 XMN8 q store vss vss sg13_lv_nmos w=0.4u l=0.13u           $ half the PMOS width
 
 .ends

@@ -12,6 +12,9 @@ BITS = range(16)
 BITLINE_FF_PER_PITCH = 0.8
 WORDLINE_FF_PER_PITCH = 1.0
 
+# Wire of one column's width, from the extraction of the drawn far segment (capacitance only)
+WORDLINE_FF_PER_COLUMN = {"rwla": 10.3, "rwlb": 7.0, "wwl": 9.9}
+
 
 def names(stem, indices):
     return " ".join(f"{stem}{i}" for i in indices)
@@ -50,16 +53,13 @@ xreadb rblb latchb doutb sensedb vdd vss read_out
 xwrite wd wbl wblb vdd vss write_driver
 
 * WIRE LOADS, {pitch} fF PER BITCELL PITCH
-cwbl wbl vss {16 * pitch:.1f}f
-cwblb wblb vss {16 * pitch:.1f}f
+* The drawn far segment carries its own far node, foot and write bitline wiring.
+cwbl wbl vss {4 * pitch:.1f}f
+cwblb wblb vss {4 * pitch:.1f}f
 crbla rbla vss {4 * pitch:.1f}f
 crblb rblb vss {4 * pitch:.1f}f
 cfna fna vss {4 * pitch:.1f}f
 cfnb fnb vss {4 * pitch:.1f}f
-cfara fara vss {12 * pitch:.1f}f
-cfarb farb vss {12 * pitch:.1f}f
-cffa ffa vss {12 * pitch:.1f}f
-cffb ffb vss {12 * pitch:.1f}f
 .ends column
 """
 
@@ -89,9 +89,11 @@ def mbak():
                  f"prefb_n footna footnb footfa footfb splita splitb latcha latchb kn0 kn1 kn2 ra_data{bit} rb_data{bit} "
                  "vdd vss column")
         columns.append(f"xcol{bit} {wrap(words)}")
+    # Each column's drawn far segment carries its own width of the far rows' wordlines. The near rows
+    # are as long, so they take the same wire per column.
     row_span = 16 * WORDLINE_FF_PER_PITCH
-    wires = [f"c{net} {net} vss {row_span:.1f}f" for port in ("rwla", "rwlb", "wwl") for net in
-             (f"{port}{r}" for r in ROWS)]
+    wires = [f"c{port}{r} {port}{r} vss {16 * per_column:.1f}f" for port, per_column in WORDLINE_FF_PER_COLUMN.items()
+             for r in NEAR]
     wires += [f"c{net} {net} vss {row_span:.1f}f" for net in
               ("prena_n prenb_n prefa_n prefb_n footna footnb footfa footfb splita splitb latcha latchb "
                "kn0 kn1 kn2 clk_in_n").split()]
@@ -117,7 +119,7 @@ xcode code0 code1 code2 done kn0 kn1 kn2 keeper_code0 keeper_code1 keeper_code2 
 * COLUMNS
 {newline.join(columns)}
 
-* WIRE LOADS, {WORDLINE_FF_PER_PITCH} fF PER BITCELL PITCH ACROSS 16 COLUMNS
+* WIRE LOADS ACROSS 16 COLUMNS
 {newline.join(wires)}
 .ends mbak
 """

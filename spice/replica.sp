@@ -5,18 +5,18 @@ XMPN1 precharge_b ph_pre     vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ small gates, 
 XMPN2 precharge_b replica_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMNN1 precharge_b ph_pre     precharge_stack vss sg13_lv_nmos w=0.3u l=0.13u $ 2x minimum for the two-high stack
 XMNN2 precharge_stack replica_en vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMPPI precharge_n precharge_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMPPI precharge_n precharge_b vdd vdd sg13_lv_pmos w=0.3u l=0.2u $ off in standby, long to cut leakage, the evaluate is 500 ns
 XMNPI precharge_n precharge_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMPE1 evaluate_b ph_eval    vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMPE2 evaluate_b replica_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMNE1 evaluate_b ph_eval    evaluate_stack vss sg13_lv_nmos w=0.3u l=0.13u
 XMNE2 evaluate_stack replica_en vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMPEI evaluate evaluate_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMPEI evaluate evaluate_b vdd vdd sg13_lv_pmos w=0.3u l=0.2u $ as the precharge inverter
 XMNEI evaluate evaluate_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * FAR NODE COPY
 XMPRE  bitline precharge_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ far precharge size
-XMFOOT foot    evaluate    vss vss sg13_lv_nmos w=0.6u l=0.13u $ far foot size
+XMFOOT foot    evaluate    vss vss sg13_lv_nmos w=1.2u l=0.13u $ far foot size
 
 * LEAKING STACKS
 * Bitcell read stack sizes, data one and wordline off. Every device is its own instance, so each draws its own mismatch.
@@ -93,42 +93,27 @@ XMR35 stack35 vss foot    vss sg13_lv_nmos w=0.3u l=0.13u
 XMD36 bitline vdd stack36 vss sg13_lv_nmos w=0.3u l=0.13u
 XMR36 stack36 vss foot    vss sg13_lv_nmos w=0.3u l=0.13u
 
-* KEEPER BANK
-XMFBP feedback bitline vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ far feedback inverter size
-XMFBN feedback bitline vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMK0 bitline feedback vdd vdd sg13_lv_pmos w=0.15u l=4u $ keeper unit, fixed leg
-XMS1 leg1 kn0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ far leg switch size
-XMK1 bitline feedback leg1 vdd sg13_lv_pmos w=0.15u l=4u
-XMS2 leg2 kn1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMK2A bitline feedback leg2 vdd sg13_lv_pmos w=0.15u l=4u
-XMK2B bitline feedback leg2 vdd sg13_lv_pmos w=0.15u l=4u
-XMS4 leg4 kn2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMK4A bitline feedback leg4 vdd sg13_lv_pmos w=0.15u l=4u
-XMK4B bitline feedback leg4 vdd sg13_lv_pmos w=0.15u l=4u
-XMK4C bitline feedback leg4 vdd sg13_lv_pmos w=0.15u l=4u
-XMK4D bitline feedback leg4 vdd sg13_lv_pmos w=0.15u l=4u
-
-* SENSE INVERTER
-XMSP sense bitline vdd vdd sg13_lv_pmos w=3.4u l=0.3u  $ read_out sense size, trips close below vdd
-XMSN sense bitline vss vss sg13_lv_nmos w=0.15u l=1u
+* KEEPER BANK AND SENSE INVERTER
+xkeep bitline kn0 kn1 kn2 vdd vss keeper_bank
+xsense bitline sense vdd vss sense_inverter
 
 * FALLING-EDGE FLOP
 * The master closes two inverter delays after ph_eval falls, well before ph_pre releases the precharge.
 XMPCK1 clock_n ph_eval vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum, local clock only
 XMNCK1 clock_n ph_eval vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMPCK2 clock_p clock_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMPCK2 clock_p clock_n vdd vdd sg13_lv_pmos w=0.3u l=0.2u $ rises at the rising edge, away from the capture, long to cut leakage
 XMNCK2 clock_p clock_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMNMI sense clock_p master vss sg13_lv_nmos w=0.15u l=0.13u $ minimum transmission gates and latch inverters
 XMPMI sense clock_n master vdd sg13_lv_pmos w=0.15u l=0.13u
 XMPMA master_b master vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMNMA master_b master vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMPMB master_f master_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMPMB master_f master_b vdd vdd sg13_lv_pmos w=0.3u l=0.2u $ feedback only, long to cut leakage
 XMNMB master_f master_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMNMF master_f clock_n master vss sg13_lv_nmos w=0.15u l=0.13u
 XMPMF master_f clock_p master vdd sg13_lv_pmos w=0.15u l=0.13u
 XMNSI master_b clock_n slave vss sg13_lv_nmos w=0.15u l=0.13u
 XMPSI master_b clock_p slave vdd sg13_lv_pmos w=0.15u l=0.13u
-XMPSA slave_b slave vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMPSA slave_b slave vdd vdd sg13_lv_pmos w=0.3u l=0.2u $ one flop edge a microsecond, long to cut leakage
 XMNSA slave_b slave vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMPSB slave_f slave_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMNSB slave_f slave_b vss vss sg13_lv_nmos w=0.15u l=0.13u

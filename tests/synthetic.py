@@ -31,7 +31,7 @@ def steps_to_points(initial, steps, high):
 class MacroRun:
     """An ideal macro run on the bench schedule, written as ngspice wrdata, with faults added by hand."""
 
-    def __init__(self, pattern, vdd=VDD, cal_edge=8):
+    def __init__(self, pattern, vdd=VDD, cal_edge=5):
         self.pattern = pattern
         self.vdd = vdd
         self.cal_steps = [] if cal_edge is None else [(slow_edge(cal_edge) + 0.2e-9, 1)]

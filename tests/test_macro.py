@@ -14,13 +14,13 @@ def measure(run, tmp_path):
 @pytest.mark.parametrize("pattern", [0, 1, 2, 3, 4])
 def test_clean_run(pattern, tmp_path):
     result = measure(MacroRun(pattern), tmp_path)
-    assert (result.bit_errors, result.invariant_errors, result.cal_clocks, result.cycles) == (0, 0, 7, 20)
+    assert (result.bit_errors, result.invariant_errors, result.cal_clocks, result.cycles) == (0, 0, 4, 20)
     assert result.problems == [] and result.events == []
 
 
 def test_cal_clocks_count_the_edge_that_raises_cal_done(tmp_path):
     assert measure(MacroRun(0, cal_edge=2), tmp_path).cal_clocks == 1
-    assert measure(MacroRun(0, cal_edge=12), tmp_path).cal_clocks == 11
+    assert measure(MacroRun(0, cal_edge=7), tmp_path).cal_clocks == 6
 
 
 def test_cal_done_never_rises(tmp_path):
@@ -78,9 +78,9 @@ def test_discharge_on_a_disabled_port(tmp_path):
 
 def test_movement_before_cal_done(tmp_path):
     run = MacroRun(0)
-    run.dip("xdut.xcol2.farb", 5e-6, 0.2 * VDD)
+    run.dip("xdut.xcol2.farb", 3e-6, 0.2 * VDD)
     run.dip("xdut.xcol3.rbla", 50e-9, 0.2 * VDD)      # power-up settling, ignored
-    run.dip("xdut.xcol4.rbla", 12e-6, 0.2 * VDD)      # after cal_done
+    run.dip("xdut.xcol4.rbla", 6e-6, 0.2 * VDD)       # after cal_done
     run.toggle_output("ra_data7", 4e-6)
     run.toggle_output("ra_data7", 4.5e-6)
     result = measure(run, tmp_path)
@@ -116,7 +116,7 @@ def test_near_and_idle_energy(tmp_path):
     assert result.power_mw is None
 
 
-@pytest.mark.parametrize("pattern", [5, -1, "4", True])
+@pytest.mark.parametrize("pattern", [6, -1, "4", True])
 def test_unknown_pattern_fails(pattern, tmp_path):
     waves = read_wrdata(MacroRun(0).write(tmp_path / "macro.dat"))
     with pytest.raises(MacroError, match="pattern"):
@@ -139,12 +139,12 @@ def test_missing_vector_fails(tmp_path):
 def test_clock_off_schedule_fails(tmp_path):
     run = MacroRun(0)
     run.edge_shift = {schedule.SLOW_EDGES + 7: 3e-9}
-    with pytest.raises(MacroError, match="clk edge 20"):
+    with pytest.raises(MacroError, match="clk edge 14"):
         measure(run, tmp_path)
 
 
 def test_truncated_run_fails(tmp_path):
     run = MacroRun(4)
     run.stop = fast_edge(15) + 2e-9
-    with pytest.raises(MacroError, match="29 rising edges"):
+    with pytest.raises(MacroError, match="23 rising edges"):
         measure(run, tmp_path)

@@ -33,7 +33,7 @@ def test_prints_the_energy_figures(tmp_path):
     done = post(tmp_path)
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout) == {
-        "bit_errors": "0", "invariant_errors": "0", "cal_clocks": "7", "cycles": "20",
+        "bit_errors": "0", "invariant_errors": "0", "cal_clocks": "4", "cycles": "20",
         "near_energy_pj": "1.2", "idle_energy_pj": "0.24",
     }
 
@@ -71,7 +71,7 @@ def test_garbled_waveform_fails(tmp_path):
 
 
 @pytest.mark.parametrize("pattern, vdd, message", [
-    ("5", "1.2", "pattern 5 is not one of"),
+    ("6", "1.2", "pattern 6 is not one of"),
     ("-1", "1.2", "pattern -1 is not one of"),
     ("two", "1.2", "SIGNOFF_PATTERN 'two' is not a number"),
     ("", "1.2", "SIGNOFF_PATTERN is not set"),

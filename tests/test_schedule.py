@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import pytest
 
 from measure import schedule
@@ -46,14 +49,27 @@ def test_energy_windows_hold_the_right_cycles():
 
 def test_timing():
     assert schedule.rising_edges_ps()[0] == 1_000_000
-    assert schedule.rising_edges_ps()[12] == 13_000_000
-    assert schedule.rising_edges_ps()[13:] == [14_000_000 + 10_000 * k for k in range(21)]
-    assert schedule.launch_ps(0) == 13_001_000
-    assert schedule.launch_ps(5) == 14_041_000
-    assert schedule.STOP_PS == 14_202_000
+    assert schedule.rising_edges_ps()[6] == 7_000_000
+    assert schedule.rising_edges_ps()[7:] == [8_000_000 + 10_000 * k for k in range(21)]
+    assert schedule.launch_ps(0) == 7_001_000
+    assert schedule.launch_ps(5) == 8_041_000
+    assert schedule.STOP_PS == 8_202_000
 
 
-@pytest.mark.parametrize("pattern", [5, -1, "0", 1.0, True, None])
+def test_hold_pattern_launches_at_the_edge():
+    assert schedule.launch_ps(0, 5) == 7_000_100
+    assert schedule.launch_ps(5, 5) == 8_040_100
+    assert schedule.cycles(5) == schedule.cycles(1)
+    assert [read.word for read in schedule.reads(5)] == [read.word for read in schedule.reads(1)]
+
+
+def test_macro_deck_stops_after_the_last_cycle():
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "macro.sp").read_text()
+    stops = re.findall(r"^tran 50p (\S+)u 0 50n uic$", deck, re.MULTILINE)
+    assert stops == [f"{schedule.STOP_PS / 1e6:g}"]
+
+
+@pytest.mark.parametrize("pattern", [6, -1, "0", 1.0, True, None])
 def test_unknown_pattern_fails(pattern):
     with pytest.raises(ValueError):
         schedule.cycles(pattern)
