@@ -234,6 +234,23 @@ blamed the cell's write margin and a read disturbance, which was wrong.
 Fix: every deck keeps trtol and xtrtol at 7. The macro and standby decks still set reltol=1e-3,
 so each carries a convergence case (``make convergence`` for the macro), recorded below.
 
+Timestep too small at ss_cold
+-----------------------------
+
+After the last leakage cut of the periphery, the macro run at ss_cold with the all-zero pattern
+(pattern 2) stopped at 7.5026 us, 2.6 ns after the last slow falling clock edge, with "Timestep too
+small ... cause unrecorded": Newton failed at every step down to 6e-20 s, and ngspice named no node.
+A copy of the run that saved every node from 7.49 us showed the clock_gen write-delay output rising
+and the floating leg nodes of the far keeper banks falling as the far nodes precharged, with no
+digital event in the logic. Patterns 0 and 1 at ss_cold and all patterns at the other corners ran
+through. The same run with itl4=40 stopped at the same time; at reltol 1e-4 it ran through in
+22.6 CPU minutes with 0 bit errors; at reltol 1e-3 with cshunt=1e-17 (0.01 fF from every node to
+ground) it ran through in 10.4 CPU minutes with 0 bit errors (``signoff sim signoff/mbak.toml macro
+--corner ss_cold --at pattern=2``, each in its own clone). The node that fails was not found.
+
+Fix: the macro deck sets cshunt=1e-17 with reltol 1e-3. The convergence case below compares it with
+the project's default settings (reltol 1e-4, no cshunt).
+
 Convergence cases
 -----------------
 

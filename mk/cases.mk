@@ -11,13 +11,14 @@ hold-case: rtl venv layout
 	    || { echo "error: no figure at $$corner"; exit 1; }; \
 	done
 
-# The macro deck runs at reltol 1e-3. Its hardest corner runs again at the project's 1e-4.
+# The macro deck runs at reltol 1e-3 with cshunt. Its hardest corner runs again at the project's
+# default settings, reltol 1e-4 and no cshunt.
 CONVERGENCE := build/convergence
 
 convergence: rtl venv layout
 	mkdir -p $(CONVERGENCE)
-	sed 's/^\.option klu reltol=1e-3 /.option klu reltol=1e-4 /' benches/macro.sp > $(CONVERGENCE)/macro.sp
-	grep -q '^\.option klu reltol=1e-4 ' $(CONVERGENCE)/macro.sp
+	sed 's/^\.option klu reltol=1e-3 trtol=7 xtrtol=7 cshunt=1e-17$$/.option klu reltol=1e-4 trtol=7 xtrtol=7/' benches/macro.sp > $(CONVERGENCE)/macro.sp
+	grep -q '^\.option klu reltol=1e-4 trtol=7 xtrtol=7$$' $(CONVERGENCE)/macro.sp
 	sed 's|^deck = "benches/macro.sp"|deck = "$(CONVERGENCE)/macro.sp"|' $(CONFIG) > $(CONVERGENCE)/mbak.toml
 	grep -q '^deck = "$(CONVERGENCE)/macro.sp"' $(CONVERGENCE)/mbak.toml
 	$(SIGNOFF) sim $(CONVERGENCE)/mbak.toml macro --corner ss_cold --at pattern=0,1,2 --out $(CONVERGENCE)/reltol_1e-4 || true
