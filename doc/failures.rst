@@ -254,28 +254,30 @@ the project's default settings (reltol 1e-4, no cshunt).
 Convergence cases
 -----------------
 
-The macro and standby decks set reltol=1e-3 against the project's 1e-4, so each is run once at its
-hardest corner at 1e-4 (``make convergence``, ``make standby-convergence``). The macro runs below
-are one netlist, written by ``make convergence`` at reltol 1e-4 and run again at 1e-3 with only the
-deck's option line changed. They were taken before the last leakage cut of the periphery.
+The macro and standby decks set reltol=1e-3 against the project's 1e-4, and the macro deck adds
+cshunt=1e-17, so each is run once at its hardest corner with the project's default settings
+(``make convergence``, ``make standby-convergence``). Each pair is one netlist, run with only the
+deck's option line changed. The supply charge of the 20 fast cycles (8.0 to 8.2 us) was read from
+each run's macro.dat by integrating i(vdd); that reading is not part of the project's code. CPU
+times are the wall times of single-threaded runs with five to six runs sharing the 8-core machine.
 
 .. list-table::
    :header-rows: 1
 
    * - Deck and corner
-     - reltol 1e-3
-     - reltol 1e-4
+     - reltol 1e-3 (macro: with cshunt=1e-17)
+     - reltol 1e-4 (no cshunt)
      - CPU time at 1e-3 and 1e-4
    * - standby, ff_hot, logic as kit cells (drawn far segment)
-     - 1.06466 uA, calibration ends at 6.0007 us
-     - 1.06468 uA, calibration ends at 6.0007 us
-     - 218 to 237 s and 431 s
+     - 0.981479 uA, calibration ends at 6.00078 us
+     - 0.9815 uA, calibration ends at 6.00076 us
+     - 230 s and 460 s
    * - macro, ss_cold, patterns 0, 1 and 2 (drawn far segment)
-     - 0 bit errors, 0 invariant errors, cal_done at 5.00182 us, supply charge of the 20 fast
-       cycles 79.03, 43.59 and 38.50 pC
-     - 0 bit errors, 0 invariant errors, cal_done at 5.00176 us, supply charge 79.61, 43.67 and
-       38.64 pC (within 0.73%)
-     - 739 to 814 s and about 1,620 s
+     - 0 bit errors, 0 invariant errors, cal_done at 5.00191 us, supply charge of the 20 fast
+       cycles 81.51, 45.51 and 40.31 pC
+     - 0 bit errors, 0 invariant errors, cal_done at 5.00185 us, supply charge 81.95, 45.62 and
+       40.52 pC (the 1e-3 runs are within 0.55%)
+     - 636 to 685 s and 1,440 to 1,536 s
 
 Far cells on the near bitline
 -----------------------------
@@ -353,6 +355,15 @@ a core of about 60 um. The flow uses 15%.
 A [[cell]] named mbak_cal_logic for the routed netlist made signoff drop spice/mbak_cal.sp from
 every deck, so the macro, droop and far_access benches would have switched to the cells. The
 netlist is the cell mbak_cal_cells, reached through the wrapper spice/mbak_cal_cells.sp.
+
+In the first whole ``signoff run`` the three rows on the calibration_cells bench stopped with
+"mbak_cal_cells has no schematic", and that bench never ran, although ``signoff sim`` had run it at
+each corner and the standby row (ff_hot alone) ran on the same cell. A configuration with that
+cell under the key netlist failed the same way as soon as it held more than one corner. The key
+netlist is for a netlist of one corner; the routed netlist is the kit's transistor-level cells, the
+same at every corner. Fix: the cell gives it as its schematic (``schematic =
+"build/flow/mbak_cal_cells.sp"``). A cut-down configuration with the five corners then passed all
+three rows at every corner (4 clocks, code error 0, edge errors 0).
 
 Leakage bench at the cells' metastable point
 --------------------------------------------
