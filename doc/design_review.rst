@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed by reading, before any circuit was designed, and a second time later for
-input timing. Each finding below has its failing case, the fix that went into the design, and the
-run that shows it. Results are from the schematic at tt unless a row says otherwise, and name the
-bench that made them. "Not yet run" means that the run does not exist yet.
+The plan was reviewed by reading, before any circuit was designed, a second time later for input
+timing, and a third time on the first whole circuit (V1 to V11). Each finding below has its failing
+case, the fix that went into the design, and the run that shows it. Results name the bench that made
+them and say whether the far segment was drawn (extracted, capacitance only) or schematic; every
+other block is schematic. Figures come from the ``.ci/run`` of commit 5eef77a on a clean clone
+unless the row names another run. "Not yet built" means that the run does not exist yet.
 
 Findings
 --------
@@ -24,15 +26,16 @@ Findings
      - high
      - A fixed keeper leg is always on (code n turns on n + 1 units), so droop settles where leakage
        meets keeper current at every code.
-     - droop at ss_cold and sf_cold. Holds: the far node droops 0.41 mV at ss_cold and 0.36 mV at
-       sf_cold at code 0, and under 1 mV at every corner (schematic, droop bench).
+     - droop at every corner: the far node droops 0.54 to 1.95 mV at code 0 (drawn far segment,
+       droop bench).
    * - R2
      - The trip margin T of a mildly skewed sense inverter is 0.43 to 0.49 V, so T/3 is near the
        150 mV limit before mismatch.
      - high
-     - Strongly skewed sense inverter (PMOS 2 um, NMOS 0.15/1 um). T must be at most 0.34 V (B2).
-     - droop and calibration print trip_margin_mv. Open: T is 437 to 493 mV across the five corners
-       (schematic, droop bench). See B2.
+     - Strongly skewed sense inverter (PMOS 3.4/0.3 um, NMOS 0.15/1 um). The aim of T at most
+       0.34 V was dropped (V3), because |Vtp| alone is most of T at the cold corners.
+     - droop and calibration print trip_margin_mv, and the droop rows judge droop directly. T is
+       437 to 493 mV across the five corners (droop bench, drawn far segment).
    * - R3
      - An adc_bridge with in_low below in_high passes an unknown state, which Icarus takes as a
        second rising edge, so the search can step twice in one clock.
@@ -46,8 +49,8 @@ Findings
      - medium
      - A falling-edge flop captures the sense output before precharge and holds it for the next
        cycle. replica_fail is forced high while replica_en is low.
-     - calibration at every corner: code 0 and code_error 0 at all five corners (schematic). The
-       run with the synthesised logic in place of d_cosim is not yet built.
+     - calibration and calibration_cells (the routed logic as the kit's cells) at every corner:
+       code 0, code_error 0 and edge_errors 0 at all five corners in both.
    * - R5
      - If code 7 fails, cal_done was undefined, and the sweep had no answer when no code holds.
      - medium
@@ -72,41 +75,41 @@ Findings
      - medium
      - near_energy is taken with the far segment extracted and the rest as schematic, and labelled
        so.
-     - The far segment is not drawn yet. near_energy is a schematic figure and stays open under
-       far_segment_layout.
+     - near_energy at tt: 0.937 pJ with every column's far segment extracted (macro
+       pattern 4). Met.
    * - O4
      - The input latches close one clock buffer delay after the edge, so an input that changes just
        after the edge can be captured wrong.
      - medium
      - The latch's data path is delayed to match, setup and hold are measured, and the benches
        launch inputs 1 ns after the edge.
-     - inputs prints hold_ns (goal at most 0.1 ns). Hold is at most 0 ns at every corner (schematic, inputs bench). The macro case that launches inputs at
-       the edge plus the stated hold is not yet built.
+     - The project row input_hold judges inputs.hold_ns (at most 0.1 ns) at every corner: at most
+       0.0995 ns. ``make hold-case`` runs the walking one with every input launched 0.1 ns after
+       the rising edge (the stated hold) at ss_cold and ff_hot: 0 bit errors and 0 invariant errors at both corners (drawn far segment, deck with cshunt).
    * - B1
      - The far node settles faster than the replica node, so early in the evaluate real droop is
        0.42 of the replica's, not a third.
      - high
-     - Each far node carries a MOS capacitor (0.5/0.8 um) so that its capacitance is at least the
-       replica node's.
-     - droop prints replica_droop_mv and droop_ratio. Open at the cold corners: 0.38 at tt, 0.43 at
-       ss_cold and 0.41 at sf_cold, where both droops are under 1.1 mV. 0.18 at ff_hot and 0.22 at
-       fs_hot (schematic, droop bench).
+     - Each far node carried a MOS capacitor so that its capacitance was at least the replica
+       node's. With the twelve cells on the far node and its drawn wiring (12 fF), the far node is
+       larger than the replica node without it, so the capacitor was removed for far access. The
+       ratio of one third is no aim any more (V3).
+     - droop prints replica_droop_mv and droop_ratio: 0.34 to 0.72 across the five corners, with the replica at 0.86 to 5.51 mV (droop bench, drawn far segment).
    * - B2
      - The worst of 20 mismatch samples lies 1.87 sigma out, 163 mV at T = 0.38 V.
      - high
-     - T at most 0.34 V at every corner.
-     - droop_mismatch at tt and fs_hot. Open: T is 437 to 493 mV. A sense inverter with the NMOS
-       at 0.15/4 um and the PMOS at 4 um still gives about 460 mV at ss_cold, because |Vtp| alone
-       is most of T. The keeper is strong enough that droop stays at a few millivolts, so the droop
-       rows do not rest on T.
+     - None. A sense inverter with the NMOS at 0.15/4 um and the PMOS at 4 um still gives about
+       460 mV at ss_cold, because |Vtp| alone is most of T. The keeper holds droop at a few
+       millivolts, so the droop rows are judged directly (V3).
+     - droop_mismatch at tt and fs_hot, 20 samples each: at most 1.02 mV (drawn far segment).
    * - B3
      - Without TMAX a 10 ps TSTEP turns the calibration into 1.6 million timepoints, and a macro run
        takes 9 to 13 minutes.
      - medium
-     - Every transient gives TSTEP and TMAX. The macro uses KLU, xtrtol=7 and starts from its
-       initial conditions without an operating point.
-     - CPU time of one macro run and of CI, in the README. Open: one macro run took 8.0 to 9.5
-       CPU minutes at tt with other runs sharing the machine.
+     - Every transient gives TSTEP and TMAX. The macro uses KLU, trtol and xtrtol at 7, and starts
+       from its initial conditions without an operating point.
+     - CPU time of one macro run and of CI, in the README. One macro run takes 9.7 to 11.8 CPU
+       minutes in CI, above the 10 minutes planned (macro_run_time in signoff/pending).
    * - S1
      - A late address can write or read the wrong register. w_addr changes from 7 to 8 just before
        the edge. The latch captures 8, but the predecoders still select 7 (or a mix such as 0 or 15)
@@ -116,5 +119,84 @@ Findings
      - Setup is the latest arrival at which the latch captures the new value and no unselected read
        or write wordline rises above vdd/4. The inputs bench measures it on both decoders, with
        multi-bit changes (7 to 8 and back, 0 to 15) and with enables that fall and rise late.
-     - inputs at every corner, in make test. Setup is 0.43 ns at tt and 0.63 ns at ss_cold, and no
-       case fails at its stated figure (schematic, inputs bench). Fixed.
+     - inputs at every corner in signoff run (rows input_hold and input_capture). Setup is 0.25 ns
+       at tt and 0.75 ns at ss_cold, and no case fails at its stated figure (inputs bench). Fixed.
+   * - V1
+     - At trtol=20 and xtrtol=20 the macro read 36 false bits at ss_cold with the walking one, a far
+       write that did not take and two near cells that flipped while read. trtol 7 reads 0 bits.
+     - high
+     - Every deck keeps trtol and xtrtol at 7. The macro and standby decks, which set reltol=1e-3
+       (the macro with cshunt=1e-17), carry a convergence case at the default settings.
+     - function and invariants at all five corners: 0 bit errors and 0 invariant errors at every corner and pattern. Convergence runs in
+       doc/failures.rst: the macro at ss_cold reads the same bits at both settings, with supply
+       charge within 0.55%, and standby at ff_hot agrees within 0.01%.
+   * - V2
+     - Goals on inputs.hold_ns and calibration.edge_errors found no figure, because signoff's goals
+       bound only row figures. Two 'tool:' rows stood in.
+     - medium
+     - Project rows in signoff/mbak.toml: input_hold (at most 0.1 ns), input_capture (0) and
+       cal_edges (0), with cal_edges_cells for the routed logic. The Makefile loop and the 'tool:'
+       rows are gone.
+     - signoff run judges them at every corner: hold at most 0.0995 ns, 0 capture errors,
+       0 edge errors.
+   * - V3
+     - One read stack leaks at most 0.48 nA (ff_hot) against about 175 nA from one keeper unit at
+       50 mV, so both droops stay at a few millivolts, and T has |Vtp| as its floor.
+     - medium
+     - T and the droop ratio are printed, not aimed at. The project keys trip_margin and
+       droop_ratio left signoff/pending.
+     - See R2, B1 and B2.
+   * - V4
+     - No run on transistors shows the search stepping above code 0.
+     - medium
+     - The logic bench covers every code, and the datasheet's code table gives each code's replica
+       droop and T.
+     - Not yet built (logic_bench, keeper_bench and datasheet in signoff/pending).
+   * - V5
+     - An idle clock cycle costs more than the energy that a near read adds to it.
+     - medium
+     - The datasheet states both, and the energy per read with its share of the clock.
+     - Idle clock energy is 0.882 pJ a cycle at tt against a near read's 0.937 pJ (macro
+       pattern 4, drawn far segment). The datasheet is not yet written.
+   * - V6
+     - ``make test`` on a fresh clone stopped with "No module named pytest".
+     - medium
+     - The Makefile makes its own virtual environment (build/venv, from requirements.txt), and
+       .ci/run installs only system packages.
+     - .ci/run on a clean clone with an empty HOME.
+   * - V7
+     - A circuit fault in a drawn block moves no figure, because the benches simulate its
+       extraction.
+     - high
+     - Circuit faults go into blocks that stay schematic. The layout fault patches
+       layout/far_segment.py.
+     - The layout fault (a missing Via1 on a keeper feedback gate) is caught by LVS in
+       signoff/far_segment.toml. The circuit faults are not yet built.
+   * - V8
+     - A swapped kn polarity passes every locked row, and the replica copied the keeper bank's and
+       sense inverter's sizes by hand.
+     - high
+     - The replica, the far segment and read_out instantiate keeper_bank and sense_inverter. A
+       keeper bench and a calibration stress case follow with the model.
+     - Shared subcircuits in spice/keeper_bank.sp and spice/sense_inverter.sp. The keeper bench
+       and the stress case are not yet built (keeper_bench in signoff/pending).
+   * - V9
+     - A model that carries its own search never exercises rtl/mbak_cal.sv.
+     - high
+     - The model instantiates rtl/mbak_cal.sv and models only the analog parts.
+     - Not yet built (model in signoff/pending).
+   * - V10
+     - Routing adds buffers and hold cells that leak, so standby closed on a synthesis netlist
+       changes later.
+     - medium
+     - The logic goes through the stock flow to routing now, and standby and calibration_cells use
+       the routed netlist (31 cells).
+     - standby at ff_hot: 0.981 uA with the routed logic as the kit's cells, of which the
+       logic is 0.31 uA (calibration_cells bench).
+   * - V11
+     - trtol 7, the drawn far segment, the routed logic and the new configuration add about
+       100 CPU minutes to a CI of about 35 minutes.
+     - medium
+     - The macro keeps two slow cycles after cal_done (7 slow edges in place of 13), each bench was
+       timed at one corner before its corners went in, and the configurations run side by side.
+     - CI on a clean clone: 38.5 minutes wall and 293 CPU minutes, rc 0 (SIGNOFF OPEN for mbak, PASS for far_segment).
