@@ -357,11 +357,11 @@ every deck, so the macro, droop and far_access benches would have switched to th
 netlist is the cell mbak_cal_cells, reached through the wrapper spice/mbak_cal_cells.sp.
 
 In the first whole ``signoff run`` the three rows on the calibration_cells bench stopped with
-"mbak_cal_cells has no schematic", and that bench never ran, although ``signoff sim`` had run it at
-each corner and the standby row (ff_hot alone) ran on the same cell. A configuration with that
-cell under the key netlist failed the same way as soon as it held more than one corner. The key
-netlist is for a netlist of one corner; the routed netlist is the kit's transistor-level cells, the
-same at every corner. Fix: the cell gives it as its schematic (``schematic =
+"mbak_cal_cells has no schematic", and that bench never ran, although ``signoff sim`` ran it one
+corner at a time and the standby row (ff_hot alone) ran on the same cell. A cut-down configuration
+with that cell under the key netlist failed the same way as soon as it held more than one corner.
+signoff's help gives that key a file a corner (build/{corner}/{cell}.sp); the routed netlist is the
+kit's transistor-level cells, the same at every corner. Fix: the cell gives it as its schematic (``schematic =
 "build/flow/mbak_cal_cells.sp"``). A cut-down configuration with the five corners then passed all
 three rows at every corner (4 clocks, code error 0, edge errors 0).
 

@@ -49,7 +49,9 @@ benches simulate that routed netlist as the kit's transistor-level cells.
 Every figure below comes from one `.ci/run` on a clean clone of commit 5eef77a (2026-12-23,
 38.5 minutes wall, exit 0, mbak SIGNOFF OPEN and far_segment SIGNOFF PASS), which ran `signoff run
 signoff/mbak.toml` and `signoff run signoff/far_segment.toml`, unless the text names another run.
-The commits after it change only the README, doc/ and the reasons in signoff/pending. "Drawn" means that every column's far segment is its extraction from the drawn layout
+The commits after it change only the README, doc/, the reasons in signoff/pending and a comment
+in benches/macro.sp; a second `.ci/run` on a clean clone of the final commit is recorded in the
+run-time table. "Drawn" means that every column's far segment is its extraction from the drawn layout
 (capacitance only) and every other block is schematic; "schematic" means no block is extracted. No
 figure comes from the model yet. signoff's table labels every row "on the schematic", because the
 other blocks of each bench are schematic. The corner is where the worst figure lies.
