@@ -69,8 +69,8 @@ other blocks of each bench are schematic. The corner is where the worst figure l
 | standby_stretch | 0.5 uA | 0.981 uA | ff_hot | drawn, logic as routed kit cells | standby | **unmet** (stretch, printed) |
 | droop | 150 mV | 1.95 mV | ff_hot | drawn | droop | met |
 | droop_mismatch | 150 mV, 20 samples | 1.02 mV | fs_hot, sample 15 | drawn | droop | met |
-| cal_time | 16 clocks | 4 clocks | all five | drawn | calibration | met |
-| cal_code | 0 codes | 0 | all five | drawn | calibration | met |
+| cal_time | 16 clocks | 4 clocks | all five | schematic | calibration | met |
+| cal_code | 0 codes | 0 | all five | schematic | calibration | met |
 | model_agreement | 15% | none | tt | model | none | **not built** |
 | logic_bench | 0 failures | none | tt | logic | none | **not built** |
 | logic_reset | 0 unknown outputs | none | tt | logic | none | **not built** |
@@ -90,14 +90,14 @@ Rows of the drawn far segment (`signoff/far_segment.toml`):
 
 Project rows (`signoff/mbak.toml`), judged at every corner:
 
-| Row | Limit | Figure | Bench | Status |
-|---|---|---|---|---|
-| input_hold | 0.1 ns | 0.0995 ns at sf_cold (0.050 to 0.0995 ns) | inputs | met |
-| input_capture | 0 cases | 0 | inputs | met |
-| cal_edges | 0 edges | 0 | calibration | met |
-| cal_time_cells | 16 clocks | 4 clocks | calibration_cells | met |
-| cal_code_cells | 0 codes | 0 | calibration_cells | met |
-| cal_edges_cells | 0 edges | 0 | calibration_cells | met |
+| Row | Limit | Figure | Source | Bench | Status |
+|---|---|---|---|---|---|
+| input_hold | 0.1 ns | 0.0995 ns at sf_cold (0.050 to 0.0995 ns) | schematic | inputs | met |
+| input_capture | 0 cases | 0 | schematic | inputs | met |
+| cal_edges | 0 edges | 0 | schematic | calibration | met |
+| cal_time_cells | 16 clocks | 4 clocks | schematic, logic as routed kit cells | calibration_cells | met |
+| cal_code_cells | 0 codes | 0 | schematic, logic as routed kit cells | calibration_cells | met |
+| cal_edges_cells | 0 edges | 0 | schematic, logic as routed kit cells | calibration_cells | met |
 
 Far access at the other corners is 2.96 ns (sf_cold), 1.68 ns (fs_hot) and 1.51 ns (ff_hot), and
 near access 1.98 ns at ss_cold (far_access bench, drawn). Idle clock energy (clock running, both
@@ -105,7 +105,7 @@ ports disabled, no write) is 0.882 pJ a cycle at tt, from the same run as near_e
 Calibration ends at code 0 in 4 clocks at every corner, with the logic in d_cosim and as routed kit
 cells, and the exhaustive sweep agrees. Standby at tt is 0.046 uA (standby bench, `signoff sim
 signoff/mbak.toml standby --corner tt`, a run of this circuit outside CI; the lock judges standby at
-ff_hot alone). At ff_hot the routed logic draws 0.309 uA of the 0.981 uA (calibration_cells bench).
+ff_hot alone). At ff_hot the routed logic draws 0.309 uA of the 0.981 uA (calibration_cells bench, schematic).
 
 ![Far segment layout](doc/far_segment_layout.png)
 
@@ -185,8 +185,8 @@ that CI needs, makes the generated files again and checks them against the commi
 
 ## Run time
 
-Times are wall times of single-threaded ngspice runs, so they equal their CPU time, taken from the
-run folders of the `.ci/run` below, where eight runs shared this 8-core machine. CI's own figures
+Times are wall times of single-threaded ngspice runs, close to their CPU time since eight runs
+shared this 8-core machine, taken from the run folders of the first `.ci/run` below. CI's own figures
 are from `/usr/bin/time` around `.ci/run`.
 
 | Run | CPU time | Command |
@@ -201,6 +201,7 @@ are from `/usr/bin/time` around `.ci/run`.
 | the flow and the cells netlist | about 40 s wall (several threads) | `make flow-netlist` |
 | signoff/far_segment.toml | 8 s wall, DRC, LVS, extraction, far_hold and the layout fault | `signoff run signoff/far_segment.toml` |
 | CI | 293 CPU min (17,603 s user, 55 s system), 38.5 min wall | `.ci/run` on a clean clone, both configurations side by side |
+| CI, final commit | 306 CPU min (18,297 s user, 57 s system), 40.0 min wall, exit 0, same signoff table | `.ci/run` on a clean clone of b0e2132 beside ../shared, empty HOME |
 
 One macro run stays above the 10 CPU minutes that the plan's CI budget assumes (macro_run_time in
 `signoff/pending`). It uses KLU, starts from initial conditions without an operating point, keeps
