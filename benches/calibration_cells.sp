@@ -32,7 +32,7 @@ xrst_load rst_n 0 cparasitic c=5f   $ reset wire, the cells carry their own pin 
 * CALIBRATION
 xlogic ph_eval rst_n replica_fail code0 code1 code2 cal_done replica_en edge_toggle vdd_logic 0 mbak_cal_logic
 xbuffer code0 code1 code2 cal_done kn0 kn1 kn2 keeper_code0 keeper_code1 keeper_code2 cal_done_pin vdd 0 code_buffer
-xreplica ph_eval ph_pre replica_en kn0 kn1 kn2 replica_fail vdd 0 replica
+xreplica ph_eval ph_pre replica_en kn0 kn1 kn2 replica_fail replica_far vdd 0 replica
 
 * LOADS
 * The code also reaches the 32 far keeper banks of the array, as one gate-area equivalent switch and wire per line.
@@ -60,7 +60,7 @@ rcode0 sweep_code0_source sweep_code0 1k
 rcode1 sweep_code1_source sweep_code1 1k
 rcode2 sweep_code2_source sweep_code2 1k
 xsweep_buffer sweep_code0 sweep_code1 sweep_code2 0 sweep_kn0 sweep_kn1 sweep_kn2 sweep_pin0 sweep_pin1 sweep_pin2 sweep_done_pin vdd 0 code_buffer
-xsweep_replica ph_eval ph_pre sweep_en sweep_kn0 sweep_kn1 sweep_kn2 sweep_fail vdd 0 replica
+xsweep_replica ph_eval ph_pre sweep_en sweep_kn0 sweep_kn1 sweep_kn2 sweep_fail sweep_far vdd 0 replica
 XMSLOAD0 vdd sweep_kn0 vdd vdd sg13_lv_pmos w=9.6u l=0.13u
 XMSLOAD1 vdd sweep_kn1 vdd vdd sg13_lv_pmos w=9.6u l=0.13u
 XMSLOAD2 vdd sweep_kn2 vdd vdd sg13_lv_pmos w=9.6u l=0.13u

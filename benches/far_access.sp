@@ -59,7 +59,7 @@ xdec a0 a1 a2 a3 act ph_eval rwla0 rwla1 rwla2 rwla3 rwla4 rwla5 rwla6 rwla7 rwl
 
 * CALIBRATION
 xlogic ph_eval rst_n replica_fail code0 code1 code2 done replica_en edge_toggle vdd 0 mbak_cal_logic
-xreplica ph_eval ph_pre replica_en kn0 kn1 kn2 replica_fail vdd 0 replica
+xreplica ph_eval ph_pre replica_en kn0 kn1 kn2 replica_fail replica_far vdd 0 replica
 xcode code0 code1 code2 done kn0 kn1 kn2 keeper_code0 keeper_code1 keeper_code2 cal_done vdd 0 code_buffer
 ccd cal_done 0 10f
 ck0 keeper_code0 0 10f

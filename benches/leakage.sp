@@ -39,7 +39,7 @@ xcontrol 0 0 0 0 0 high act pren_n pref_n footn footf split latch_clk control_su
 vwrite write_supply 0 {vdd}
 xwrite 0 wbl wblb write_supply 0 write_driver
 vreplica replica_supply 0 {vdd}
-xreplica 0 0 0 high high high replica_fail replica_supply 0 replica
+xreplica 0 0 0 high high high replica_fail replica_far replica_supply 0 replica
 vbuffer buffer_supply 0 {vdd}
 xbuffer 0 0 0 high kn0 kn1 kn2 code0 code1 code2 cal_done buffer_supply 0 code_buffer
 

@@ -68,7 +68,7 @@ def droop_bench(waves, vdd):
         (1 << bit) for bit in range(3) if value_at(time, vector(waves, f"v(keeper_code{bit})"), read[0]) > vdd / 2
     )
     droop = droop_v(time, vector(waves, "v(xcol.fara)"), vdd, *read)
-    replica = droop_v(time, vector(waves, "v(xreplica.bitline)"), vdd, *before[-1])
+    replica = droop_v(time, vector(waves, "v(replica_far)"), vdd, *before[-1])
     if not replica > 0:
         raise ValueError(f"replica droop {replica:.6g} V is not positive, so the ratio has no meaning")
     trip = trip_margin_v(time, vector(waves, "v(ramp)"), vector(waves, "v(trip_sensed)"), vdd)

@@ -113,7 +113,7 @@ xclock clk ph_eval ph_pre ph_latch wpulse clk_in_n vdd vss clock_gen
 
 * CALIBRATION
 xlogic ph_eval rst_n replica_fail code0 code1 code2 done replica_en edge_toggle vdd vss mbak_cal_logic
-xreplica ph_eval ph_pre replica_en kn0 kn1 kn2 replica_fail vdd vss replica
+xreplica ph_eval ph_pre replica_en kn0 kn1 kn2 replica_fail replica_far vdd vss replica
 xcode code0 code1 code2 done kn0 kn1 kn2 keeper_code0 keeper_code1 keeper_code2 cal_done vdd vss code_buffer
 
 * COLUMNS

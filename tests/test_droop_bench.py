@@ -43,7 +43,7 @@ def waves(**changes):
         "v(keeper_code1)": np.zeros_like(TIME),
         "v(keeper_code2)": pulses([(0.0, 6e-6)]),
         "v(xcol.fara)": VDD - dip(0.08, 2e-6, 2.5e-6) - dip(0.03, 4e-6, 4.5e-6),
-        "v(xreplica.bitline)": VDD - dip(0.2, 1e-6, 1.5e-6) - dip(0.09, 3e-6, 3.5e-6),
+        "v(replica_far)": VDD - dip(0.2, 1e-6, 1.5e-6) - dip(0.09, 3e-6, 3.5e-6),
         "v(ramp)": ramp,
         "v(trip_sensed)": np.where(ramp < VDD - 0.45, VDD, 0.0),
     }
@@ -64,7 +64,7 @@ def test_windows_are_not_swapped():
     # The same dips on the other node must give the reverse ratio, not the same one.
     swapped = waves(**{
         "v(xcol.fara)": VDD - dip(0.09, 4e-6, 4.5e-6),
-        "v(xreplica.bitline)": VDD - dip(0.03, 3e-6, 3.5e-6),
+        "v(replica_far)": VDD - dip(0.03, 3e-6, 3.5e-6),
     })
     assert droop_bench(swapped, VDD)["droop_ratio"] == pytest.approx(3.0, rel=0.01)
 
@@ -90,7 +90,7 @@ def test_trip_margin_needs_one_crossing():
         ({"v(cal_done)": pulses([(0.5e-6, 0.7e-6), (3.6e-6, 6e-6)])}, "cal_done rises 2 times"),
         ({"v(cal_done)": pulses([(0.5e-6, 6e-6)])}, "no evaluate ends before cal_done"),
         ({"v(cal_done)": pulses([(4.6e-6, 6e-6)])}, "no read follows calibration"),
-        ({"v(xreplica.bitline)": np.full_like(TIME, VDD)}, "not positive"),
+        ({"v(replica_far)": np.full_like(TIME, VDD)}, "not positive"),
     ],
 )
 def test_bad_runs_fail(changes, message):
@@ -100,8 +100,8 @@ def test_bad_runs_fail(changes, message):
 
 def test_missing_vector_fails():
     run = waves()
-    del run["v(xreplica.bitline)"]
-    with pytest.raises(WaveformError, match="xreplica.bitline"):
+    del run["v(replica_far)"]
+    with pytest.raises(WaveformError, match="replica_far"):
         droop_bench(run, VDD)
 
 
