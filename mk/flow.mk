@@ -22,6 +22,27 @@ $(FLOW_RESULTS)/6_final.cdl: $(FLOW_RESULTS)/6_final.odb
 build/flow/mbak_cal_cells.sp: $(FLOW_RESULTS)/6_final.cdl flow/cells_netlist.py
 	python3 flow/cells_netlist.py $< $@
 
+# FLOW BENCH
+# The flow's KLayout DRC of the final GDS, and the routed block's timing in one session for each
+# corner. benches/flow.py reads both, with the router's own reports.
+FLOW_REPORTS := $(FLOW_WORK)/reports/ihp-sg13g2/mbak_cal/base
+FLOW_LOGS := $(FLOW_WORK)/logs/ihp-sg13g2/mbak_cal/base
+
+.PHONY: flow-drc flow-timing
+
+flow-drc: $(FLOW_REPORTS)/6_drc.lyrdb
+
+$(FLOW_REPORTS)/6_drc.lyrdb: $(FLOW_RESULTS)/6_final.odb
+	$(ORFS) drc
+
+# Both sessions run every time, a second each. The old log goes first, so that a failed session
+# cannot leave the last run's figures behind.
+flow-timing: flow
+	for corner in slow fast; do \
+	  rm -f $(FLOW_LOGS)/timing_$$corner.log; \
+	  $(ORFS) run RUN_SCRIPT=$(CURDIR)/benches/flow_timing.tcl RUN_LOG_NAME_STEM=timing_$$corner FLOW_TIMING_CORNER=$$corner || exit 1; \
+	done
+
 # BENCHES ON THE CELLS
 standby signoff: flow-netlist
 
