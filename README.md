@@ -174,6 +174,7 @@ one corner. Other targets:
 | `make layout` | draws build/gds/far_segment.gds |
 | `make layout-png` | redraws doc/far_segment_layout.png |
 | `make flow`, `make flow-netlist` | routes mbak_cal and writes its netlist of kit cells |
+| `make flow-drc`, `make flow-timing` | runs the flow's KLayout DRC on the routed block, and its timing with one corner's Liberty to a session, for the flow bench (`benches/flow.py`) |
 | `make hold-case` | the walking one with every input launched at the edge plus the stated hold, at ss_cold and ff_hot |
 | `make convergence` | the macro at ss_cold, patterns 0 to 2, with the default solver settings (reltol 1e-4) and with the deck's (reltol 1e-3, cshunt) |
 | `make standby-convergence` | standby at ff_hot at reltol 1e-4 and 1e-3 |
