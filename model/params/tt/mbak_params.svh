@@ -1,0 +1,25 @@
+// Stand-in values until model/params.py generates this file.
+localparam string CORNER = "tt";
+localparam real VDD_V = 1.2;
+localparam real T_NEAR_NS = 1.45;
+localparam real T_FAR_NS = 2.07;
+localparam real E_IDLE_PJ = 0.882;
+localparam real E_NEAR_READ_PJ = 0.80;
+localparam real E_NEAR_ONE_PJ = 0.02;
+localparam real E_FAR_READ_PJ = 0.95;
+localparam real E_FAR_ONE_PJ = 0.04;
+localparam real E_WRITE_PJ = 0.50;
+localparam real I_STANDBY_UA = 0.046;
+localparam real C_FAR_FF = 30.0;
+localparam real C_REPLICA_FF = 40.0;
+localparam real I_STACK_NA = 0.005;
+localparam real V_KEEPER_MV = 100.0;
+localparam real I_KEEPER_NA_0 = 350.0;
+localparam real I_KEEPER_NA_1 = 700.0;
+localparam real I_KEEPER_NA_2 = 1050.0;
+localparam real I_KEEPER_NA_3 = 1400.0;
+localparam real I_KEEPER_NA_4 = 1750.0;
+localparam real I_KEEPER_NA_5 = 2100.0;
+localparam real I_KEEPER_NA_6 = 2450.0;
+localparam real I_KEEPER_NA_7 = 2800.0;
+localparam real TRIP_MARGIN_MV = 472.0;
