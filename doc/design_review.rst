@@ -56,8 +56,10 @@ Findings
      - medium
      - The search keeps code 7 and raises cal_done. The sweep prints 8 when no code holds, so
        cal_code then fails.
-     - In rtl/mbak_cal.sv. The logic bench's cases "fails at every code" and "holds at code 0" are
-       not yet built (logic_bench is pending).
+     - The logic bench's search that holds at no code ends at code 7 with cal_done after 11
+       clocks, and the one without extra leak at code 0 after 4 (0 failures, ``signoff sim
+       signoff/mbak.toml logic --corner tt`` outside CI). The planted fault that drops the stop at
+       code 7 gives 6 failures.
    * - O1
      - The race of R4, seen from the read path.
      - medium
@@ -151,7 +153,10 @@ Findings
      - medium
      - The logic bench covers every code, and the datasheet's code table gives each code's replica
        droop and T.
-     - Not yet built (logic_bench, keeper_bench and datasheet in signoff/pending).
+     - The logic bench runs the search in the model with replica leaks that make each code from
+       0 to 7 the first to hold: every one ends at its code after 4 to 11 clocks, and again after
+       reset in the search and after cal_done (0 failures). The keeper bench and the datasheet are
+       not yet built (keeper_bench and datasheet in signoff/pending).
    * - V5
      - An idle clock cycle costs more than the energy that a near read adds to it.
      - medium
@@ -183,8 +188,11 @@ Findings
    * - V9
      - A model that carries its own search never exercises rtl/mbak_cal.sv.
      - high
-     - The model instantiates rtl/mbak_cal.sv and models only the analog parts.
-     - Not yet built (model in signoff/pending).
+     - The model instantiates rtl/mbak_cal.sv and models only the analog parts. A read before
+       cal_done returns X, raises ``$error`` and increments the model's ``errors``.
+     - The logic bench checks every such report against its count, and its reset test finds
+       0 unknown outputs of mbak_cal and of the model after reset. The model's own figures are
+       stand-in values until the model bench generates them (model in signoff/pending).
    * - V10
      - Routing adds buffers and hold cells that leak, so standby closed on a synthesis netlist
        changes later.

@@ -44,6 +44,52 @@ simulate it inside ngspice by d_cosim with Icarus. `flow/` takes it through Open
 (ihp-sg13g2, sg13g2_stdcell) to a routed block of 31 cells, and the standby and calibration_cells
 benches simulate that routed netlist as the kit's transistor-level cells.
 
+## Model
+
+`model/mbak.sv` is a timed real-number model of the macro, with the macro's pins, for simulations
+of the SoC. It instantiates `rtl/mbak_cal.sv` as it is, so the model runs the same search as the
+macro, and it models only the analog parts: reads, supply energy and the droop of the far node and
+the replica. Its figures come from `mbak_params.svh`, one file for each corner under
+`model/params/CORNER/`, which is put on the include path (`iverilog -g2012 -I model/params/tt
+model/mbak.sv rtl/mbak_cal.sv ...`). The file for tt holds stand-in values until the model bench
+generates the tables.
+
+Inputs are captured at the rising edge of clk. A read of the near partition (registers 0 to 3)
+shows its word T_NEAR_NS after the edge, a read of the far partition T_FAR_NS after it, and the
+port shows X from the edge until then. A disabled port keeps its last output. A read before
+cal_done and a read of the register written in the same cycle return X, raise `$error` and
+increment `errors`, so that two-state simulators see them too. A write stores its word at the edge.
+
+Each rising edge adds E_IDLE_PJ to `energy_pj`, E_WRITE_PJ for a write, and for each port that
+reads, the partition's read energy plus its energy per one bit read. Read enables are ignored
+before cal_done, so they cost nothing there.
+
+Keeper code k acts as a conductance G = I_KEEPER_NA_k / V_KEEPER_MV. A node of capacitance C that
+leaks a current I droops by (I/G)(1 - exp(-tG/C)) over an evaluate of t, the high time of the clock
+as measured from its edges. The replica leaks 36·I_STACK_NA + REPLICA_EXTRA_NA on C_REPLICA_FF, and
+at the falling edge replica_fail takes the result of its droop against TRIP_MARGIN_MV for the next
+cycle. replica_fail is forced high while mbak_cal's replica_en is low. A far read leaks 11·I_STACK_NA
+on C_FAR_FF, as a zero read with eleven ones. If its droop exceeds TRIP_MARGIN_MV at the falling
+edge, the word's zero bits become X and `$error` is raised.
+
+| Name | Kind | Meaning |
+|---|---|---|
+| energy_pj | output real | supply energy since time 0 (pJ) |
+| standby_ua | output real | standby current of the corner with the clock stopped low (uA) |
+| REPLICA_EXTRA_NA | parameter real | leakage added to the replica's far node (nA), 0 in the macro |
+| errors | int | reads reported by `$error` |
+| far_droop_mv | real | droop of the last far read at its falling edge (mV) |
+| replica_droop_mv | real | droop of the replica at the last falling edge (mV) |
+| calibration | instance | `rtl/mbak_cal.sv` |
+
+`tb/mbak_tb.sv` checks the model and the logic in it. Nine copies of the model leak enough on the
+replica for the search to hold first at each code from 0 to 7, or at none. Each must end at its code
+after the expected number of clocks (4 for code 0, one more for each step, 11 when no code holds),
+and again after reset is pulsed in the search and after cal_done. The testbench then writes and
+reads both ports at 100 MHz, samples each port just before and after its access time, and checks
+the energy of every cycle against the equations above. `tb/mbak_reset_tb.sv` checks that no output
+of mbak_cal or of the model is unknown after reset. The logic bench runs both in Icarus.
+
 ## Results
 
 Every figure below comes from one `.ci/run` on a clean clone of commit 5eef77a (2026-12-23,
@@ -53,7 +99,8 @@ The commits after it change only the README, doc/, the reasons in signoff/pendin
 in benches/macro.sp; a second `.ci/run` on a clean clone of the final commit is recorded in the
 run-time table. "Drawn" means that every column's far segment is its extraction from the drawn layout
 (capacitance only) and every other block is schematic; "schematic" means no block is extracted. No
-figure comes from the model yet. signoff's table labels every row "on the schematic", because the
+transistor figure comes from the model yet. The logic rows come from `signoff sim signoff/mbak.toml
+logic --corner tt` on this tree, outside CI, with the model's stand-in values. signoff's table labels every row "on the schematic", because the
 other blocks of each bench are schematic. The corner is where the worst figure lies.
 
 | Row | Limit | Figure | Corner | Source | Bench | Status |
@@ -72,8 +119,8 @@ other blocks of each bench are schematic. The corner is where the worst figure l
 | cal_time | 16 clocks | 4 clocks | all five | schematic | calibration | met |
 | cal_code | 0 codes | 0 | all five | schematic | calibration | met |
 | model_agreement | 15% | none | tt | model | none | **not built** |
-| logic_bench | 0 failures | none | tt | logic | none | **not built** |
-| logic_reset | 0 unknown outputs | none | tt | logic | none | **not built** |
+| logic_bench | 0 failures | 0 | tt | logic | logic | met |
+| logic_reset | 0 unknown outputs | 0 | tt | logic | logic | met |
 | flow_violations | 0 | none | tt | flow | none | **not built** (the flow routes, its bench is not built) |
 | flow_setup | slack at least 0 | none | tt | flow | none | **not built** |
 | flow_hold | slack at least 0 | none | tt | flow | none | **not built** |
@@ -106,6 +153,10 @@ Calibration ends at code 0 in 4 clocks at every corner, with the logic in d_cosi
 cells, and the exhaustive sweep agrees. Standby at tt is 0.046 uA (standby bench, `signoff sim
 signoff/mbak.toml standby --corner tt`, a run of this circuit outside CI; the lock judges standby at
 ff_hot alone). At ff_hot the routed logic draws 0.309 uA of the 0.981 uA (calibration_cells bench, schematic).
+
+The planted logic fault, `tests/faults/mbak_cal_no_done_at_code_7.patch`, drops the stop at code 7
+from the search. On a patched copy the logic bench prints `failures = 6`, all from the search that
+holds at no code (run by hand outside CI). signoff runs it as a fault of logic_bench.
 
 ![Far segment layout](doc/far_segment_layout.png)
 
@@ -152,6 +203,7 @@ The unmet rows and the parts not built are listed in `signoff/pending`, which CI
 ## Tools
 
 - ngspice 45 with XSPICE d_cosim and its Icarus bridge (`ivlng.so`), and Icarus Verilog 13
+- Verilator 5 for the lint of the model, which `make test` runs first
 - the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), with its KLayout PCells and DRC and LVS decks
 - OpenROAD-flow-scripts in `$FLOW_HOME`, with OpenROAD and Yosys
 - KLayout's Python module in `$PYTHON_EXE`, for the far segment's drawing and its picture
@@ -177,6 +229,8 @@ one corner. Other targets:
 | `make hold-case` | the walking one with every input launched at the edge plus the stated hold, at ss_cold and ff_hot |
 | `make convergence` | the macro at ss_cold, patterns 0 to 2, with the default solver settings (reltol 1e-4) and with the deck's (reltol 1e-3, cshunt) |
 | `make standby-convergence` | standby at ff_hot at reltol 1e-4 and 1e-3 |
+| `make logic-bench` | the model's testbench and reset test in Icarus, with the tt table (the logic bench) |
+| `make model-lint` | Verilator's lint of the model and mbak_cal |
 
 The leakage bench, which no row reads, splits the standby current by block
 (`signoff sim signoff/mbak.toml leakage --corner ff_hot`). `.ci/run` installs the system packages
@@ -198,6 +252,7 @@ are from `/usr/bin/time` around `.ci/run`.
 | calibration, one corner | 56 to 58 s | `signoff sim signoff/mbak.toml calibration --corner tt` |
 | calibration_cells, one corner | 91 to 103 s | `make calibration_cells` |
 | standby at ff_hot | 212 s | `signoff sim signoff/mbak.toml standby --corner ff_hot` |
+| logic | 1.3 s (1.17 s user, 0.08 s system), both tops with their compilation, outside CI | `signoff sim signoff/mbak.toml logic --corner tt` |
 | the flow and the cells netlist | about 40 s wall (several threads) | `make flow-netlist` |
 | signoff/far_segment.toml | 8 s wall, DRC, LVS, extraction, far_hold and the layout fault | `signoff run signoff/far_segment.toml` |
 | CI | 293 CPU min (17,603 s user, 55 s system), 38.5 min wall | `.ci/run` on a clean clone, both configurations side by side |
