@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-BENCHES := macro far_access droop calibration standby inputs leakage
+BENCHES := macro far_access droop calibration standby inputs keeper leakage
 STIMULUS := $(foreach p,0 1 2 3 4,benches/stim/macro_p$(p).sp) benches/stim/macro_ic.sp
 
 .PHONY: all test pytest signoff rtl venv stimulus levels $(BENCHES)

@@ -120,7 +120,7 @@ xsweep_fail_wire sweep_fail 0 cparasitic c=5f
 
 * SOLVER
 * trtol stays at 7 as in the macro deck. ngspice otherwise lowers it to 1 for the logic's bridges,
-* which doubles the run time, and at tt both settings give the same figures.
+* which doubles the run time. Both settings give the same figures at tt and ss_cold.
 .option trtol=7 xtrtol=7
 
 .control
