@@ -151,7 +151,10 @@ Findings
      - medium
      - The logic bench covers every code, and the datasheet's code table gives each code's replica
        droop and T.
-     - Not yet built (logic_bench, keeper_bench and datasheet in signoff/pending).
+     - The keeper bench's stress case loads the replica's far node with three extra leakers. The
+       search stops at code 3 (4 at ff_hot) and its sweep agrees at every corner (rows stress_code
+       and stress_code_error, ``signoff sim`` outside CI). The logic bench and the datasheet are
+       not yet built (logic_bench and datasheet in signoff/pending).
    * - V5
      - An idle clock cycle costs more than the energy that a near read adds to it.
      - medium
@@ -171,15 +174,21 @@ Findings
      - Circuit faults go into blocks that stay schematic. The layout fault patches
        layout/far_segment.py.
      - The layout fault (a missing Via1 on a keeper feedback gate) is caught by LVS in
-       signoff/far_segment.toml. The circuit faults are not yet built.
+       signoff/far_segment.toml. The circuit fault tests/faults/code_buffer_polarity.patch (kn
+       follows the code) fails keeper_order with 14 codes out of order at tt and ss_cold (keeper
+       bench on a patched copy, outside CI). The circuit fault on a figure of the model is not yet
+       built.
    * - V8
      - A swapped kn polarity passes every locked row, and the replica copied the keeper bank's and
        sense inverter's sizes by hand.
      - high
-     - The replica, the far segment and read_out instantiate keeper_bank and sense_inverter. A
-       keeper bench and a calibration stress case follow with the model.
-     - Shared subcircuits in spice/keeper_bank.sp and spice/sense_inverter.sp. The keeper bench
-       and the stress case are not yet built (keeper_bench in signoff/pending).
+     - The replica, the far segment and read_out instantiate keeper_bank and sense_inverter. The
+       keeper bench measures each code's keeper current through code_buffer, on the far segment
+       and on the replica through its far_node port, and runs a calibration stress case with
+       extra leakers on the replica's far node.
+     - Shared subcircuits in spice/keeper_bank.sp and spice/sense_inverter.sp. keeper_steps and
+       keeper_order: every code above the one below and within 8.0% of binary steps at every
+       corner (keeper bench, ``signoff sim`` outside CI). Stress case: see V4.
    * - V9
      - A model that carries its own search never exercises rtl/mbak_cal.sv.
      - high

@@ -49,12 +49,15 @@ benches simulate that routed netlist as the kit's transistor-level cells.
 Every figure below comes from one `.ci/run` on a clean clone of commit 5eef77a (2026-12-23,
 38.5 minutes wall, exit 0, mbak SIGNOFF OPEN and far_segment SIGNOFF PASS), which ran `signoff run
 signoff/mbak.toml` and `signoff run signoff/far_segment.toml`, unless the text names another run.
-The commits after it change only the README, doc/, the reasons in signoff/pending and a comment
-in benches/macro.sp; a second `.ci/run` on a clean clone of the final commit is recorded in the
-run-time table. "Drawn" means that every column's far segment is its extraction from the drawn layout
-(capacitance only) and every other block is schematic; "schematic" means no block is extracted. No
-figure comes from the model yet. signoff's table labels every row "on the schematic", because the
-other blocks of each bench are schematic. The corner is where the worst figure lies.
+The commits after it up to 5cb5e67 change only the README, doc/, the reasons in signoff/pending
+and a comment in benches/macro.sp, and a second `.ci/run` on a clean clone of b0e2132 is recorded in
+the run-time table. Later the replica's far node became a port, left unconnected in the macro, and
+the keeper bench was added. The calibration and droop benches give the same figures at tt after that
+change (calibration 4 clocks at code 0, droop 0.596 mV). "Drawn" means that every column's far
+segment is its extraction from the drawn layout (capacitance only) and every other block is
+schematic; "schematic" means no block is extracted. No figure comes from the model yet. signoff's
+table labels every row "on the schematic", because the other blocks of each bench are schematic.
+The corner is where the worst figure lies.
 
 | Row | Limit | Figure | Corner | Source | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -98,6 +101,15 @@ Project rows (`signoff/mbak.toml`), judged at every corner:
 | cal_time_cells | 16 clocks | 4 clocks | schematic, logic as routed kit cells | calibration_cells | met |
 | cal_code_cells | 0 codes | 0 | schematic, logic as routed kit cells | calibration_cells | met |
 | cal_edges_cells | 0 edges | 0 | schematic, logic as routed kit cells | calibration_cells | met |
+| keeper_steps | 10% | 8.0% at ss_cold (5.0 to 8.0%) | drawn | keeper | met |
+| keeper_order | 0 codes | 0 | drawn | keeper | met |
+| stress_code | at least 1 | 3 (4 at ff_hot) | schematic | keeper | met |
+| stress_code_error | 0 codes | 0 | schematic | keeper | met |
+
+The four keeper rows come from `signoff sim signoff/mbak.toml keeper` at each corner, runs of this
+circuit outside CI. The planted circuit fault `tests/faults/code_buffer_polarity.patch` (kn follows
+the code instead of its inverse) fails keeper_order with 14 codes out of order at tt and ss_cold,
+and also fails keeper_steps and stress_code (keeper bench on a patched copy, outside CI).
 
 Far access at the other corners is 2.96 ns (sf_cold), 1.68 ns (fs_hot) and 1.51 ns (ff_hot), and
 near access 1.98 ns at ss_cold (far_access bench, drawn). Idle clock energy (clock running, both
@@ -108,6 +120,28 @@ signoff/mbak.toml standby --corner tt`, a run of this circuit outside CI; the lo
 ff_hot alone). At ff_hot the routed logic draws 0.309 uA of the 0.981 uA (calibration_cells bench, schematic).
 
 ![Far segment layout](doc/far_segment_layout.png)
+
+### Keeper currents and the calibration stress case
+
+The keeper bench holds each far node 100 mV below vdd and steps the code through code_buffer, on
+the far segment's port A (drawn) and on the replica's bank through its far_node port. The current
+of the far segment's bank is below, in uA. The replica's bank agrees within 0.4% at every code.
+
+| Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.353 | 0.700 | 1.032 | 1.378 | 1.656 | 2.002 | 2.334 | 2.680 |
+| ss_cold | 0.334 | 0.659 | 0.967 | 1.293 | 1.537 | 1.863 | 2.171 | 2.496 |
+| sf_cold | 0.383 | 0.758 | 1.116 | 1.490 | 1.786 | 2.161 | 2.519 | 2.893 |
+| ff_hot | 0.343 | 0.679 | 1.005 | 1.341 | 1.629 | 1.965 | 2.292 | 2.628 |
+| fs_hot | 0.316 | 0.626 | 0.924 | 1.234 | 1.488 | 1.798 | 2.096 | 2.406 |
+
+The leg switches take part of the 100 mV, the four-unit leg the most, so codes 4 to 7 fall 4 to 8%
+short of binary steps and codes 1 to 3 at most 3.5%.
+
+In the stress case, three PMOS devices of the keeper unit's size load the replica's far node, with
+their gates 0.45 V below ground, so that near the trip point they see a keeper unit's gate drive.
+The search stops at code 3 in 7 clocks at tt, ss_cold, sf_cold and fs_hot and at code 4 in 8 clocks
+at ff_hot, and the exhaustive sweep of a second replica with the same leakers agrees at every corner.
 
 ### Input timing
 
@@ -197,6 +231,7 @@ are from `/usr/bin/time` around `.ci/run`.
 | inputs, one corner | 135 to 153 s | `signoff sim signoff/mbak.toml inputs --corner tt` |
 | calibration, one corner | 56 to 58 s | `signoff sim signoff/mbak.toml calibration --corner tt` |
 | calibration_cells, one corner | 91 to 103 s | `make calibration_cells` |
+| keeper, one corner | 86 to 110 s (outside CI, two runs at a time) | `signoff sim signoff/mbak.toml keeper --corner tt` |
 | standby at ff_hot | 212 s | `signoff sim signoff/mbak.toml standby --corner ff_hot` |
 | the flow and the cells netlist | about 40 s wall (several threads) | `make flow-netlist` |
 | signoff/far_segment.toml | 8 s wall, DRC, LVS, extraction, far_hold and the layout fault | `signoff run signoff/far_segment.toml` |
