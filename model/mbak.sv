@@ -81,6 +81,12 @@ module mbak #(
     return leak_na / keeper_na_per_mv * (1.0 - $exp(-evaluate_ns * keeper_na_per_mv / node_ff));
   endfunction
 
+  // Delays are rounded to the 1 ps time precision. A due time between two ticks would leave the
+  // output loop waiting on zero-length delays.
+  function automatic real on_grid(input real delay_ns);
+    return $rtoi(delay_ns * 1000.0 + 0.5) / 1000.0;
+  endfunction
+
   // STORAGE
   logic [15:0] words [16];
 
@@ -163,7 +169,7 @@ module mbak #(
 
       port_far[port]   = far;
       port_ready[port] = 1'b0;
-      port_due[port]   = $realtime + (far ? T_FAR_NS : T_NEAR_NS);
+      port_due[port]   = $realtime + on_grid(far ? T_FAR_NS : T_NEAR_NS);
       port_reads[port]++;
     end
 

@@ -1,0 +1,242 @@
+import re
+
+from measure import schedule
+
+# ONE COLUMN WITH THE WHOLE PERIPHERY
+# Column 0 is simulated and the other 15 are gate loads and wire on the lines that they share.
+OTHER_COLUMNS = schedule.COLUMNS - 1
+FAR_ROWS = range(schedule.NEAR_REGISTERS, schedule.REGISTERS)
+
+# Gate width that one column puts on each shared line, from the leaf blocks: (device, um)
+COLUMN_GATES = {
+    "rwla": ("sg13_lv_nmos", 0.3),    # read wordline device
+    "rwlb": ("sg13_lv_nmos", 0.3),
+    "wwl": ("sg13_lv_nmos", 0.6),     # write access pair
+    "prena_n": ("sg13_lv_pmos", 0.3),
+    "prenb_n": ("sg13_lv_pmos", 0.3),
+    "prefa_n": ("sg13_lv_pmos", 0.3),
+    "prefb_n": ("sg13_lv_pmos", 0.3),
+    "footna": ("sg13_lv_nmos", 0.6),
+    "footnb": ("sg13_lv_nmos", 0.6),
+    "footfa": ("sg13_lv_nmos", 1.2),
+    "footfb": ("sg13_lv_nmos", 1.2),
+    "splita": ("sg13_lv_nmos", 1.2),
+    "splitb": ("sg13_lv_nmos", 1.2),
+    "kn0": ("sg13_lv_pmos", 0.6),     # leg switches of both ports' keeper banks
+    "kn1": ("sg13_lv_pmos", 0.6),
+    "kn2": ("sg13_lv_pmos", 0.6),
+}
+LATCH_CLOCK_UM = {"sg13_lv_pmos": 0.45, "sg13_lv_nmos": 0.45}   # read_out's latch clock gates
+WRITE_DATA_UM = {"sg13_lv_pmos": 0.3, "sg13_lv_nmos": 0.6}      # write_driver input
+
+# Wordline wire of one column's width, from the extraction of the drawn far segment. The far rows
+# of column 0 carry theirs inside the extracted far segment.
+WORDLINE_FF_PER_COLUMN = {"rwla": 10.3, "rwlb": 7.0, "wwl": 9.9}
+
+CODE_DRIVE = ("code0", "code1", "code2", "done", "replica_en")
+
+
+def _logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def periphery(mbak_text):
+    """The body of spice/mbak.sp at the top level, with column 0 on its own supply and no logic."""
+    lines = _logical_lines(mbak_text)
+    try:
+        start = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt mbak "))
+        stop = next(i for i, line in enumerate(lines) if line.lower().startswith(".ends mbak"))
+    except StopIteration:
+        raise ValueError("spice/mbak.sp holds no .subckt mbak ... .ends mbak") from None
+
+    body = []
+    found_column = found_logic = False
+    for line in lines[start + 1:stop]:
+        words = line.split()
+        if not words or line.startswith("*"):
+            body.append(line)
+            continue
+        name = words[0].lower()
+        if re.fullmatch(r"xcol([1-9]|1[0-5])", name):
+            continue
+        if name == "xlogic":
+            found_logic = True
+            continue
+        if name == "xcol0":
+            if words[-3:] != ["vdd", "vss", "column"]:
+                raise ValueError("xcol0 of spice/mbak.sp does not end in 'vdd vss column'")
+            words[-3] = "vdd_column"
+            found_column = True
+        body.append(" ".join("0" if word == "vss" else word for word in words))
+    if not (found_column and found_logic):
+        raise ValueError("spice/mbak.sp lacks xcol0 or xlogic")
+    return "\n".join(body)
+
+
+def column_loads():
+    lines = ["* THE OTHER 15 COLUMNS"]
+    for stem, (device, width) in COLUMN_GATES.items():
+        rows = [stem]
+        if stem[:3] in ("rwl", "wwl"):
+            rows = [f"{stem}{row}" for row in range(schedule.REGISTERS)]
+        for node in rows:
+            tie = "vdd" if device.endswith("pmos") else "0"
+            lines.append(f"xgl_{node} {tie} {node} {tie} {tie} {device} w={OTHER_COLUMNS * width:.2f}u l=0.13u")
+    for device, width in LATCH_CLOCK_UM.items():
+        tie = "vdd" if device.endswith("pmos") else "0"
+        for port in "ab":
+            lines.append(f"xgl_latch{port}_{device[-4]} {tie} latch{port} {tie} {tie} {device} w={OTHER_COLUMNS * width:.2f}u l=0.13u")
+    for bit in range(1, schedule.COLUMNS):
+        for device, width in WRITE_DATA_UM.items():
+            tie = "vdd" if device.endswith("pmos") else "0"
+            lines.append(f"xgl_wd{bit}_{device[-4]} {tie} wd{bit} {tie} {tie} {device} w={width:.2f}u l=0.13u")
+    lines.append("* far rows' wordline wire of the other 15 columns")
+    for stem, per_column in WORDLINE_FF_PER_COLUMN.items():
+        for row in FAR_ROWS:
+            lines.append(f"cw_{stem}{row} {stem}{row} 0 {OTHER_COLUMNS * per_column:.1f}f")
+    return "\n".join(lines)
+
+
+# STIMULUS
+# Times in ps. The clock runs at 100 MHz from its first rising edge and then stops low.
+PERIOD_PS = 10_000
+HIGH_PS = 5_000
+FIRST_EDGE_PS = 10_000
+EDGE_PS = schedule.EDGE_PS
+LAUNCH_PS = schedule.LAUNCH_DELAY_PS
+ADDRESS_BITS = 4
+
+
+def edge_ps(k):
+    return FIRST_EDGE_PS + k * PERIOD_PS
+
+
+def pin_steps(cycles):
+    """Per input pin, its (launch time, level) steps. Inputs of cycle k are launched 1 ns after edge k - 1."""
+    steps = {}
+
+    def drive(pin, when, bit):
+        history = steps.setdefault(pin, [(0, bit)])
+        if history[-1][1] != bit:
+            history.append((when, bit))
+
+    address = {"a": 0, "b": 0, "w": 0}
+    data = 0
+    for k, cycle in enumerate(cycles):
+        when = max(edge_ps(k) - PERIOD_PS + LAUNCH_PS, 0)
+        for port, pin in (("a", "ra"), ("b", "rb")):
+            register = cycle.get(f"read_{port}")
+            drive(f"{pin}_en", when, int(register is not None))
+            if register is not None:
+                address[port] = register
+            for bit in range(ADDRESS_BITS):
+                drive(f"{pin}_addr{bit}", when, (address[port] >> bit) & 1)
+        write = cycle.get("write")
+        drive("w_en", when, int(write is not None))
+        if write is not None:
+            address["w"], data = write
+        for bit in range(ADDRESS_BITS):
+            drive(f"w_addr{bit}", when, (address["w"] >> bit) & 1)
+        for bit in range(schedule.WORD_BITS):
+            drive(f"w_data{bit}", when, (data >> bit) & 1)
+    return steps
+
+
+def _ns(ps):
+    return f"{ps / 1000:g}n"
+
+
+def _pwl(points):
+    pairs = " ".join(f"{_ns(t)} {v}" for t, v in points)
+    return f"pwl({pairs})"
+
+
+def sources(cycles):
+    level = {0: "0", 1: "{vdd}"}
+    lines = ["* CLOCK AND INPUTS"]
+    clock = [(0, "0")]
+    for k in range(len(cycles)):
+        rise = edge_ps(k)
+        clock += [(rise, "0"), (rise + EDGE_PS, "{vdd}"), (rise + HIGH_PS, "{vdd}"), (rise + HIGH_PS + EDGE_PS, "0")]
+    lines.append(f"vclk clk_source 0 {_pwl(clock)}")
+    lines.append("rclk clk_source clk 200")
+    for pin, history in pin_steps(cycles).items():
+        points = [(0, level[history[0][1]])]
+        for when, bit in history[1:]:
+            points += [(when, level[1 - bit]), (when + EDGE_PS, level[bit])]
+        if len(points) == 1:
+            lines.append(f"v{pin} {pin}_source 0 {level[history[0][1]]}")
+        else:
+            lines.append(f"v{pin} {pin}_source 0 {_pwl(points)}")
+        lines.append(f"r{pin} {pin}_source {pin} 1k")
+    lines.append("vrst_n rst_n 0 {vdd}")
+    return "\n".join(lines)
+
+
+def cell_states(words):
+    """.ic lines for column 0's bitcells, from {register: bit}. Far cells carry the extracted netlist's flat names."""
+    lines = []
+    for register, bit in sorted(words.items()):
+        if register < schedule.NEAR_REGISTERS:
+            q, qb = f"xcol0.xnear.xcell{register}.q", f"xcol0.xnear.xcell{register}.qb"
+        else:
+            q, qb = f"xcol0.xfar.xcell{register}_q", f"xcol0.xfar.xcell{register}_qb"
+        high, low = (q, qb) if bit else (qb, q)
+        lines.append(f".ic v({high})={{vdd}} v({low})=0")
+    return "\n".join(lines)
+
+
+def deck(title, header, netlist, root, mbak_text, cycles, states, stop_ps, data_file):
+    code = [
+        "* CALIBRATED CODE",
+        "* The code buffer is driven as the logic leaves it after calibration at code 0, so no run",
+        "* spends microseconds calibrating. The replica stays disabled.",
+    ]
+    for node in CODE_DRIVE:
+        code.append(f"v{node} {node} 0 {'{vdd}' if node == 'done' else 0}")
+    loads = ["* PIN LOADS"] + [f"cl_{pin} {pin} 0 10f" for pin in ("ra_data0", "rb_data0", "cal_done")] + [
+        f"cl_keeper_code{bit} keeper_code{bit} 0 10f" for bit in range(3)
+    ]
+    saved = "v(clk) v(ra_data0) v(rb_data0) i(vdd) i(vdd_column)"
+    return f"""MBAK model: one column with the whole periphery, {title}
+
+.include {header}
+.include {netlist}
+.include {root}/spice/column.sp
+
+* SUPPLIES
+vdd vdd 0 {{vdd}}
+vdd_column vdd_column 0 {{vdd}}
+
+{periphery(mbak_text)}
+
+{column_loads()}
+
+{chr(10).join(code)}
+
+{chr(10).join(loads)}
+
+{sources(cycles)}
+
+{cell_states(states)}
+
+.option klu
+
+.control
+set num_threads=1
+save {saved}
+tran 10p {_ns(stop_ps)} 0 50n uic
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+set wr_ascii
+wrdata {data_file} {saved}
+.endc
+.end
+"""

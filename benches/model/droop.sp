@@ -1,0 +1,84 @@
+MBAK model: keeper current of each code, stack leakage, node capacitances and trip point
+
+.include @HEADER@
+.include @NETLIST@
+
+vdd vdd 0 {vdd}
+
+* CODE
+vcode0 code0 0 0
+vcode1 code1 0 0
+vcode2 code2 0 0
+xbuffer code0 code1 code2 vdd kn0 kn1 kn2 keeper_code0 keeper_code1 keeper_code2 cal_done vdd 0 code_buffer
+cl_keeper_code0 keeper_code0 0 10f
+cl_keeper_code1 keeper_code1 0 10f
+cl_keeper_code2 keeper_code2 0 10f
+cl_cal_done cal_done 0 10f
+
+* FAR SEGMENT
+* Port A's far node is held by vfar. Its precharge, foot and split are off and every wordline is low.
+vfar fara 0 dc {vdd - 0.1} ac 1
+xfar 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 rbl_near_a rbl_near_b fara farb ffa ffb vdd 0 0 0 0 0 kn0 kn1 kn2 vdd 0 far_segment
+vnear_a rbl_near_a 0 {vdd}
+vnear_b rbl_near_b 0 {vdd}
+
+* REPLICA
+* The replica's far node is held by vreplica, with the evaluate on so that its 36 stacks leak into the
+* foot. Everything else that leaks off the node is counted with them.
+vreplica replica_node 0 dc {vdd} ac 1
+xreplica vdd 0 vdd kn0 kn1 kn2 replica_fail replica_node vdd 0 replica
+cl_replica_fail replica_fail 0 5f
+
+* SENSE INVERTER
+vsense sense_in 0 {vdd}
+xsense sense_in sense_out vdd 0 sense_inverter
+
+.control
+set num_threads=1
+let supply = @VDD@
+let failures = 0
+
+* KEEPER CURRENT AT 100 MV OF DROOP
+let k = 0
+while k < 8
+  let bit0 = (k % 2) * supply
+  let bit1 = (floor(k / 2) % 2) * supply
+  let bit2 = floor(k / 4) * supply
+  alter vcode0 dc = $&bit0
+  alter vcode1 dc = $&bit1
+  alter vcode2 dc = $&bit2
+  op
+  let keeper_na = i(vfar) * 1e9
+  let stack_na = -i(vreplica) * 1e9 / 36
+  echo "keeper_na_$&k = $&keeper_na"
+  if k = 0
+    echo "stack_na = $&stack_na"
+  end
+  destroy all
+  let k = k + 1
+end
+
+* NODE CAPACITANCE AT THE CALIBRATED CODE 0
+alter vcode0 dc = 0
+alter vcode1 dc = 0
+alter vcode2 dc = 0
+alter vfar dc = $&supply
+ac lin 1 10meg 10meg
+let c_far_ff = abs(imag(i(vfar))) / (2 * pi * 10e6) * 1e15
+let c_replica_ff = abs(imag(i(vreplica))) / (2 * pi * 10e6) * 1e15
+echo "c_far_ff = $&c_far_ff"
+echo "c_replica_ff = $&c_replica_ff"
+
+* TRIP POINT
+dc vsense 0 $&supply 0.0005
+let crossing = -1
+meas dc crossing find v(sense_in) when v(sense_out)=v(sense_in)
+if crossing < 0
+  echo "error: the sense inverter never switched"
+  quit 1
+end
+let trip_margin_mv = (supply - crossing) * 1000
+echo "trip_margin_mv = $&trip_margin_mv"
+.endc
+.end

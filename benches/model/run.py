@@ -1,0 +1,182 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from benches.model import circuit  # noqa: E402
+from measure import model, waveform  # noqa: E402
+from measure.environment import setting, supply  # noqa: E402
+from model import params  # noqa: E402
+
+HERE = ROOT / "benches" / "model"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+KEEPER_DROOP_MV = 100.0
+STANDBY_WINDOW_PS = (1_500_000, 2_000_000)
+STOP_PS = 2_000_000
+
+# BLOCK RUN FOR THE PARAMETERS
+# Each measured cycle's window runs from its rising edge to the next, so it holds the launch of the
+# next cycle's inputs too. Every measured cycle is therefore followed by one of its own kind, as in
+# a stream of reads, and the idle cycle by another idle one.
+PARAMETER_STATES = {0: 1, 1: 0, 2: 0, 3: 1, 6: 0, 9: 0, 10: 0, 14: 0} | {r: 1 for r in (4, 5, 7, 8, 11, 12, 13, 15)}
+PARAMETER_CYCLES = [
+    {}, {}, {},
+    {"read_a": 2}, {"read_a": 1},                       # near zeros
+    {"read_a": 3}, {"read_a": 0},                       # near ones
+    {"read_a": 14}, {"read_a": 6},                      # far zeros
+    {"read_a": 15}, {"read_a": 4},                      # far ones
+    {"write": (9, 0xFFFF)}, {"write": (10, 0xFFFF)},    # ones over zeros
+    {},
+]
+PARAMETER_LABELS = {1: "idle", 3: "near_zero", 5: "near_one", 7: "far_zero", 9: "far_one", 11: "write"}
+NEAR_ACCESS_CYCLE = 5
+FAR_ACCESS_CYCLE = 9
+
+# FAR-READ STIMULUS FOR THE COMPARISON
+# Port A reads far registers, ones and zeros in turn, while port B reads near ones.
+COMPARISON_WORDS = {4: 1, 9: 0, 7: 1, 12: 0, 15: 1, 10: 0, 13: 1, 5: 0, 0: 1, 1: 0, 2: 1, 3: 0, 6: 1, 8: 1, 11: 1, 14: 1}
+COMPARISON_READS = [4, 9, 7, 12, 15, 10]
+COMPARISON_CYCLES = [{}, {}] + [
+    {"read_a": register, "read_b": (0, 2)[k % 2]} for k, register in enumerate(COMPARISON_READS)
+] + [{}]
+NEAR_ENERGY_WORD = 0x0421                     # 3 ones of 16, 81% zeros
+
+
+def ngspice(deck_path, log_path):
+    with open(log_path, "w") as log:
+        done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, stdout=log,
+                              stderr=subprocess.STDOUT)
+    text = Path(log_path).read_text()
+    if done.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+        raise SystemExit(f"error: ngspice failed on {deck_path.name}, see {log_path}")
+    return text
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SystemExit(f"error: {line!r} is not a number") from None
+    return found
+
+
+def column_run(work, name, cycles, states, header, netlist, stop_ps):
+    deck_path = work / f"{name}.sp"
+    data = work / f"{name}.dat"
+    mbak_text = (ROOT / "spice" / "mbak.sp").read_text()
+    deck_path.write_text(circuit.deck(name.replace("_", " "), header, netlist, ROOT, mbak_text, cycles, states,
+                                      stop_ps, data.name))
+    ngspice(deck_path, work / f"{name}.log")
+    return waveform.read_wrdata(data)
+
+
+def main():
+    work = Path(setting("SIGNOFF_DIR"))
+    header = setting("SIGNOFF_HEADER")
+    netlist = setting("SIGNOFF_NETLIST")
+    corner = setting("SIGNOFF_CORNER")
+    vdd = supply(setting("SIGNOFF_VDD"))
+    period = circuit.PERIOD_PS * 1e-12
+
+    # KEEPER, LEAKAGE, CAPACITANCE, TRIP POINT
+    droop_deck = (HERE / "droop.sp").read_text()
+    for token, value in (("@HEADER@", header), ("@NETLIST@", netlist), ("@VDD@", f"{vdd:g}")):
+        droop_deck = droop_deck.replace(token, value)
+    (work / "droop.sp").write_text(droop_deck)
+    droop = figures(ngspice(work / "droop.sp", work / "droop.log"))
+    wanted = [f"keeper_na_{code}" for code in range(8)] + ["stack_na", "c_far_ff", "c_replica_ff", "trip_margin_mv"]
+    missing = [name for name in wanted if name not in droop]
+    if missing:
+        raise SystemExit(f"error: the droop run printed no {', '.join(missing)}")
+    if any(droop[f"keeper_na_{code}"] <= 0 for code in range(8)) or droop["stack_na"] <= 0:
+        raise SystemExit("error: a keeper or stack current is not positive, so the held node was not driven as expected")
+
+    # ACCESS AND ENERGY
+    waves = column_run(work, "parameters", PARAMETER_CYCLES, PARAMETER_STATES, header, netlist, STOP_PS)
+    time = waveform.vector(waves, "time")
+    edges = model.clock_edges(time, waveform.vector(waves, "v(clk)"), vdd, len(PARAMETER_CYCLES))
+    periphery = model.cycle_energies_pj(time, waveform.vector(waves, "i(vdd)"), vdd, edges)
+    column = model.cycle_energies_pj(time, waveform.vector(waves, "i(vdd_column)"), vdd, edges)
+    energies = model.energy_parameters({label: periphery[k] for k, label in PARAMETER_LABELS.items()},
+                                       {label: column[k] for k, label in PARAMETER_LABELS.items()})
+    data_a = waveform.vector(waves, "v(ra_data0)")
+    t_near = model.access_ns(time, data_a, vdd, edges[NEAR_ACCESS_CYCLE], period)
+    t_far = model.access_ns(time, data_a, vdd, edges[FAR_ACCESS_CYCLE], period)
+    start, stop = (t * 1e-12 for t in STANDBY_WINDOW_PS)
+    standby_ua = sum(model.cycle_energies_pj(time, waveform.vector(waves, name), vdd, [start, stop])[0] * scale
+                     for name, scale in (("i(vdd)", 1), ("i(vdd_column)", model.COLUMNS))) / vdd / (stop - start) * 1e-6
+
+    values = {
+        "VDD_V": vdd, "T_NEAR_NS": t_near, "T_FAR_NS": t_far, **energies, "I_STANDBY_UA": standby_ua,
+        "C_FAR_FF": droop["c_far_ff"], "C_REPLICA_FF": droop["c_replica_ff"], "I_STACK_NA": droop["stack_na"],
+        "V_KEEPER_MV": KEEPER_DROOP_MV, "TRIP_MARGIN_MV": droop["trip_margin_mv"],
+    } | {f"I_KEEPER_NA_{code}": droop[f"keeper_na_{code}"] for code in range(8)}
+    (work / "mbak_params.svh").write_text(params.render(corner, values))
+    for name in sorted(values):
+        print(f"parameter {name} = {values[name]:.6g}")
+
+    # THE SAME FAR READS ON THE TRANSISTORS
+    waves = column_run(work, "far_reads", COMPARISON_CYCLES, COMPARISON_WORDS, header, netlist,
+                       circuit.edge_ps(len(COMPARISON_CYCLES)) + 1_000)
+    time = waveform.vector(waves, "time")
+    edges = model.clock_edges(time, waveform.vector(waves, "v(clk)"), vdd, len(COMPARISON_CYCLES))
+    data_a = waveform.vector(waves, "v(ra_data0)")
+    ones = [k for k, cycle in enumerate(COMPARISON_CYCLES) if COMPARISON_WORDS.get(cycle.get("read_a"), 0)]
+    transistor_ns = [model.access_ns(time, data_a, vdd, edges[k], period) for k in ones]
+
+    # THE MODEL IN ICARUS
+    model_figures = run_model(work, ones)
+    model_ns = [model_figures[f"model_access_ns_{k}"] for k in ones]
+    for k, t_model, t_transistor in zip(ones, model_ns, transistor_ns):
+        print(f"far read in cycle {k}: model {t_model:.4f} ns, transistors {t_transistor:.4f} ns")
+
+    print(f"far_access_error_pct = {model.access_error_pct(model_ns, transistor_ns):.4g}")
+    print(f"transistor_t_far_ns = {max(transistor_ns):.4g}")
+    for name in ("t_far_ns", "t_near_ns", "near_energy_pj", "far_energy_pj", "cal_clocks"):
+        print(f"{name} = {model_figures[name]:.4g}")
+
+
+def run_model(work, ones):
+    stimulus = work / "far_reads_stimulus.svh"
+    lines = [f"// Written by benches/model/run.py for the model bench at {setting('SIGNOFF_CORNER')}."]
+    for register, bit in sorted(COMPARISON_WORDS.items()):
+        lines.append(f"write_word(4'd{register}, 16'h{bit:04x});")
+    lines.append("start_reads();")
+    for k, cycle in enumerate(COMPARISON_CYCLES):
+        a, b = cycle.get("read_a"), cycle.get("read_b")
+        lines.append(f"read_cycle({k}, 1'b{int(a is not None)}, 4'd{a or 0}, 1'b{int(b is not None)}, 4'd{b or 0});")
+    lines.append(f"measure_energy(16'h{NEAR_ENERGY_WORD:04x});")
+    stimulus.write_text("\n".join(lines) + "\n")
+
+    image = work / "far_reads.vvp"
+    compile_command = ["iverilog", "-g2012", "-o", str(image), "-I", str(work), "-I", str(HERE),
+                       str(ROOT / "rtl" / "mbak_cal.sv"), str(ROOT / "model" / "mbak.sv"), str(HERE / "far_reads_tb.sv")]
+    done = subprocess.run(compile_command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SystemExit(f"error: the model does not compile:\n{done.stdout}{done.stderr}")
+    done = subprocess.run(["vvp", "-n", str(image)], cwd=work, capture_output=True, text=True)
+    (work / "far_reads_model.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "tb: finished" not in done.stdout:
+        raise SystemExit(f"error: the model run did not finish, see {work / 'far_reads_model.log'}")
+    found = figures(done.stdout)
+    wanted = [f"model_access_ns_{k}" for k in ones] + ["t_far_ns", "t_near_ns", "near_energy_pj", "far_energy_pj",
+                                                       "cal_clocks"]
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise SystemExit(f"error: the model run printed no {', '.join(missing)}")
+    return found
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (model.ModelError, waveform.WaveformError, ValueError) as error:
+        raise SystemExit(f"error: {error}") from None
