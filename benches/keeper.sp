@@ -14,39 +14,36 @@ MBAK keeper current of each code, and the calibration search against a replica w
 * SUPPLY
 vdd vdd 0 {vdd}
 
-* KEEPER CODE STEPS
-* Code k is held from k us to k + 1 us and read at k + 0.9 us.
-vstep0 step0_source 0 pwl(0 0 1.001u 0 1.0011u {vdd} 2.001u {vdd} 2.0011u 0 3.001u 0 3.0011u {vdd}
-+ 4.001u {vdd} 4.0011u 0 5.001u 0 5.0011u {vdd} 6.001u {vdd} 6.0011u 0 7.001u 0 7.0011u {vdd})
-vstep1 step1_source 0 pwl(0 0 2.001u 0 2.0011u {vdd} 4.001u {vdd} 4.0011u 0 6.001u 0 6.0011u {vdd})
-vstep2 step2_source 0 pwl(0 0 4.001u 0 4.0011u {vdd})
-rstep0 step0_source step0 1k
-rstep1 step1_source step1 1k
-rstep2 step2_source step2 1k
+* CIRCUIT SELECTION
+* The deck holds two circuits. The operating points run on the keeper circuit, then alterparam and
+* reset read the deck again with the stress case alone, so the transient carries no static circuit.
+.param stress_case=0
+.if (stress_case == 0)
+
+* KEEPER CODE
+vstep0 step0 0 0
+vstep1 step1 0 0
+vstep2 step2 0 0
 xstep_buffer step0 step1 step2 0 step_kn0 step_kn1 step_kn2 step_pin0 step_pin1 step_pin2 step_done_pin vdd 0 code_buffer
 
 * FAR SEGMENT
-* Port A has its precharge, foot, split and wordlines off and its far node held 100 mV below vdd.
-* Port B precharges, and the near side of both splits is held at vdd.
+* Port A has its precharge, foot, split and read wordlines off and its far node held 100 mV below
+* vdd. Port B precharges, and the near side of both splits is held at vdd.
+* The write wordlines are on with wbl low, so every cell stores zero and the data device of each
+* read stack is off. A nodeset is not enough here, because the operating point needs gmin stepping,
+* which drops it and leaves the cells at their metastable point.
 vhold_far fara 0 {vdd - 0.1}
-xfar 0 0 0 0 0 0 0 0 0 0 0 0
+xfar vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0
-+ vdd vdd vdd vdd fara farb ffa ffb vdd 0 0 0 0 0 step_kn0 step_kn1 step_kn2 vdd 0 far_segment
-
-* Every cell starts at zero, so the data device of each read stack is off. Without these the
-* operating point leaves the cells at their metastable point.
-.ic v(xfar.xcell4_q)=0 v(xfar.xcell4_qb)={vdd} v(xfar.xcell5_q)=0 v(xfar.xcell5_qb)={vdd}
-.ic v(xfar.xcell6_q)=0 v(xfar.xcell6_qb)={vdd} v(xfar.xcell7_q)=0 v(xfar.xcell7_qb)={vdd}
-.ic v(xfar.xcell8_q)=0 v(xfar.xcell8_qb)={vdd} v(xfar.xcell9_q)=0 v(xfar.xcell9_qb)={vdd}
-.ic v(xfar.xcell10_q)=0 v(xfar.xcell10_qb)={vdd} v(xfar.xcell11_q)=0 v(xfar.xcell11_qb)={vdd}
-.ic v(xfar.xcell12_q)=0 v(xfar.xcell12_qb)={vdd} v(xfar.xcell13_q)=0 v(xfar.xcell13_qb)={vdd}
-.ic v(xfar.xcell14_q)=0 v(xfar.xcell14_qb)={vdd} v(xfar.xcell15_q)=0 v(xfar.xcell15_qb)={vdd}
++ 0 vdd vdd vdd fara farb ffa ffb vdd 0 0 0 0 0 step_kn0 step_kn1 step_kn2 vdd 0 far_segment
 
 * REPLICA BANK
 * ph_pre and replica_en high release the precharge, ph_eval low keeps the foot off.
 vhold_replica replica_node 0 {vdd - 0.1}
 xstep_replica 0 vdd vdd step_kn0 step_kn1 step_kn2 step_fail replica_node vdd 0 replica
+
+.else
 
 * CLOCK AND RESET
 vclk clk_source 0 pwl(0 0 1u 0 1.0001u {vdd} 1.5u {vdd} 1.5001u 0 2u 0 2.0001u {vdd} 2.5u {vdd} 2.5001u 0 3u 0
@@ -118,68 +115,95 @@ xsweep_kn1_wire sweep_kn1 0 cparasitic c=30f
 xsweep_kn2_wire sweep_kn2 0 cparasitic c=30f
 xsweep_fail_wire sweep_fail 0 cparasitic c=5f
 
+.endif
+
 * SOLVER
 * trtol stays at 7 as in the macro deck. ngspice otherwise lowers it to 1 for the logic's bridges,
 * which doubles the run time. Both settings give the same figures at tt and ss_cold.
-.option trtol=7 xtrtol=7
+* cshunt puts 0.01 fF from every node to ground, as in the macro deck. Without it the stress case
+* stops with a timestep too small at fs_hot, 19 ns into the 7 us evaluate, while the stress
+* replica's sense inverter switches. The operating points do not see it.
+.option trtol=7 xtrtol=7 cshunt=1e-17
 
 .control
 set num_threads=1
-save clk rst_n cal_done code0 code1 code2 sweep_fail vdd i(vhold_far) i(vhold_replica)
+
+* KEEPER CURRENTS
+* Each held node's source sinks the keeper current, less the small leakage of the node. The
+* currents are kept in the constant plot, which every operating point can see. A failed operating
+* point leaves its entry at -1.
+let supply = @vdd[dc]
+setplot const
+let far_keeper = vector(8)*0 - 1
+let replica_keeper = vector(8)*0 - 1
+let keeper_failures = 0
+let k = 0
+while k < 8
+  let bit0 = (k % 2)*supply
+  let bit1 = (floor(k/2) % 2)*supply
+  let bit2 = floor(k/4)*supply
+  alter vstep0 dc = $&bit0
+  alter vstep1 dc = $&bit1
+  alter vstep2 dc = $&bit2
+  op
+  let cells_q = v(xfar.xcell4_q) + v(xfar.xcell5_q) + v(xfar.xcell6_q) + v(xfar.xcell7_q)
+  let cells_q = cells_q + v(xfar.xcell8_q) + v(xfar.xcell9_q) + v(xfar.xcell10_q) + v(xfar.xcell11_q)
+  let cells_q = cells_q + v(xfar.xcell12_q) + v(xfar.xcell13_q) + v(xfar.xcell14_q) + v(xfar.xcell15_q)
+  if cells_q gt 0.1*supply
+    echo "ERROR: a far segment cell left zero at code $&k"
+  else
+    let far_keeper[k] = i(vhold_far)
+    let replica_keeper[k] = i(vhold_replica)
+  end
+  if far_keeper[k] le 0 or replica_keeper[k] le 0
+    echo "ERROR: no keeper current at code $&k, or one that is not positive"
+    let keeper_failures = keeper_failures + 1
+  else
+    let far_ua = far_keeper[k]*1e6
+    let replica_ua = replica_keeper[k]*1e6
+    echo "keeper_ua_$&k = $&far_ua"
+    echo "replica_keeper_ua_$&k = $&replica_ua"
+  end
+  let k = k + 1
+end
+
+* STEPS AND ORDER
+if keeper_failures = 0
+  let order_errors = 0
+  let step_error_pct = 0
+  let k = 1
+  while k < 8
+    let far_error = abs(far_keeper[k]/((k + 1)*far_keeper[0]) - 1)*100
+    let replica_error = abs(replica_keeper[k]/((k + 1)*replica_keeper[0]) - 1)*100
+    if far_error gt step_error_pct
+      let step_error_pct = far_error
+    end
+    if replica_error gt step_error_pct
+      let step_error_pct = replica_error
+    end
+    if far_keeper[k] le far_keeper[k - 1]
+      echo "keeper: far segment code $&k does not exceed the code below"
+      let order_errors = order_errors + 1
+    end
+    if replica_keeper[k] le replica_keeper[k - 1]
+      echo "keeper: replica code $&k does not exceed the code below"
+      let order_errors = order_errors + 1
+    end
+    let k = k + 1
+  end
+  echo "keeper_step_error_pct = $&step_error_pct"
+  echo "keeper_order_errors = $&order_errors"
+end
+
+* STRESS CASE
+alterparam stress_case = 1
+reset
+save clk rst_n cal_done code0 code1 code2 sweep_fail vdd
 tran 1n 18.2u 0 50n
 
 let supply = v(vdd)[0]
 let threshold = supply/2
 let points = length(time)
-
-* KEEPER CURRENTS
-* Each held node's source sinks the keeper current, less the small leakage of the node.
-let keeper_failures = 0
-let order_errors = 0
-let step_error_pct = 0
-let k = 0
-while k < 8
-  let t_sample = (k + 0.9)*1u
-  let far_current = -1
-  let replica_current = -1
-  meas tran far_current find i(vhold_far) at=$&t_sample
-  meas tran replica_current find i(vhold_replica) at=$&t_sample
-  if far_current le 0 or replica_current le 0
-    echo "ERROR: a keeper current at code $&k was not found or is not positive"
-    let keeper_failures = keeper_failures + 1
-  else
-    let far_ua = far_current*1e6
-    let replica_ua = replica_current*1e6
-    echo "keeper_ua_$&k = $&far_ua"
-    echo "replica_keeper_ua_$&k = $&replica_ua"
-  end
-  if keeper_failures = 0
-    if k = 0
-      let far_unit = far_current
-      let replica_unit = replica_current
-    else
-      let far_error = abs(far_current/((k + 1)*far_unit) - 1)*100
-      let replica_error = abs(replica_current/((k + 1)*replica_unit) - 1)*100
-      if far_error gt step_error_pct
-        let step_error_pct = far_error
-      end
-      if replica_error gt step_error_pct
-        let step_error_pct = replica_error
-      end
-      if far_current le far_previous
-        echo "keeper: far segment code $&k does not exceed the code below"
-        let order_errors = order_errors + 1
-      end
-      if replica_current le replica_previous
-        echo "keeper: replica code $&k does not exceed the code below"
-        let order_errors = order_errors + 1
-      end
-    end
-    let far_previous = far_current
-    let replica_previous = replica_current
-  end
-  let k = k + 1
-end
 
 * RESET RELEASE AND CAL_DONE
 let search_failures = 0
@@ -252,11 +276,7 @@ while k < 8
   let k = k + 1
 end
 
-* FIGURES
-if keeper_failures = 0
-  echo "keeper_step_error_pct = $&step_error_pct"
-  echo "keeper_order_errors = $&order_errors"
-end
+* STRESS FIGURES
 if search_failures = 0
   echo "stress_code = $&stress_code"
   echo "stress_clocks = $&stress_clocks"

@@ -283,7 +283,7 @@ are from `/usr/bin/time` around `.ci/run`.
 | inputs, one corner | 135 to 153 s | `signoff sim signoff/mbak.toml inputs --corner tt` |
 | calibration, one corner | 56 to 58 s | `signoff sim signoff/mbak.toml calibration --corner tt` |
 | calibration_cells, one corner | 91 to 103 s | `make calibration_cells` |
-| keeper, one corner | 86 to 110 s (outside CI, two runs at a time) | `signoff sim signoff/mbak.toml keeper --corner tt` |
+| keeper, one corner | 42 to 46 s user (46 s at tt), outside CI, one run at a time | `signoff sim signoff/mbak.toml keeper --corner tt` |
 | standby at ff_hot | 212 s | `signoff sim signoff/mbak.toml standby --corner ff_hot` |
 | logic | 1.3 s (1.17 s user, 0.08 s system), both tops with their compilation, outside CI | `signoff sim signoff/mbak.toml logic --corner tt` |
 | the flow and the cells netlist | about 40 s wall (several threads) | `make flow-netlist` |
