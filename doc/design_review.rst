@@ -57,9 +57,8 @@ Findings
      - The search keeps code 7 and raises cal_done. The sweep prints 8 when no code holds, so
        cal_code then fails.
      - The logic bench's search that holds at no code ends at code 7 with cal_done after 11
-       clocks, and the one without extra leak at code 0 after 4 (0 failures, ``signoff sim
-       signoff/mbak.toml logic --corner tt`` outside CI). The planted fault that drops the stop at
-       code 7 gives 6 failures.
+       clocks, and the one without extra leak at code 0 after 4 (logic bench, 0 failures). The
+       planted fault that drops the stop at code 7 gives 6 failures and is caught in CI.
    * - O1
      - The race of R4, seen from the read path.
      - medium
@@ -158,13 +157,15 @@ Findings
        reset in the search and after cal_done (0 failures). On transistors, the keeper bench's
        stress case loads the replica's far node with three extra leakers. The search stops at code 3
        (4 at ff_hot) and its sweep agrees at every corner (rows stress_code and stress_code_error).
-       The datasheet is not yet written.
+       The datasheet's code table gives the replica droop, T and the keeper current of each code
+       at every corner.
    * - V5
      - An idle clock cycle costs more than the energy that a near read adds to it.
      - medium
      - The datasheet states both, and the energy per read with its share of the clock.
      - Idle clock energy is 0.882 pJ a cycle at tt against a near read's 0.937 pJ (macro
-       pattern 4, drawn far segment). The datasheet is not yet written.
+       pattern 4, drawn far segment). The datasheet gives both, and a cycle with one near read
+       (1.82 pJ, of which 48% is the idle clock).
    * - V6
      - ``make test`` on a fresh clone stopped with "No module named pytest".
      - medium
@@ -180,8 +181,9 @@ Findings
      - The layout fault (a missing Via1 on a keeper feedback gate) is caught by LVS in
        signoff/far_segment.toml. The circuit fault tests/faults/code_buffer_polarity.patch (kn
        follows the code) fails keeper_order with 14 codes out of order at tt and ss_cold (keeper
-       bench on a patched copy, outside CI). The circuit fault on a figure of the model is not yet
-       built.
+       bench on a patched copy). tests/faults/decoder_wordline_driver.patch (wordline drivers at
+       0.3 um) moves the model's far access to 4.65 ns, past model_t_far. signoff runs all three
+       in CI.
    * - V8
      - A swapped kn polarity passes every locked row, and the replica copied the keeper bank's and
        sense inverter's sizes by hand.
@@ -192,15 +194,17 @@ Findings
        extra leakers on the replica's far node.
      - Shared subcircuits in spice/keeper_bank.sp and spice/sense_inverter.sp. keeper_steps and
        keeper_order: every code above the one below and within 8.0% of binary steps at every
-       corner (keeper bench, ``signoff sim`` outside CI). Stress case: see V4.
+       corner (keeper bench). Stress case: see V4. The model's droop law takes the keeper current
+       of each code from the model bench's operating points.
    * - V9
      - A model that carries its own search never exercises rtl/mbak_cal.sv.
      - high
      - The model instantiates rtl/mbak_cal.sv and models only the analog parts. A read before
        cal_done returns X, raises ``$error`` and increments the model's ``errors``.
      - The logic bench checks every such report against its count, and its reset test finds
-       0 unknown outputs of mbak_cal and of the model after reset. The model's own figures are
-       stand-in values until the model bench generates them (model in signoff/pending).
+       0 unknown outputs of mbak_cal and of the model after reset. The model's tables come from the
+       model bench at each corner, and its far access agrees with the drawn transistors within
+       0.44% at tt (model_agreement) and 0.9% at every corner (``make model-params``).
    * - V10
      - Routing adds buffers and hold cells that leak, so standby closed on a synthesis netlist
        changes later.

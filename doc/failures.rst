@@ -374,3 +374,50 @@ initial conditions of a 1 ns transient.
 
 A smaller sense PMOS and a longer pin driver in read_out, tried for leakage, cost 0.18 ns of far
 access at ss_cold. Both kept their sizes.
+
+Model output loop stuck at an off-grid access time
+--------------------------------------------------
+
+The first model bench run at tt hung in Icarus after calibration, and signoff stopped it after
+30 minutes. The model sets each port's due time to the edge plus T_FAR_NS or T_NEAR_NS, and the
+measured tables give times such as 1.33703 ns, between two ticks of the 1 ps precision. The output
+loop waits ``#(due - now)``, which rounds to zero, so it spun at one time step forever. The stand-in
+table held whole picoseconds and never showed it.
+
+Fix: the model rounds every access time to the 1 ps grid before it schedules the output.
+
+Idle energy held the next access's input launch
+-----------------------------------------------
+
+The model bench's first parameter run gave an idle cycle energy of 1.33 pJ and a near read of
+0.47 pJ above it, against 0.88 and 0.94 pJ from the macro bench. A cycle's window runs from its
+rising edge to the next, and inputs are launched 1 ns after the edge, so the "idle" window held the
+enable and address of the read that followed it, and each read's window held the launch of an idle
+cycle.
+
+Fix: every measured cycle is followed by one of its own kind, as in a stream of reads, and the idle
+cycle by another idle one. The model's idle energy is now 0.898 pJ and its near read 0.917 pJ at
+tt, within 2% of the macro bench.
+
+Planted circuit fault for the model
+-----------------------------------
+
+A circuit fault must move a model figure past its row, and the model bench reads only blocks that
+stay schematic. Three slips were tried on the model bench at tt, each in a copy of the tree:
+
+- every wordline driver PMOS of the decoder at 1.2 um in place of 12 um: far access 2.64 ns, under
+  the 4.0 ns row, so the fault would not be caught;
+- the sense inverter's PMOS with width and length swapped (0.3/3.4 um): the far read of a one never
+  reached the output within its cycle, so the bench stopped with an error, which is no catch;
+- every wordline driver PMOS at 0.3 um, the width of the gate pull-ups above it: the model's far
+  access is 4.65 ns (transistors 4.65 ns), past the 4.0 ns row. This is the planted fault
+  ``tests/faults/decoder_wordline_driver.patch``.
+
+Keeper stress transient at fs_hot
+---------------------------------
+
+Once the keeper currents moved from the transient to operating points, the keeper bench's stress
+transient stopped at fs_hot with "timestep too small", 19 ns into an evaluate while the stress
+replica's sense inverter switched. A larger itl4 and KLU did not help. Fix: the keeper deck sets
+cshunt=1e-17, as the macro deck does. The deck before that change, which carried no cshunt, gave
+the same keeper currents, stress codes and sweeps at all five corners.

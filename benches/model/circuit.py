@@ -130,6 +130,9 @@ def pin_steps(cycles):
     data = 0
     for k, cycle in enumerate(cycles):
         when = max(edge_ps(k) - PERIOD_PS + LAUNCH_PS, 0)
+        if cycle.get("rest"):
+            address = {"a": 0, "b": 0, "w": 0}
+            data = 0
         for port, pin in (("a", "ra"), ("b", "rb")):
             register = cycle.get(f"read_{port}")
             drive(f"{pin}_en", when, int(register is not None))
@@ -203,7 +206,7 @@ def deck(title, header, netlist, root, mbak_text, cycles, states, stop_ps, data_
     loads = ["* PIN LOADS"] + [f"cl_{pin} {pin} 0 10f" for pin in ("ra_data0", "rb_data0", "cal_done")] + [
         f"cl_keeper_code{bit} keeper_code{bit} 0 10f" for bit in range(3)
     ]
-    saved = "v(clk) v(ra_data0) v(rb_data0) i(vdd) i(vdd_column)"
+    saved = "v(clk) v(ra_data0) v(rb_data0) v(xcol0.rbla) v(xcol0.fara) i(vdd) i(vdd_column)"
     return f"""MBAK model: one column with the whole periphery, {title}
 
 .include {header}

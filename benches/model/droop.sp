@@ -34,6 +34,21 @@ cl_replica_fail replica_fail 0 5f
 vsense sense_in 0 {vdd}
 xsense sense_in sense_out vdd 0 sense_inverter
 
+* CALIBRATION LOGIC
+* The routed cells on their own supply calibrate against a replica that holds, then idle with the
+* clock stopped low, as in standby.
+vlogic logic_vdd 0 {vdd}
+vlogic_clk logic_clk 0 pwl(0 0 1u 0 1.0001u {vdd} 1.5u {vdd} 1.5001u 0 2u 0 2.0001u {vdd} 2.5u {vdd} 2.5001u 0 3u 0 3.0001u {vdd} 3.5u {vdd} 3.5001u 0 4u 0 4.0001u {vdd} 4.5u {vdd} 4.5001u 0 5u 0 5.0001u {vdd} 5.5u {vdd} 5.5001u 0 6u 0 6.0001u {vdd} 6.5u {vdd} 6.5001u 0)
+vlogic_rst logic_rst 0 pwl(0 0 1.2u 0 1.2001u {vdd})
+xlogic logic_clk logic_rst 0 logic_code0 logic_code1 logic_code2 logic_done logic_replica_en logic_edge
++ logic_vdd 0 mbak_cal_cells
+cl_logic_code0 logic_code0 0 5f
+cl_logic_code1 logic_code1 0 5f
+cl_logic_code2 logic_code2 0 5f
+cl_logic_done logic_done 0 5f
+cl_logic_replica_en logic_replica_en 0 5f
+cl_logic_edge logic_edge 0 5f
+
 .control
 set num_threads=1
 let supply = @VDD@
@@ -80,5 +95,16 @@ if crossing < 0
 end
 let trip_margin_mv = (supply - crossing) * 1000
 echo "trip_margin_mv = $&trip_margin_mv"
+
+* LOGIC STANDBY
+tran 1n 9u 0 50n
+let logic_current = 1
+meas tran logic_current avg i(vlogic) from=8u to=9u
+if v(logic_done)[length(time) - 1] < supply / 2 or logic_current > 0
+  echo "error: the routed logic did not finish calibration or drew no current"
+  quit 1
+end
+let logic_ua = -logic_current * 1e6
+echo "logic_ua = $&logic_ua"
 .endc
 .end

@@ -30,7 +30,7 @@ PARAMETER_CYCLES = [
     {"read_a": 14}, {"read_a": 6},                      # far zeros
     {"read_a": 15}, {"read_a": 4},                      # far ones
     {"write": (9, 0xFFFF)}, {"write": (10, 0xFFFF)},    # ones over zeros
-    {},
+    {"rest": True},                                     # standby inputs, as the standby bench holds them
 ]
 PARAMETER_LABELS = {1: "idle", 3: "near_zero", 5: "near_one", 7: "far_zero", 9: "far_one", 11: "write"}
 NEAR_ACCESS_CYCLE = 5
@@ -92,7 +92,7 @@ def main():
         droop_deck = droop_deck.replace(token, value)
     (work / "droop.sp").write_text(droop_deck)
     droop = figures(ngspice(work / "droop.sp", work / "droop.log"))
-    wanted = [f"keeper_na_{code}" for code in range(8)] + ["stack_na", "c_far_ff", "c_replica_ff", "trip_margin_mv"]
+    wanted = [f"keeper_na_{code}" for code in range(8)] + ["stack_na", "c_far_ff", "c_replica_ff", "trip_margin_mv", "logic_ua"]
     missing = [name for name in wanted if name not in droop]
     if missing:
         raise SystemExit(f"error: the droop run printed no {', '.join(missing)}")
@@ -111,7 +111,7 @@ def main():
     t_near = model.access_ns(time, data_a, vdd, edges[NEAR_ACCESS_CYCLE], period)
     t_far = model.access_ns(time, data_a, vdd, edges[FAR_ACCESS_CYCLE], period)
     start, stop = (t * 1e-12 for t in STANDBY_WINDOW_PS)
-    standby_ua = sum(model.cycle_energies_pj(time, waveform.vector(waves, name), vdd, [start, stop])[0] * scale
+    standby_ua = droop["logic_ua"] + sum(model.cycle_energies_pj(time, waveform.vector(waves, name), vdd, [start, stop])[0] * scale
                      for name, scale in (("i(vdd)", 1), ("i(vdd_column)", model.COLUMNS))) / vdd / (stop - start) * 1e-6
 
     values = {

@@ -1,0 +1,152 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import model
+from model import params
+
+VDD = 1.2
+NS = 1e-9
+
+
+def steps(levels, period=10 * NS):
+    """ngspice supply current, negative out of the supply, holding each level for one period."""
+    time, current = [], []
+    for k, level in enumerate(levels):
+        time += [k * period + (1e-15 if k else 0), (k + 1) * period]
+        current += [-level, -level]
+    return np.array(time), np.array(current)
+
+
+def square(period=10 * NS, cycles=4, edge=0.1 * NS):
+    time, clock = [0.0], [0.0]
+    for k in range(cycles):
+        rise = (k + 1) * period
+        time += [rise, rise + edge, rise + period / 2, rise + period / 2 + edge]
+        clock += [0.0, VDD, VDD, 0.0]
+    time.append((cycles + 1) * period)
+    clock.append(0.0)
+    return np.array(time), np.array(clock)
+
+
+# CYCLE ENERGY
+def test_cycle_energy_of_a_known_current():
+    time, current = steps([1e-3, 1e-3])
+    energies = model.cycle_energies_pj(time, current, VDD, [0.0, 10 * NS, 20 * NS])
+    assert energies == pytest.approx([12.0, 12.0], rel=1e-6)
+
+
+def test_cycle_energy_keeps_the_order_of_unequal_cycles():
+    for levels in ([1e-3, 2e-3], [2e-3, 1e-3]):
+        time, current = steps(levels)
+        energies = model.cycle_energies_pj(time, current, VDD, [0.0, 10 * NS, 20 * NS])
+        assert energies == pytest.approx([12e3 * level for level in levels], rel=1e-5)
+
+
+def test_cycle_energy_needs_rising_edges_in_order():
+    time, current = steps([1e-3, 1e-3])
+    with pytest.raises(model.ModelError):
+        model.cycle_energies_pj(time, current, VDD, [10 * NS, 0.0])
+    with pytest.raises(model.ModelError):
+        model.cycle_energies_pj(time, current, VDD, [0.0])
+
+
+# CLOCK EDGES AND ACCESS
+def test_clock_edges_at_half_supply():
+    time, clock = square()
+    edges = model.clock_edges(time, clock, VDD, 3)
+    assert edges == pytest.approx([10.05 * NS, 20.05 * NS, 30.05 * NS], rel=1e-9)
+
+
+def test_clock_edges_too_few():
+    time, clock = square(cycles=2)
+    with pytest.raises(model.ModelError):
+        model.clock_edges(time, clock, VDD, 3)
+
+
+def test_access_of_a_rising_pin():
+    time = np.array([0.0, 12 * NS, 12.2 * NS, 30 * NS])
+    data = np.array([0.0, 0.0, VDD, VDD])
+    assert model.access_ns(time, data, VDD, 10 * NS, 10 * NS) == pytest.approx(2.1, rel=1e-9)
+
+
+def test_access_ignores_a_falling_pin_and_rises_outside_the_cycle():
+    time = np.array([0.0, 12 * NS, 12.2 * NS, 30 * NS])
+    falling = np.array([VDD, VDD, 0.0, 0.0])
+    with pytest.raises(model.ModelError):
+        model.access_ns(time, falling, VDD, 10 * NS, 10 * NS)
+    rising = np.array([0.0, 0.0, VDD, VDD])
+    with pytest.raises(model.ModelError):
+        model.access_ns(time, rising, VDD, 0.0, 10 * NS)
+
+
+def test_access_refuses_two_rises():
+    time = np.array([0.0, 11 * NS, 11.1 * NS, 13 * NS, 13.1 * NS, 14 * NS, 14.1 * NS, 30 * NS])
+    data = np.array([0.0, 0.0, VDD, VDD, 0.0, 0.0, VDD, VDD])
+    with pytest.raises(model.ModelError):
+        model.access_ns(time, data, VDD, 10 * NS, 10 * NS)
+
+
+# PARAMETERS
+PERIPHERY = {"idle": 0.5, "near_zero": 0.8, "near_one": 0.8, "far_zero": 1.0, "far_one": 1.0, "write": 0.7}
+COLUMN = {"idle": 0.01, "near_zero": 0.02, "near_one": 0.07, "far_zero": 0.03, "far_one": 0.2, "write": 0.04}
+
+
+def test_energy_parameters_by_their_equations():
+    found = model.energy_parameters(PERIPHERY, COLUMN)
+    assert found["E_IDLE_PJ"] == pytest.approx(0.5 + 16 * 0.01)
+    assert found["E_NEAR_READ_PJ"] == pytest.approx(0.3 + 16 * 0.01)
+    assert found["E_NEAR_ONE_PJ"] == pytest.approx(0.05)
+    assert found["E_FAR_READ_PJ"] == pytest.approx(0.5 + 16 * 0.02)
+    assert found["E_FAR_ONE_PJ"] == pytest.approx(0.17)
+    assert found["E_WRITE_PJ"] == pytest.approx(0.2 + 16 * 0.03)
+
+
+def test_energy_parameters_refuse_missing_or_bad_cycles():
+    with pytest.raises(model.ModelError):
+        model.energy_parameters({k: v for k, v in PERIPHERY.items() if k != "write"}, COLUMN)
+    with pytest.raises(model.ModelError):
+        model.energy_parameters(PERIPHERY, COLUMN | {"far_one": math.nan})
+
+
+def test_access_error_is_the_worst_read_in_either_order():
+    assert model.access_error_pct([2.2, 2.0], [2.0, 2.0]) == pytest.approx(10.0)
+    assert model.access_error_pct([2.0, 2.2], [2.0, 2.0]) == pytest.approx(10.0)
+    assert model.access_error_pct([1.8, 2.0], [2.0, 2.0]) == pytest.approx(10.0)
+    assert model.access_error_pct([2.0], [4.0]) == pytest.approx(50.0)
+
+
+def test_access_error_refuses_unmatched_or_bad_reads():
+    with pytest.raises(model.ModelError):
+        model.access_error_pct([2.0], [2.0, 2.0])
+    with pytest.raises(model.ModelError):
+        model.access_error_pct([], [])
+    with pytest.raises(model.ModelError):
+        model.access_error_pct([2.0], [-1.0])
+
+
+# PARAMETER FILE
+def complete_values():
+    return {name: 1.5 for name, _ in params.PARAMETERS}
+
+
+def test_parameter_file_holds_every_value():
+    text = params.render("tt", complete_values() | {"T_FAR_NS": 2.07, "I_KEEPER_NA_7": 2680})
+    assert 'localparam string CORNER = "tt";' in text
+    assert "localparam real T_FAR_NS = 2.07;" in text
+    assert "localparam real I_KEEPER_NA_7 = 2680.0;" in text
+    assert text.count("localparam real ") == len(params.PARAMETERS)
+
+
+def test_parameter_file_refuses_missing_unknown_or_bad_values():
+    values = complete_values()
+    del values["C_FAR_FF"]
+    with pytest.raises(ValueError):
+        params.render("tt", values)
+    with pytest.raises(ValueError):
+        params.render("tt", complete_values() | {"T_MID_NS": 1.0})
+    with pytest.raises(ValueError):
+        params.render("tt", complete_values() | {"E_IDLE_PJ": math.inf})
+    with pytest.raises(ValueError):
+        params.render('tt"; bad', complete_values())
