@@ -204,7 +204,7 @@ Findings
      - The logic bench checks every such report against its count, and its reset test finds
        0 unknown outputs of mbak_cal and of the model after reset. The model's tables come from the
        model bench at each corner, and its far access agrees with the drawn transistors within
-       0.44% at tt (model_agreement) and 0.9% at every corner (``make model-params``).
+       0.35% at tt (model_agreement) and 0.9% at every corner (``make model-params``).
    * - V10
      - Routing adds buffers and hold cells that leak, so standby closed on a synthesis netlist
        changes later.

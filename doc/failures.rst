@@ -421,3 +421,18 @@ transient stopped at fs_hot with "timestep too small", 19 ns into an evaluate wh
 replica's sense inverter switched. A larger itl4 and KLU did not help. Fix: the keeper deck sets
 cshunt=1e-17, as the macro deck does. The deck before that change, which carried no cshunt, gave
 the same keeper currents, stress codes and sweeps at all five corners.
+
+CI over its 45-minute ceiling
+-----------------------------
+
+The first ``.ci/run`` with the model, keeper, logic and flow benches and their faults passed
+(SIGNOFF PASS for both configurations) but took 48.9 minutes wall and 341 CPU minutes. signoff
+started the model bench last, 5 minutes after the last macro run had ended, and the planted model
+fault then ran alone for another 5 minutes while seven cores idled.
+
+Fix: the model and keeper benches are listed first in signoff/mbak.toml, the model bench runs its
+three decks side by side (one thread each), and its two column decks run at reltol 5e-4, which cuts
+their CPU time by a third. At tt every parameter of the table is within 1.1% of the run at the
+project's reltol 1e-4 (E_NEAR_READ_PJ 0.691 against 0.684 pJ, the largest), and the far access within
+0.3%. reltol 1e-3 was tried first and moved E_NEAR_READ_PJ by 2.6%, over the 2% that a convergence
+case allows. ``make model-convergence`` runs both settings.

@@ -23,3 +23,23 @@ $(addprefix model-params-,$(MODEL_CORNERS)): model-params-%: rtl venv layout flo
 
 plots: venv
 	$(PYTHON) doc/plots.py
+
+# MODEL BENCH CONVERGENCE CASE
+# The model bench's column decks run at reltol 5e-4. The same bench runs again at tt with the
+# project's reltol 1e-4, through a copy of its script that sets the solver line back.
+MODEL_CONVERGENCE := build/model-convergence
+
+.PHONY: model-convergence
+
+model-convergence: rtl venv layout flow-netlist
+	rm -rf $(MODEL_CONVERGENCE) && mkdir -p $(MODEL_CONVERGENCE)
+	sed 's/^from benches.model import circuit  # noqa: E402$$/&\ncircuit.SOLVER_OPTIONS = ".option klu"/' benches/model/run.py > $(MODEL_CONVERGENCE)/run.py
+	grep -q '^circuit.SOLVER_OPTIONS = ".option klu"$$' $(MODEL_CONVERGENCE)/run.py
+	sed 's|^command = "python3 benches/model/run.py"|command = "python3 $(MODEL_CONVERGENCE)/run.py"|' $(CONFIG) > $(MODEL_CONVERGENCE)/mbak.toml
+	grep -q '^command = "python3 $(MODEL_CONVERGENCE)/run.py"' $(MODEL_CONVERGENCE)/mbak.toml
+	$(SIGNOFF) sim $(MODEL_CONVERGENCE)/mbak.toml model --corner tt --out $(MODEL_CONVERGENCE)/reltol_1e-4 || true
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out $(MODEL_CONVERGENCE)/reltol_5e-4 || true
+	@for run in reltol_1e-4 reltol_5e-4; do \
+	  grep -H '^parameter \|^far_access_error_pct = ' $(MODEL_CONVERGENCE)/$$run/spec/model/tt/command.log \
+	    || { echo "error: no figure at $$run"; exit 1; }; \
+	done

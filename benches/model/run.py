@@ -1,4 +1,3 @@
-import os
 import re
 import subprocess
 import sys
@@ -46,12 +45,19 @@ COMPARISON_CYCLES = [{}, {}] + [
 NEAR_ENERGY_WORD = 0x0421                     # 3 ones of 16, 81% zeros
 
 
-def ngspice(deck_path, log_path):
-    with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, stdout=log,
-                              stderr=subprocess.STDOUT)
-    text = Path(log_path).read_text()
-    if done.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+def start_ngspice(deck_path):
+    log = open(deck_path.with_suffix(".log"), "w")
+    return subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, stdout=log,
+                            stderr=subprocess.STDOUT), log
+
+
+def finish_ngspice(deck_path, started):
+    process, log = started
+    process.wait()
+    log.close()
+    log_path = deck_path.with_suffix(".log")
+    text = log_path.read_text()
+    if process.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
         raise SystemExit(f"error: ngspice failed on {deck_path.name}, see {log_path}")
     return text
 
@@ -68,14 +74,12 @@ def figures(text):
     return found
 
 
-def column_run(work, name, cycles, states, header, netlist, stop_ps):
+def column_deck(work, name, cycles, states, header, netlist, stop_ps):
     deck_path = work / f"{name}.sp"
-    data = work / f"{name}.dat"
     mbak_text = (ROOT / "spice" / "mbak.sp").read_text()
     deck_path.write_text(circuit.deck(name.replace("_", " "), header, netlist, ROOT, mbak_text, cycles, states,
-                                      stop_ps, data.name))
-    ngspice(deck_path, work / f"{name}.log")
-    return waveform.read_wrdata(data)
+                                      stop_ps, f"{name}.dat"))
+    return deck_path
 
 
 def main():
@@ -91,7 +95,16 @@ def main():
     for token, value in (("@HEADER@", header), ("@NETLIST@", netlist), ("@VDD@", f"{vdd:g}")):
         droop_deck = droop_deck.replace(token, value)
     (work / "droop.sp").write_text(droop_deck)
-    droop = figures(ngspice(work / "droop.sp", work / "droop.log"))
+
+    # The three decks are independent, so they run side by side, one thread each.
+    decks = [work / "droop.sp",
+             column_deck(work, "parameters", PARAMETER_CYCLES, PARAMETER_STATES, header, netlist, STOP_PS),
+             column_deck(work, "far_reads", COMPARISON_CYCLES, COMPARISON_WORDS, header, netlist,
+                         circuit.edge_ps(len(COMPARISON_CYCLES)) + 1_000)]
+    started = [start_ngspice(deck) for deck in decks]
+    logs = [finish_ngspice(deck, run) for deck, run in zip(decks, started)]
+
+    droop = figures(logs[0])
     wanted = [f"keeper_na_{code}" for code in range(8)] + ["stack_na", "c_far_ff", "c_replica_ff", "trip_margin_mv", "logic_ua"]
     missing = [name for name in wanted if name not in droop]
     if missing:
@@ -100,7 +113,7 @@ def main():
         raise SystemExit("error: a keeper or stack current is not positive, so the held node was not driven as expected")
 
     # ACCESS AND ENERGY
-    waves = column_run(work, "parameters", PARAMETER_CYCLES, PARAMETER_STATES, header, netlist, STOP_PS)
+    waves = waveform.read_wrdata(work / "parameters.dat")
     time = waveform.vector(waves, "time")
     edges = model.clock_edges(time, waveform.vector(waves, "v(clk)"), vdd, len(PARAMETER_CYCLES))
     periphery = model.cycle_energies_pj(time, waveform.vector(waves, "i(vdd)"), vdd, edges)
@@ -124,8 +137,7 @@ def main():
         print(f"parameter {name} = {values[name]:.6g}")
 
     # THE SAME FAR READS ON THE TRANSISTORS
-    waves = column_run(work, "far_reads", COMPARISON_CYCLES, COMPARISON_WORDS, header, netlist,
-                       circuit.edge_ps(len(COMPARISON_CYCLES)) + 1_000)
+    waves = waveform.read_wrdata(work / "far_reads.dat")
     time = waveform.vector(waves, "time")
     edges = model.clock_edges(time, waveform.vector(waves, "v(clk)"), vdd, len(COMPARISON_CYCLES))
     data_a = waveform.vector(waves, "v(ra_data0)")

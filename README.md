@@ -116,7 +116,7 @@ worst figure lies.
 | droop_mismatch | 150 mV, 20 samples | 1.02 mV | fs_hot, sample 15 | drawn | droop | met |
 | cal_time | 16 clocks | 4 clocks | all five | schematic | calibration | met |
 | cal_code | 0 codes | 0 | all five | schematic | calibration | met |
-| model_agreement | 15% | 0.44% | tt | model against drawn | model | met |
+| model_agreement | 15% | 0.35% | tt | model against drawn | model | met |
 | logic_bench | 0 failures | 0 | tt | logic | logic | met |
 | logic_reset | 0 unknown outputs | 0 | tt | logic | logic | met |
 | flow_violations | 0 | 0 (15 density markers not counted, see below) | slow and fast | flow | flow | met |
@@ -155,7 +155,7 @@ Project rows (`signoff/mbak.toml`), judged at every corner unless a corner is na
 | stress_code | at least 1 | 3 (4 at ff_hot) | schematic | keeper | met |
 | stress_code_error | 0 codes | 0 | schematic | keeper | met |
 | model_t_far | 4.0 ns, tt | 2.05 ns | model | model | met |
-| model_near_energy | 1.5 pJ, tt | 0.917 pJ (3 ones in 16) | model | model | met |
+| model_near_energy | 1.5 pJ, tt | 0.922 pJ (3 ones in 16) | model | model | met |
 | model_cal_clocks | 16 clocks, tt | 4 clocks | model | model | met |
 
 The model bench simulates, at its corner, the keeper current of each code, the stack leakage and
@@ -163,9 +163,11 @@ the capacitance of the far node and the replica node, and the sense inverter's t
 bit column with the whole periphery (the other 15 columns as gate loads on the shared lines) for
 the access times and the energies of each kind of cycle. It writes the model's table, runs the
 model in Icarus on a far-read stimulus and runs the same stimulus on the transistors. At tt the
-model's three far reads of a one take 2.047 ns against 2.043 to 2.056 ns on the transistors.
-`make model-params` gave these agreements at the other corners (runs outside CI): 0.39% at
-ss_cold, 0.46% at sf_cold, 0.88% at ff_hot and 0.53% at fs_hot.
+model's three far reads of a one take 2.053 ns against 2.048 to 2.060 ns on the transistors.
+`make model-params` gave these agreements at the other corners (runs outside CI): 0.69% at
+ss_cold, 0.80% at sf_cold, 0.86% at ff_hot and 0.61% at fs_hot. The bench's column decks run at
+reltol 5e-4, and `make model-convergence` compares them with reltol 1e-4: at tt every parameter
+agrees within 1.1% and the far access within 0.3%.
 
 Planted faults, each run by signoff on a patched copy:
 
@@ -287,6 +289,7 @@ one corner. Other targets:
 | `make hold-case` | the walking one with every input launched at the edge plus the stated hold, at ss_cold and ff_hot |
 | `make convergence` | the macro at ss_cold, patterns 0 to 2, with the default solver settings (reltol 1e-4) and with the deck's (reltol 1e-3, cshunt) |
 | `make standby-convergence` | standby at ff_hot at reltol 1e-4 and 1e-3 |
+| `make model-convergence` | the model bench at tt at reltol 1e-4 and at the deck's 5e-4 |
 | `make logic-bench` | the model's testbench and reset test in Icarus, with the tt table (the logic bench) |
 | `make model-lint` | Verilator's lint of the model and mbak_cal |
 | `make -j5 model-params` | the model bench at every corner, with each table copied to model/params |
@@ -313,7 +316,7 @@ are from `/usr/bin/time` around `.ci/run`.
 | calibration_cells, one corner | 91 to 103 s | `make calibration_cells` |
 | keeper, one corner | 42 to 46 s user (46 s at tt), outside CI, one run at a time | `signoff sim signoff/mbak.toml keeper --corner tt` |
 | standby at ff_hot | 212 s | `signoff sim signoff/mbak.toml standby --corner ff_hot` |
-| model, one corner | 4.4 to 5.3 min (tt 4.5 min alone, outside CI) | `signoff sim signoff/mbak.toml model --corner tt` |
+| model, one corner | 3.3 CPU min and 1.6 min wall at tt (three decks side by side, outside CI) | `signoff sim signoff/mbak.toml model --corner tt` |
 | flow bench, routed block built | 2.9 s CPU, 2.1 s wall, outside CI | `signoff sim signoff/mbak.toml flow --corner tt` |
 | logic | 1.3 s (1.17 s user, 0.08 s system), both tops with their compilation, outside CI | `signoff sim signoff/mbak.toml logic --corner tt` |
 | the flow and the cells netlist | about 40 s wall (several threads) | `make flow-netlist` |

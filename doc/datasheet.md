@@ -52,11 +52,11 @@ the wordline wire of the drawing). Access is from clk at 50% to the output pin a
 
 | Corner | Process, supply, temperature | Setup (ns) | Hold (ns) | Near access (ns) | Far access (ns) | Model near (ns) | Model far (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | tt, 1.20 V, 27 C | 0.25 | 0.075 | 1.30 | 2.07 | 1.33 | 2.05 |
-| ss_cold | ss, 1.08 V, -20 C | 0.75 | 0.075 | 1.98 | 3.35 | 2.04 | 3.30 |
-| sf_cold | sf, 1.08 V, -20 C | 0.45 | 0.100 | 1.67 | 2.96 | 1.72 | 2.92 |
+| tt | tt, 1.20 V, 27 C | 0.25 | 0.075 | 1.30 | 2.07 | 1.34 | 2.05 |
+| ss_cold | ss, 1.08 V, -20 C | 0.75 | 0.075 | 1.98 | 3.35 | 2.04 | 3.29 |
+| sf_cold | sf, 1.08 V, -20 C | 0.45 | 0.100 | 1.67 | 2.96 | 1.73 | 2.91 |
 | ff_hot | ff, 1.32 V, 85 C | 0.28 | 0.075 | 0.99 | 1.51 | 1.01 | 1.50 |
-| fs_hot | fs, 1.32 V, 85 C | 0.23 | 0.050 | 1.12 | 1.68 | 1.15 | 1.67 |
+| fs_hot | fs, 1.32 V, 85 C | 0.23 | 0.050 | 1.12 | 1.68 | 1.15 | 1.68 |
 
 The pin timing that covers every corner is 0.75 ns setup, 0.1 ns hold and 3.35 ns far access. The
 specification's limit on far access is 4.0 ns. The model's far access agrees with the transistors
@@ -75,10 +75,10 @@ The model splits each read into a part for a word of zeros and a part for each o
 
 | Access | All zeros (pJ) | 82% zeros (pJ) | All ones (pJ) |
 |---|---|---|---|
-| Near read | 0.68 | 0.91 | 1.92 |
-| Far read | 1.12 | 1.68 | 4.24 |
+| Near read | 0.69 | 0.91 | 1.92 |
+| Far read | 1.12 | 1.68 | 4.23 |
 
-A write of ones over zeros takes 0.83 pJ above idle, and an idle cycle 0.90 pJ (model, tt). The
+A write of ones over zeros takes 0.83 pJ above idle, and an idle cycle 0.89 pJ (model, tt). The
 clock costs as much as a read, because clock_gen's phase drivers, both read controls and the 31
 input latches toggle in every cycle. A cycle with one near read of 82% zeros therefore takes
 1.82 pJ, of which 48% is the idle clock (macro bench, drawn).
@@ -89,11 +89,11 @@ Read energy at 82% zeros at the other corners, from the model tables:
 
 | Corner | Idle (pJ) | Near read (pJ) | Far read (pJ) | Write (pJ) |
 |---|---|---|---|---|
-| tt | 0.90 | 0.91 | 1.68 | 0.83 |
+| tt | 0.89 | 0.91 | 1.68 | 0.83 |
 | ss_cold | 0.69 | 0.71 | 1.29 | 0.67 |
-| sf_cold | 0.72 | 0.73 | 1.35 | 0.67 |
-| ff_hot | 1.18 | 1.17 | 2.19 | 1.04 |
-| fs_hot | 1.11 | 1.12 | 2.07 | 1.02 |
+| sf_cold | 0.72 | 0.73 | 1.36 | 0.68 |
+| ff_hot | 1.18 | 1.17 | 2.20 | 1.05 |
+| fs_hot | 1.11 | 1.12 | 2.07 | 1.03 |
 
 Total power at tt and 100 MHz, with two reads and one write in every cycle, addresses stepping
 through all registers and the same data, is 0.609 mW (macro bench, drawn). The specification's
@@ -109,13 +109,13 @@ logic as the routed kit cells.
 | tt | 0.046 (drawn, run outside CI) | 0.063 |
 | ss_cold | | 0.014 |
 | sf_cold | | 0.034 |
-| ff_hot | 0.981 (drawn) | 1.007 |
+| ff_hot | 0.981 (drawn) | 1.006 |
 | fs_hot | | 0.269 |
 
 The specification's limit is 1 uA at the fast corner and 85 C, and its stretch target of 0.5 uA
 is missed. At ff_hot the routed calibration logic draws 0.309 uA of the total (calibration_cells
 bench, schematic). The model's figure sums one simulated column 16 times with the periphery, the
-replica and the logic, so it runs 3% high at ff_hot.
+replica and the logic, and runs 2.5% high at ff_hot.
 
 ## Calibration and the code table
 
