@@ -5,7 +5,7 @@ The plan was reviewed by reading, before any circuit was designed, a second time
 timing, and a third time on the first whole circuit (V1 to V11). Each finding below has its failing
 case, the fix that went into the design, and the run that shows it. Results name the bench that made
 them and say whether the far segment was drawn (extracted, capacitance only) or schematic; every
-other block is schematic. Figures come from the ``.ci/run`` of commit 5eef77a on a clean clone
+other block is schematic. Figures come from the ``.ci/run`` of commit 1e2231a on a clean clone
 unless the row names another run. "Not yet built" means that the run does not exist yet.
 
 Findings
@@ -182,8 +182,8 @@ Findings
        signoff/far_segment.toml. The circuit fault tests/faults/code_buffer_polarity.patch (kn
        follows the code) fails keeper_order with 14 codes out of order at tt and ss_cold (keeper
        bench on a patched copy). tests/faults/decoder_wordline_driver.patch (wordline drivers at
-       0.3 um) moves the model's far access to 4.65 ns, past model_t_far. signoff runs all three
-       in CI.
+       0.3 um) moves the model's far access to 4.63 ns, past model_t_far. signoff catches all
+       three in CI.
    * - V8
      - A swapped kn polarity passes every locked row, and the replica copied the keeper bank's and
        sense inverter's sizes by hand.

@@ -436,3 +436,7 @@ their CPU time by a third. At tt every parameter of the table is within 1.1% of 
 project's reltol 1e-4 (E_NEAR_READ_PJ 0.691 against 0.684 pJ, the largest), and the far access within
 0.3%. reltol 1e-3 was tried first and moved E_NEAR_READ_PJ by 2.6%, over the 2% that a convergence
 case allows. ``make model-convergence`` runs both settings.
+
+The next ``.ci/run``, on commit 1e2231a, took 43.3 minutes wall and 324 CPU minutes, with the
+planted faults in 135 s. signoff still starts the model bench after the calibration rows, in the
+order of the rows, so listing it first in the configuration did not move it.

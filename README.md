@@ -92,8 +92,9 @@ of mbak_cal or of the model is unknown after reset. The logic bench runs both in
 
 ## Results
 
-Every transistor and model figure below comes from the `.ci/run` on a clean clone recorded in the
-run-time table, which ran `signoff run signoff/mbak.toml` and `signoff run
+Every transistor and model figure below comes from one `.ci/run` on a clean clone of commit 1e2231a
+beside ../shared, with an empty HOME (2026-12-23, 43.3 minutes wall, exit 0, SIGNOFF PASS for
+both configurations), which ran `signoff run signoff/mbak.toml` and `signoff run
 signoff/far_segment.toml`, unless the text names another run. "Drawn" means that every column's far
 segment is its extraction from the drawn layout (capacitance only) and every other block is
 schematic; "schematic" means no block is extracted. "Model" figures come from the SystemVerilog
@@ -175,7 +176,7 @@ Planted faults, each run by signoff on a patched copy:
 |---|---|---|---|
 | a keeper bank's feedback pull-down loses its Via1 | `far_segment_missing_via.patch` | LVS of the far segment | caught |
 | code_buffer drives kn with the code, not its inverse | `code_buffer_polarity.patch` | keeper_order at every corner | caught (14 codes out of order) |
-| every wordline driver PMOS of the decoder at 0.3 um, not 12 um | `decoder_wordline_driver.patch` | model_t_far at tt | caught (4.65 ns) |
+| every wordline driver PMOS of the decoder at 0.3 um, not 12 um | `decoder_wordline_driver.patch` | model_t_far at tt | caught (4.63 ns) |
 | the search loses its stop at code 7, so cal_done never rises when no code holds | `mbak_cal_no_done_at_code_7.patch` | logic_bench | caught (6 failures) |
 
 The four keeper rows come from `signoff sim signoff/mbak.toml keeper` at each corner, runs of this
@@ -303,27 +304,28 @@ that CI needs, makes the generated files again and checks them against the commi
 ## Run time
 
 Times are wall times of single-threaded ngspice runs, close to their CPU time since eight runs
-shared this 8-core machine, taken from the run folders of the first `.ci/run` below. CI's own figures
-are from `/usr/bin/time` around `.ci/run`.
+shared this 8-core machine, taken from the run folders of the `.ci/run` of commit 1e2231a unless
+the row says otherwise. CI's own figures are from `/usr/bin/time` around `.ci/run`.
 
 | Run | CPU time | Command |
 |---|---|---|
-| one macro run | 9.7 to 11.8 min (582 to 709 s, 17 runs) | `signoff sim signoff/mbak.toml macro --corner tt --at pattern=0` |
-| far_access, one corner | 127 to 144 s | `signoff sim signoff/mbak.toml far_access --corner tt` |
-| droop, one corner or sample | 80 to 95 s (45 runs) | `signoff sim signoff/mbak.toml droop --corner tt --samples 0` |
-| inputs, one corner | 135 to 153 s | `signoff sim signoff/mbak.toml inputs --corner tt` |
-| calibration, one corner | 56 to 58 s | `signoff sim signoff/mbak.toml calibration --corner tt` |
-| calibration_cells, one corner | 91 to 103 s | `make calibration_cells` |
-| keeper, one corner | 42 to 46 s user (46 s at tt), outside CI, one run at a time | `signoff sim signoff/mbak.toml keeper --corner tt` |
-| standby at ff_hot | 212 s | `signoff sim signoff/mbak.toml standby --corner ff_hot` |
-| model, one corner | 3.3 CPU min and 1.6 min wall at tt (three decks side by side, outside CI) | `signoff sim signoff/mbak.toml model --corner tt` |
+| one macro run | 10.3 to 12.2 min (617 to 734 s, 17 runs) | `signoff sim signoff/mbak.toml macro --corner tt --at pattern=0` |
+| far_access, one corner | 134 to 150 s | `signoff sim signoff/mbak.toml far_access --corner tt` |
+| droop, one corner or sample | 83 to 107 s (45 runs) | `signoff sim signoff/mbak.toml droop --corner tt --samples 0` |
+| inputs, one corner | 153 to 171 s | `signoff sim signoff/mbak.toml inputs --corner tt` |
+| calibration, one corner | 60 to 71 s | `signoff sim signoff/mbak.toml calibration --corner tt` |
+| calibration_cells, one corner | 94 to 115 s | `make calibration_cells` |
+| keeper, one corner | 44 to 48 s | `signoff sim signoff/mbak.toml keeper --corner tt` |
+| model at tt | 120 s wall, three decks side by side (3.3 CPU min outside CI) | `signoff sim signoff/mbak.toml model --corner tt` |
+| standby at ff_hot | 232 s | `signoff sim signoff/mbak.toml standby --corner ff_hot` |
 | flow bench, routed block built | 2.9 s CPU, 2.1 s wall, outside CI | `signoff sim signoff/mbak.toml flow --corner tt` |
 | logic | 1.3 s (1.17 s user, 0.08 s system), both tops with their compilation, outside CI | `signoff sim signoff/mbak.toml logic --corner tt` |
 | the flow and the cells netlist | about 40 s wall (several threads) | `make flow-netlist` |
 | signoff/far_segment.toml | 8 s wall, DRC, LVS, extraction, far_hold and the layout fault | `signoff run signoff/far_segment.toml` |
-| CI | 293 CPU min (17,603 s user, 55 s system), 38.5 min wall | `.ci/run` on a clean clone, both configurations side by side |
-| CI, final commit | 306 CPU min (18,297 s user, 57 s system), 40.0 min wall, exit 0, same signoff table | `.ci/run` on a clean clone of b0e2132 beside ../shared, empty HOME |
+| planted faults of signoff/mbak.toml | 135 s wall, after the rows | part of `signoff run signoff/mbak.toml` |
+| CI | 324 CPU min (19,368 s user, 66 s system), 43.3 min wall, exit 0 | `.ci/run` on a clean clone of 1e2231a beside ../shared, empty HOME |
 
+The run before it, on commit 0d04cf8, passed too but took 48.9 minutes wall (see doc/failures.rst).
 One macro run stays above the 10 CPU minutes that the plan's CI budget assumes (macro_run_time in
 `signoff/pending`). It uses KLU, starts from initial conditions without an operating point, keeps
 two slow cycles after cal_done, and keeps trtol and xtrtol at 7. Every transient gives its step

@@ -14,7 +14,7 @@ Every figure below says where it comes from:
 - **model**: the parameter tables of the SystemVerilog model (`model/params/CORNER/mbak_params.svh`),
   which the model bench takes from block simulations at each corner, with the far segment extracted.
 
-Transistor figures come from the CI run named in the README's run-time table unless a line names
+Transistor figures come from the `.ci/run` of commit 1e2231a on a clean clone unless a line names
 another run. Model figures come from `make model-params` on this tree.
 
 ## Pins
@@ -134,7 +134,7 @@ over a 500 ns evaluate (droop bench, drawn).
 | fs_hot | 0 | 2.23 | 493 | 0.77 |
 
 Code n turns on n + 1 keeper units. The keeper current of each code with the far node held 100 mV
-below vdd (keeper bench, drawn far segment, run outside CI) is:
+below vdd (keeper bench, drawn far segment) is:
 
 | Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
