@@ -413,6 +413,16 @@ stay schematic. Three slips were tried on the model bench at tt, each in a copy 
   access is 4.65 ns (transistors 4.65 ns), past the 4.0 ns row. This is the planted fault
   ``tests/faults/decoder_wordline_driver.patch``.
 
+Keeper currents at the cells' metastable point
+----------------------------------------------
+
+The first keeper bench with one operating point per code failed at every code. The operating point
+needs gmin stepping, which drops a nodeset, so the twelve far bitcells settled at their metastable
+point and their read stacks conducted into the held far node. Fix: the keeper circuit holds the far
+segment's write wordlines on with wbl low, so every cell stores zero and its read stack's data
+device is off. The read wordlines stay off, and the currents equal those of the earlier transient
+bench to the last printed digit.
+
 Keeper stress transient at fs_hot
 ---------------------------------
 
