@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-BENCHES := macro far_access droop calibration standby inputs keeper leakage
+BENCHES := macro far_access droop calibration standby inputs keeper leakage bitcell_margins
 STIMULUS := $(foreach p,0 1 2 3 4,benches/stim/macro_p$(p).sp) benches/stim/macro_ic.sp
 
 .PHONY: all test pytest signoff rtl venv stimulus levels $(BENCHES)
@@ -31,9 +31,9 @@ stimulus: $(STIMULUS)
 $(STIMULUS) &: benches/stimulus.py measure/schedule.py | venv
 	$(PYTHON) benches/stimulus.py
 
-levels: spice/column.sp spice/mbak.sp
+levels: spice/column.sp spice/mbak.sp spice/wires.sp
 
-spice/column.sp spice/mbak.sp &: spice/levels.py | venv
+spice/column.sp spice/mbak.sp spice/wires.sp &: spice/levels.py | venv
 	$(PYTHON) spice/levels.py
 
 # BENCHES AT ONE CORNER

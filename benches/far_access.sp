@@ -16,6 +16,7 @@ MBAK far and near read access, one bit column with the port A periphery
 .include $ROOT/spice/code_buffer.sp
 .include $ROOT/spice/mbak_cal.sp
 .include $ROOT/spice/column.sp
+.include $ROOT/spice/wires.sp
 .model mbak_cal_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mbak_cal.vvp"]
 
 vdd vdd 0 {vdd}
@@ -110,9 +111,9 @@ vrwlb14 rwlb14 0 0
 vrwlb15 rwlb15 0 0
 
 * THE OTHER 15 COLUMNS AND THE WIRES
-* Each is one device of 15 times the column's gate width on the shared line, plus wire. A read
-* wordline carries 10.3 fF a column in the drawn far segment. Far rows get it for the other 15 columns,
-* near rows for all 16. Control lines keep 16 fF.
+* Each is one device of 15 times the column's gate width on the shared line, plus wire of one
+* column's width (spice/wires.sp) for each column whose block does not carry its own, so a line
+* through a drawn block gets the other 15 columns and one through a schematic block all 16.
 xgl_rwla0 0 rwla0 0 0 sg13_lv_nmos w=4.5u l=0.13u
 xgl_rwla1 0 rwla1 0 0 sg13_lv_nmos w=4.5u l=0.13u
 xgl_rwla2 0 rwla2 0 0 sg13_lv_nmos w=4.5u l=0.13u
@@ -139,31 +140,31 @@ xgl_latcha_n 0 latcha 0 0 sg13_lv_nmos w=6.75u l=0.13u
 xgl_kn0 vdd kn0 vdd vdd sg13_lv_pmos w=9u l=0.13u
 xgl_kn1 vdd kn1 vdd vdd sg13_lv_pmos w=9u l=0.13u
 xgl_kn2 vdd kn2 vdd vdd sg13_lv_pmos w=9u l=0.13u
-cw_rwla0 rwla0 0 165f
-cw_rwla1 rwla1 0 165f
-cw_rwla2 rwla2 0 165f
-cw_rwla3 rwla3 0 165f
-cw_rwla4 rwla4 0 155f
-cw_rwla5 rwla5 0 155f
-cw_rwla6 rwla6 0 155f
-cw_rwla7 rwla7 0 155f
-cw_rwla8 rwla8 0 155f
-cw_rwla9 rwla9 0 155f
-cw_rwla10 rwla10 0 155f
-cw_rwla11 rwla11 0 155f
-cw_rwla12 rwla12 0 155f
-cw_rwla13 rwla13 0 155f
-cw_rwla14 rwla14 0 155f
-cw_rwla15 rwla15 0 155f
-cw_prena_n prena_n 0 16f
-cw_prefa_n prefa_n 0 16f
-cw_footna footna 0 16f
-cw_footfa footfa 0 16f
-cw_splita splita 0 16f
-cw_latcha latcha 0 16f
-cw_kn0 kn0 0 16f
-cw_kn1 kn1 0 16f
-cw_kn2 kn2 0 16f
+cw_rwla0 rwla0 0 {columns_near_segment*wire_rwla}
+cw_rwla1 rwla1 0 {columns_near_segment*wire_rwla}
+cw_rwla2 rwla2 0 {columns_near_segment*wire_rwla}
+cw_rwla3 rwla3 0 {columns_near_segment*wire_rwla}
+cw_rwla4 rwla4 0 {columns_far_segment*wire_rwla}
+cw_rwla5 rwla5 0 {columns_far_segment*wire_rwla}
+cw_rwla6 rwla6 0 {columns_far_segment*wire_rwla}
+cw_rwla7 rwla7 0 {columns_far_segment*wire_rwla}
+cw_rwla8 rwla8 0 {columns_far_segment*wire_rwla}
+cw_rwla9 rwla9 0 {columns_far_segment*wire_rwla}
+cw_rwla10 rwla10 0 {columns_far_segment*wire_rwla}
+cw_rwla11 rwla11 0 {columns_far_segment*wire_rwla}
+cw_rwla12 rwla12 0 {columns_far_segment*wire_rwla}
+cw_rwla13 rwla13 0 {columns_far_segment*wire_rwla}
+cw_rwla14 rwla14 0 {columns_far_segment*wire_rwla}
+cw_rwla15 rwla15 0 {columns_far_segment*wire_rwla}
+cw_prena_n prena_n 0 {columns_near_segment*wire_pren}
+cw_prefa_n prefa_n 0 {columns_far_segment*wire_pref}
+cw_footna footna 0 {columns_near_segment*wire_footn}
+cw_footfa footfa 0 {columns_far_segment*wire_footf}
+cw_splita splita 0 {columns_far_segment*wire_split}
+cw_latcha latcha 0 {columns_read_out*wire_latch}
+cw_kn0 kn0 0 {columns_far_segment*wire_kn}
+cw_kn1 kn1 0 {columns_far_segment*wire_kn}
+cw_kn2 kn2 0 {columns_far_segment*wire_kn}
 
 * Far cells are named as in the extracted far segment, a flat netlist (xcellN_q).
 .ic v(xcol.xfar.xcell15_q)={vdd} v(xcol.xfar.xcell15_qb)=0 v(xcol.xfar.xcell14_q)=0 v(xcol.xfar.xcell14_qb)={vdd}

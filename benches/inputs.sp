@@ -3,6 +3,7 @@ MBAK input capture: setup and hold of the read and write port latches and decode
 .include $ROOT/spice/input_latch.sp
 .include $ROOT/spice/decoder.sp
 .include $ROOT/spice/read_ctrl.sp
+.include $ROOT/spice/wires.sp
 
 * SUPPLY AND CLOCK
 * 100 MHz. The control section places the first rising edge before each run.
@@ -59,8 +60,7 @@ xwrite wq0 wq1 wq2 wq3 wq_en wpulse wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8
 + wwl15 far_write vdd 0 decoder
 
 * READ WORDLINE LOADS
-* One gate of 16 read stacks' width, and 16 columns of the 10.3 fF of wire that the drawn far
-* segment shows for one column.
+* One gate of 16 read stacks' width, and 16 columns of read wordline wire (spice/wires.sp).
 xload_rwl0 0 rwl0 0 0 sg13_lv_nmos w=4.8u l=0.13u   $ 16 read stacks of 0.3 um
 xload_rwl1 0 rwl1 0 0 sg13_lv_nmos w=4.8u l=0.13u   $ 16 read stacks of 0.3 um
 xload_rwl2 0 rwl2 0 0 sg13_lv_nmos w=4.8u l=0.13u   $ 16 read stacks of 0.3 um
@@ -77,26 +77,26 @@ xload_rwl12 0 rwl12 0 0 sg13_lv_nmos w=4.8u l=0.13u $ 16 read stacks of 0.3 um
 xload_rwl13 0 rwl13 0 0 sg13_lv_nmos w=4.8u l=0.13u $ 16 read stacks of 0.3 um
 xload_rwl14 0 rwl14 0 0 sg13_lv_nmos w=4.8u l=0.13u $ 16 read stacks of 0.3 um
 xload_rwl15 0 rwl15 0 0 sg13_lv_nmos w=4.8u l=0.13u $ 16 read stacks of 0.3 um
-crwl0 rwl0 0 165f
-crwl1 rwl1 0 165f
-crwl2 rwl2 0 165f
-crwl3 rwl3 0 165f
-crwl4 rwl4 0 165f
-crwl5 rwl5 0 165f
-crwl6 rwl6 0 165f
-crwl7 rwl7 0 165f
-crwl8 rwl8 0 165f
-crwl9 rwl9 0 165f
-crwl10 rwl10 0 165f
-crwl11 rwl11 0 165f
-crwl12 rwl12 0 165f
-crwl13 rwl13 0 165f
-crwl14 rwl14 0 165f
-crwl15 rwl15 0 165f
+crwl0 rwl0 0 {16*wire_rwla}
+crwl1 rwl1 0 {16*wire_rwla}
+crwl2 rwl2 0 {16*wire_rwla}
+crwl3 rwl3 0 {16*wire_rwla}
+crwl4 rwl4 0 {16*wire_rwla}
+crwl5 rwl5 0 {16*wire_rwla}
+crwl6 rwl6 0 {16*wire_rwla}
+crwl7 rwl7 0 {16*wire_rwla}
+crwl8 rwl8 0 {16*wire_rwla}
+crwl9 rwl9 0 {16*wire_rwla}
+crwl10 rwl10 0 {16*wire_rwla}
+crwl11 rwl11 0 {16*wire_rwla}
+crwl12 rwl12 0 {16*wire_rwla}
+crwl13 rwl13 0 {16*wire_rwla}
+crwl14 rwl14 0 {16*wire_rwla}
+crwl15 rwl15 0 {16*wire_rwla}
 
 * WRITE WORDLINE LOADS
-* The 64 access gates of a register (two stacked on each side of a cell), and 16 columns of the
-* 9.9 fF of wire that the drawn far segment shows for one column.
+* The 64 access gates of a register (two stacked on each side of a cell), and 16 columns of write
+* wordline wire (spice/wires.sp).
 xload_wwl0 0 wwl0 0 0 sg13_lv_nmos w=19.2u l=0.13u $ 64 access gates of 0.3 um
 xload_wwl1 0 wwl1 0 0 sg13_lv_nmos w=19.2u l=0.13u $ 64 access gates of 0.3 um
 xload_wwl2 0 wwl2 0 0 sg13_lv_nmos w=19.2u l=0.13u $ 64 access gates of 0.3 um
@@ -113,26 +113,26 @@ xload_wwl12 0 wwl12 0 0 sg13_lv_nmos w=19.2u l=0.13u $ 64 access gates of 0.3 um
 xload_wwl13 0 wwl13 0 0 sg13_lv_nmos w=19.2u l=0.13u $ 64 access gates of 0.3 um
 xload_wwl14 0 wwl14 0 0 sg13_lv_nmos w=19.2u l=0.13u $ 64 access gates of 0.3 um
 xload_wwl15 0 wwl15 0 0 sg13_lv_nmos w=19.2u l=0.13u $ 64 access gates of 0.3 um
-cwwl0 wwl0 0 158f
-cwwl1 wwl1 0 158f
-cwwl2 wwl2 0 158f
-cwwl3 wwl3 0 158f
-cwwl4 wwl4 0 158f
-cwwl5 wwl5 0 158f
-cwwl6 wwl6 0 158f
-cwwl7 wwl7 0 158f
-cwwl8 wwl8 0 158f
-cwwl9 wwl9 0 158f
-cwwl10 wwl10 0 158f
-cwwl11 wwl11 0 158f
-cwwl12 wwl12 0 158f
-cwwl13 wwl13 0 158f
-cwwl14 wwl14 0 158f
-cwwl15 wwl15 0 158f
+cwwl0 wwl0 0 {16*wire_wwl}
+cwwl1 wwl1 0 {16*wire_wwl}
+cwwl2 wwl2 0 {16*wire_wwl}
+cwwl3 wwl3 0 {16*wire_wwl}
+cwwl4 wwl4 0 {16*wire_wwl}
+cwwl5 wwl5 0 {16*wire_wwl}
+cwwl6 wwl6 0 {16*wire_wwl}
+cwwl7 wwl7 0 {16*wire_wwl}
+cwwl8 wwl8 0 {16*wire_wwl}
+cwwl9 wwl9 0 {16*wire_wwl}
+cwwl10 wwl10 0 {16*wire_wwl}
+cwwl11 wwl11 0 {16*wire_wwl}
+cwwl12 wwl12 0 {16*wire_wwl}
+cwwl13 wwl13 0 {16*wire_wwl}
+cwwl14 wwl14 0 {16*wire_wwl}
+cwwl15 wwl15 0 {16*wire_wwl}
 
 * COLUMN CONTROL LOADS
 * Gates of the 16 columns' precharge, foot, split and output latch devices,
-* each with 16 fF of wire.
+* each with 16 columns of its wire (spice/wires.sp).
 xload_pren vdd pren_n vdd vdd sg13_lv_pmos w=4.8u l=0.13u        $ 16 precharge gates of 0.3 um
 xload_pref vdd pref_n vdd vdd sg13_lv_pmos w=4.8u l=0.13u        $ 16 precharge gates of 0.3 um
 xload_footn 0 footn 0 0 sg13_lv_nmos w=9.6u l=0.13u              $ 16 foot gates of 0.6 um
@@ -140,12 +140,12 @@ xload_footf 0 footf 0 0 sg13_lv_nmos w=19.2u l=0.13u             $ 16 foot gates
 xload_split 0 split 0 0 sg13_lv_nmos w=19.2u l=0.13u             $ 16 split gates of 1.2 um
 xload_latch_n 0 latch_clk 0 0 sg13_lv_nmos w=7.2u l=0.13u        $ 16 output latches of 0.45 um
 xload_latch_p vdd latch_clk vdd vdd sg13_lv_pmos w=7.2u l=0.13u  $ 16 output latches of 0.45 um
-cpren pren_n 0 16f
-cpref pref_n 0 16f
-cfootn footn 0 16f
-cfootf footf 0 16f
-csplit split 0 16f
-clatch latch_clk 0 16f
+cpren pren_n 0 {16*wire_pren}
+cpref pref_n 0 {16*wire_pref}
+cfootn footn 0 {16*wire_footn}
+cfootf footf 0 {16*wire_footf}
+csplit split 0 {16*wire_split}
+clatch latch_clk 0 {16*wire_latch}
 cfar far 0 10f
 
 * CLOCK LOADS

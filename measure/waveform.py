@@ -8,8 +8,11 @@ class WaveformError(ValueError):
 
 
 # WRDATA READER
-def read_wrdata(path):
-    """Vectors of an ngspice wrdata file (wr_singlescale, wr_vecnames), keyed by lower-case name."""
+def read_wrdata(path, scale="time"):
+    """Vectors of an ngspice wrdata file (wr_singlescale, wr_vecnames), keyed by lower-case name.
+
+    scale names the first column: time for a transient, the swept source (v-sweep) for a DC sweep.
+    """
     path = Path(path)
     try:
         text = path.read_text()
@@ -28,10 +31,10 @@ def read_wrdata(path):
     if _is_number(names[0]):
         raise WaveformError(f"{path}:1: first line holds numbers, not vector names (set wr_vecnames)")
     keys = [name.lower() for name in names]
-    if keys[0] != "time":
-        raise WaveformError(f"{path}:1: first column is {names[0]}, not time")
-    if "time" in keys[1:]:
-        raise WaveformError(f"{path}:1: time appears more than once (set wr_singlescale)")
+    if keys[0] != scale:
+        raise WaveformError(f"{path}:1: first column is {names[0]}, not {scale}")
+    if scale in keys[1:]:
+        raise WaveformError(f"{path}:1: {scale} appears more than once (set wr_singlescale)")
     repeated = sorted({key for key in keys if keys.count(key) > 1})
     if repeated:
         raise WaveformError(f"{path}:1: vector names repeated: {', '.join(repeated)}")
@@ -67,7 +70,7 @@ def read_wrdata(path):
     if np.any(steps <= 0):
         row = int(np.flatnonzero(steps <= 0)[0]) + 1
         raise WaveformError(
-            f"{path}:{row + 2}: time {data[row, 0]:.12g} s does not increase on {data[row - 1, 0]:.12g} s"
+            f"{path}:{row + 2}: {scale} {data[row, 0]:.12g} does not increase on {data[row - 1, 0]:.12g}"
             " (raise numdgt if the steps are finer than the printed digits)"
         )
 

@@ -36,8 +36,8 @@ def test_missing_file():
     ("wrdata_short_row.dat", ":3: 2 values under 3 names"),
     ("wrdata_not_number.dat", ":3: '1.1000000x0000e\\+00' under v\\(out\\)"),
     ("wrdata_nan.dat", ":3: v\\(out\\) is nan"),
-    ("wrdata_time_back.dat", ":4: time 1e-09 s does not increase"),
-    ("wrdata_time_repeated.dat", ":4: time 1.9e-05 s does not increase"),
+    ("wrdata_time_back.dat", ":4: time 1e-09 does not increase"),
+    ("wrdata_time_repeated.dat", ":4: time 1.9e-05 does not increase"),
 ])
 def test_garbled_file_fails(name, message):
     with pytest.raises(WaveformError, match=message):

@@ -1,11 +1,11 @@
 import re
 
 from measure import schedule
+from spice import levels
 
 # ONE COLUMN WITH THE WHOLE PERIPHERY
 # Column 0 is simulated and the other 15 are gate loads and wire on the lines that they share.
 OTHER_COLUMNS = schedule.COLUMNS - 1
-FAR_ROWS = range(schedule.NEAR_REGISTERS, schedule.REGISTERS)
 
 # Gate width that one column puts on each shared line, from the leaf blocks: (device, um)
 COLUMN_GATES = {
@@ -28,10 +28,6 @@ COLUMN_GATES = {
 }
 LATCH_CLOCK_UM = {"sg13_lv_pmos": 0.45, "sg13_lv_nmos": 0.45}   # read_out's latch clock gates
 WRITE_DATA_UM = {"sg13_lv_pmos": 0.3, "sg13_lv_nmos": 0.6}      # write_driver input
-
-# Wordline wire of one column's width, from the extraction of the drawn far segment. The far rows
-# of column 0 carry theirs inside the extracted far segment.
-WORDLINE_FF_PER_COLUMN = {"rwla": 10.3, "rwlb": 7.0, "wwl": 9.9}
 
 CODE_DRIVE = ("code0", "code1", "code2", "done", "replica_en")
 SOLVER_OPTIONS = ".option klu reltol=5e-4"
@@ -97,11 +93,23 @@ def column_loads():
         for device, width in WRITE_DATA_UM.items():
             tie = "vdd" if device.endswith("pmos") else "0"
             lines.append(f"xgl_wd{bit}_{device[-4]} {tie} wd{bit} {tie} {tie} {device} w={width:.2f}u l=0.13u")
-    lines.append("* far rows' wordline wire of the other 15 columns")
-    for stem, per_column in WORDLINE_FF_PER_COLUMN.items():
-        for row in FAR_ROWS:
-            lines.append(f"cw_{stem}{row} {stem}{row} 0 {OTHER_COLUMNS * per_column:.1f}f")
+    # spice/mbak.sp adds the wire of lines through schematic blocks for all 16 columns, and the
+    # drawn blocks of column 0 carry their own, so lines through drawn blocks get the other 15.
+    lines.append("* wire of the other 15 columns on lines through drawn blocks")
+    for stem in ("rwla", "rwlb", "wwl"):
+        for row in range(schedule.REGISTERS):
+            count = _columns_to_add(levels.row_block(row))
+            if count:
+                lines.append(f"cw_{stem}{row} {stem}{row} 0 {count * levels.WIRE_FF_PER_COLUMN[stem]:.1f}f")
+    for line, nets in levels.CONTROL_NETS.items():
+        count = _columns_to_add(levels.BLOCK_OF_LINE[line])
+        for net in nets if count else ():
+            lines.append(f"cw_{net} {net} 0 {count * levels.WIRE_FF_PER_COLUMN[line]:.1f}f")
     return "\n".join(lines)
+
+
+def _columns_to_add(block):
+    return levels.columns_of_wire(block, columns=1) - levels.columns_of_wire(block)
 
 
 # STIMULUS
