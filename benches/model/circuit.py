@@ -33,7 +33,7 @@ CODE_DRIVE = ("code0", "code1", "code2", "done", "replica_en")
 SOLVER_OPTIONS = ".option klu reltol=5e-4"
 
 
-def _logical_lines(text):
+def logical_lines(text):
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
@@ -45,7 +45,7 @@ def _logical_lines(text):
 
 def periphery(mbak_text):
     """The body of spice/mbak.sp at the top level, with column 0 on its own supply and no logic."""
-    lines = _logical_lines(mbak_text)
+    lines = logical_lines(mbak_text)
     try:
         start = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt mbak "))
         stop = next(i for i, line in enumerate(lines) if line.lower().startswith(".ends mbak"))
