@@ -1,0 +1,393 @@
+import os
+import sys
+from pathlib import Path
+
+TECH = Path(os.environ["KLAYOUT_PATH"])
+sys.path += [str(TECH / "python"), str(TECH / "python/pycell4klayout-api/source/python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+ROOT = Path(__file__).resolve().parent.parent
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "pSD": (14, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Metal2.pin": (10, 2), "Metal3.pin": (30, 2),
+}
+
+# RULE VALUES, um
+GRID = 0.005
+VIA = 0.19
+STUB = 0.21                  # Metal1 as wide as a via's landing, so no notch forms
+WIRE = 0.2                   # Metal2 and Metal3
+TRACK = 0.41                 # Metal2 and Metal3 pitch
+SPACE = 0.21                 # Metal2 and Metal3 spacing
+M1_SPACE = 0.18
+LANDING = 0.29               # a via's landing along its wire
+MIN_WIRE = 0.75              # Metal2 length that holds 0.144 um2
+PAD = 0.3                    # poly and Metal1 gate pad
+PAD_DROP = 0.35              # gate pad centre under a line's Activ
+ABOVE = 0.3                  # first terminal track over a line's Activ
+GAP = 0.55                   # lowest gate track to the next line's highest terminal track
+EDGE = 0.5                   # pin tracks to the block's top and bottom edges
+WELL = 0.31                  # NWell around pmos Activ
+PSD_SPACE = 0.31             # pSD spacing
+JOIN = 0.45                  # largest Activ gap that a Metal1 bar bridges
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Device:
+    """A placed PCell, with its terminals (contact columns) and gates in block coordinates."""
+
+    def __init__(self, block, kind, params, x, y):
+        cell = block.pcell(kind, params)
+        shift = db.DVector(snap(x), snap(y))
+        block.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(shift)))
+        self.kind = kind
+        self.activ = block.outline(cell).moved(shift)
+        columns = {}
+        for box in block.boxes(cell, "Cont"):
+            columns.setdefault(round(box.center().x, 3), []).append(box.moved(shift))
+        metal = [box.moved(shift) for box in block.boxes(cell, "Metal1")]
+        self.terms = []
+        for key in sorted(columns):
+            m1 = db.DBox()
+            for box in metal:
+                if any(box.contains(cut.center()) for cut in columns[key]):
+                    m1 += box
+            self.terms.append(m1)
+        gates = {round(box.center().x, 3): box.moved(shift) for box in block.boxes(cell, "GatPoly")}
+        self.gates = [gates[key] for key in sorted(gates)]
+        self.implant = db.DBox()
+        for box in block.boxes(cell, "pSD"):
+            self.implant += box.moved(shift)
+
+    def x(self, index):
+        return self.terms[index].center().x
+
+
+class Block:
+    def __init__(self, name):
+        self.name = name
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(name)
+        self.layer = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
+        self._pcells = {}
+
+    # SHAPES
+    def rect(self, layer, x1, y1, x2, y2):
+        box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.top.shapes(self.layer[layer]).insert(box)
+
+    def square(self, layer, x, y, width, height=None):
+        height = width if height is None else height
+        self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def hwire(self, layer, x1, x2, y, width=WIRE):
+        self.rect(layer, x1, y - width / 2, x2, y + width / 2)
+
+    def vwire(self, layer, x, y1, y2, width=WIRE):
+        self.rect(layer, x - width / 2, y1, x + width / 2, y2)
+
+    def label(self, layer, x, y, text):
+        self.square(f"{layer}.pin", x, y, 0.2)
+        self.top.shapes(self.layer[f"{layer}.pin"]).insert(
+            db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+    def via1(self, x, y):
+        self.square("Via1", x, y, VIA)
+        self.square("Metal1", x, y, STUB, LANDING)
+        self.square("Metal2", x, y, LANDING, WIRE)
+
+    def via2(self, x, y):
+        self.square("Via2", x, y, VIA)
+        self.square("Metal2", x, y, LANDING, WIRE)
+        self.square("Metal3", x, y, WIRE, LANDING)
+
+    # DEVICES
+    def pcell(self, kind, params):
+        key = (kind, tuple(sorted(params.items())))
+        if key not in self._pcells:
+            self._pcells[key] = self.layout.create_cell(kind, "SG13_dev", dict(params))
+        return self._pcells[key]
+
+    def boxes(self, cell, layer):
+        found = []
+        for item in cell.begin_shapes_rec(self.layout.layer(*LAYERS[layer])):
+            if not item.shape().is_text():
+                found.append(item.shape().dbox.transformed(item.dtrans()))
+        return found
+
+    def outline(self, cell):
+        activ = db.DBox()
+        for box in self.boxes(cell, "Activ"):
+            activ += box
+        return activ
+
+    def gate_pad(self, device, y_pad, finger=0):
+        """Poly pad with its contact and Metal1 at y_pad, joined to the gate above or below it."""
+        poly = device.gates[finger]
+        x = poly.center().x
+        neck = min(poly.width(), PAD) / 2
+        if y_pad < poly.center().y:
+            self.rect("GatPoly", x - neck, y_pad, x + neck, poly.bottom + 0.01)
+        else:
+            self.rect("GatPoly", x - neck, poly.top - 0.01, x + neck, y_pad)
+        self.square("GatPoly", x, y_pad, PAD)
+        self.square("Cont", x, y_pad, 0.16)
+        self.square("Metal1", x, y_pad, PAD)
+        return x
+
+    def bar(self, a, b):
+        """Metal1 joint between a's right terminal and b's left one."""
+        left, right = a.terms[-1], b.terms[0]
+        self.rect("Metal1", left.left, max(left.bottom, right.bottom), right.right, min(left.top, right.top))
+
+    def track(self, xs, y):
+        """Metal2 along y through every x, at least long enough for its area."""
+        x1, x2 = min(xs) - LANDING / 2, max(xs) + LANDING / 2
+        if x2 - x1 < MIN_WIRE:
+            middle = (x1 + x2) / 2
+            x1, x2 = middle - MIN_WIRE / 2, middle + MIN_WIRE / 2
+        self.hwire("Metal2", x1, x2, y)
+        return x1, x2
+
+    def stub(self, x, y1, y2):
+        """Metal1 from a terminal or pad to a Metal2 track, with its via."""
+        self.vwire("Metal1", x, min(y1, y2), max(y1, y2), STUB)
+        self.via1(x, y2)
+
+    def write(self):
+        path = ROOT / f"build/gds/{self.name}.gds"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
+        return path
+
+
+def implants(block, devices):
+    """One pSD rectangle over each group of neighbouring pmos devices.
+
+    The implants of neighbouring devices of unequal widths would otherwise leave a notch.
+    """
+    groups = []
+    for device in sorted(devices, key=lambda d: d.activ.left):
+        if device.kind != "pmos":
+            continue
+        if groups and device.implant.left - groups[-1].right < PSD_SPACE:
+            groups[-1] += device.implant
+        else:
+            groups.append(device.implant.dup())
+    for box in groups:
+        block.rect("pSD", box.left, box.bottom, box.right, box.top)
+
+
+def offsets(block, kind, params):
+    """Terminal and gate centres of a PCell, from its origin."""
+    cell = block.pcell(kind, params)
+    terms = sorted({round(box.center().x, 3) for box in block.boxes(cell, "Cont")})
+    gates = sorted({round(box.center().x, 3) for box in block.boxes(cell, "GatPoly")})
+    return terms, gates
+
+
+# LINES, TRACKS AND COLUMNS
+# Devices stand in lines across the block. A line's terminals rise to Metal2 tracks on one side of it
+# and its gate pads reach tracks on the other; a line with "down" set turns both over. A line whose
+# terminals go down over a line whose terminals go up shares one channel of tracks with it, given in
+# the lower line's "above". The tracks of one net meet on its Metal3 column. Tracks and columns are
+# given by hand for each block.
+def mos(kind, w, l, ng="1"):
+    return kind, {"w": w, "l": l, "ng": ng}
+
+
+NTAP = ("ntap1", {"w": "1u", "l": "0.6u"})
+PTAP = ("ptap1", {"w": "0.3u", "l": "0.8u"})
+
+
+def shares_channel(lines, index):
+    return index + 1 < len(lines) and lines[index].get("down") and not lines[index + 1].get("down")
+
+
+def draw(block, lines, columns, top_pins, bottom_pins=(), side_pins=None, left=0.4, width=10.0):
+    """Place the lines top to bottom and wire them; return the top edge.
+
+    lines: dicts with "devices" [(name, (kind, params), terminal nets left to right, gate net, Activ
+    gap after)], "above" and "below" {net: track index}, and "down"; or "custom", drawing a line of
+    its own "height" from the y it is given and returning {net: ys} where it meets columns.
+    columns: {net: x} of Metal3.
+    side_pins: {net: (line index, side)}, whose track crosses the block.
+    """
+    side_pins = side_pins or {}
+    heights = []
+    for line in lines:
+        top = 0.0
+        for entry in line.get("devices", ()):
+            kind, params = entry[1]
+            top = max(top, block.outline(block.pcell(kind, params)).top)
+        heights.append(top)
+
+    # heights, bottom line first; track index 0 lies next to its line
+    def count(tracks):
+        return max(tracks.values(), default=0)
+
+    y = EDGE
+    plans = [None] * len(lines)
+    for index in reversed(range(len(lines))):
+        line = lines[index]
+        if "custom" in line:
+            plans[index] = {"bottom": y}
+            y += line["height"] + GAP
+            continue
+        if line.get("down"):
+            if shares_channel(lines, index):
+                below = plans[index + 1]["above"] + count(lines[index + 1]["above"]) * TRACK
+            else:
+                below = y + count(line["below"]) * TRACK
+            base = below + ABOVE
+            above = base + heights[index] + PAD_DROP
+            plans[index] = {"base": base, "below": below, "above": above, "terms": "below"}
+        else:
+            below = y + count(line["below"]) * TRACK
+            base = below + PAD_DROP
+            above = base + heights[index] + ABOVE
+            plans[index] = {"base": base, "below": below, "above": above, "terms": "above"}
+        y = above + count(line["above"]) * TRACK + GAP
+    top_edge = y - GAP + EDGE
+
+    # devices
+    spans = {}        # (line, side, index) -> [(x1, x2, net)]
+    reach = {}        # net -> ys of its tracks
+    stubs = []        # Metal1 (x, y1, y2, net)
+    wells = []
+    carried = {}      # terminals of a line that go down into the next line's channel
+    for index, line in enumerate(lines):
+        plan = plans[index]
+        if "custom" in line:
+            for net, ys in line["custom"](block, plan["bottom"]).items():
+                reach.setdefault(net, []).extend(ys)
+            continue
+        down = bool(line.get("down"))
+        x = left
+        placed = []
+        for name, (kind, params), nets, gate, gap in line["devices"]:
+            device = Device(block, kind, params, x, plan["base"])
+            if kind in ("ntap1", "ptap1"):
+                device.terms = [device.terms[len(device.terms) // 2]]
+            elif len(device.terms) != len(nets):
+                raise SystemExit(f"{block.name}: {name} has {len(device.terms)} terminals")
+            device.name, device.nets, device.gate, device.gap = name, nets, gate, gap
+            placed.append(device)
+            x += device.activ.width() + gap
+
+        implants(block, placed)
+        pmos = [d for d in placed if d.kind in ("pmos", "ntap1")]
+        if pmos:
+            wells.append([index, min(d.activ.left for d in pmos) - WELL, plan["base"] - WELL,
+                          max(d.activ.right for d in pmos) + WELL, plan["base"] + heights[index] + WELL])
+
+        # points of each net, a bar joining facing terminals of one net
+        terms_side, gates_side = ("below", "above") if down else ("above", "below")
+        points = {"above": {}, "below": {}}
+        for net, found in carried.items():
+            points["above"].setdefault(net, []).extend(found)
+        carried = {}
+        for number, device in enumerate(placed):
+            previous = placed[number - 1] if number else None
+            joined = previous is not None and previous.gap <= JOIN and previous.nets[-1] == device.nets[0]
+            if joined:
+                block.bar(previous, device)
+            target = carried if shares_channel(lines, index) else points[terms_side]
+            for term, net in zip(device.terms, device.nets):
+                if joined and term is device.terms[0]:
+                    continue
+                end = term.bottom + STUB / 2 if down else term.top - STUB / 2
+                target.setdefault(net, []).append((term.center().x, end, False))
+            for finger in range(len(device.gates) if device.gate else 0):
+                pad = plan[gates_side]
+                x = block.gate_pad(device, pad, finger)
+                points[gates_side].setdefault(device.gate, []).append((x, pad, True))
+
+        # tracks
+        for side in ("above", "below"):
+            for net, found in points[side].items():
+                if len(found) == 1 and not found[0][2] and net not in columns:
+                    continue      # a stack's middle node, bridged by its bar
+                if net not in line[side]:
+                    raise SystemExit(f"{block.name}: line {index} has no {side} track for {net}")
+                track = line[side][net]
+                ty = plan[side] + track * TRACK if side == "above" else plan[side] - track * TRACK
+                xs = []
+                for px, py, is_pad in found:
+                    if is_pad and not track:
+                        block.via1(px, ty)
+                    else:
+                        block.stub(px, py, ty)
+                        stubs.append((px, py, ty, net))
+                    xs.append(px)
+                if net in columns:
+                    xs.append(columns[net])
+                    block.via2(columns[net], ty)
+                    reach.setdefault(net, []).append(ty)
+                elif len(found) < 2:
+                    raise SystemExit(f"{block.name}: {net} needs a column")
+                x1, x2 = min(xs) - LANDING / 2, max(xs) + LANDING / 2
+                if side_pins.get(net) == (index, side):
+                    x1, x2 = 0.0, width
+                    block.label("Metal2", 0.15, ty, net)
+                if x2 - x1 < MIN_WIRE:
+                    middle = (x1 + x2) / 2
+                    x1, x2 = middle - MIN_WIRE / 2, middle + MIN_WIRE / 2
+                block.hwire("Metal2", x1, x2, ty)
+                spans.setdefault((index, side, track), []).append((x1, x2, net))
+
+    # tracks and stubs that would touch
+    for key, found in spans.items():
+        found.sort()
+        for (a1, a2, net_a), (b1, b2, net_b) in zip(found, found[1:]):
+            if b1 - a2 < SPACE:
+                raise SystemExit(f"{block.name}: {net_a} and {net_b} meet on line {key[0]}, {key[1]} {key[2]}")
+    for number, (xa, ya1, ya2, net_a) in enumerate(stubs):
+        for xb, yb1, yb2, net_b in stubs[number + 1:]:
+            low_a, high_a = min(ya1, ya2) - LANDING / 2, max(ya1, ya2) + LANDING / 2
+            low_b, high_b = min(yb1, yb2) - LANDING / 2, max(yb1, yb2) + LANDING / 2
+            if net_a != net_b and abs(xa - xb) < STUB + M1_SPACE and low_a < high_b and low_b < high_a:
+                raise SystemExit(f"{block.name}: stubs of {net_a} and {net_b} meet at x {xa:.2f}")
+
+    # columns
+    bars = {}
+    for net, x in columns.items():
+        ys = reach.get(net, [])
+        if not ys:
+            raise SystemExit(f"{block.name}: column {net} meets no track")
+        low, high = min(ys) - LANDING / 2, max(ys) + LANDING / 2
+        if net in top_pins:
+            high = top_edge
+        if net in bottom_pins:
+            low = 0.0
+        block.vwire("Metal3", x, low, high)
+        if net in top_pins:
+            block.label("Metal3", x, top_edge - 0.15, net)
+        if net in bottom_pins:
+            block.label("Metal3", x, 0.15, net)
+        bars[net] = (x, low, high)
+    for net_a, (xa, la, ha) in bars.items():
+        for net_b, (xb, lb, hb) in bars.items():
+            if net_a < net_b and abs(xa - xb) < WIRE + SPACE and la < hb and lb < ha:
+                raise SystemExit(f"{block.name}: columns {net_a} and {net_b} meet")
+
+    # wells, one for each run of pmos lines
+    merged = []
+    for well in wells:
+        if merged and merged[-1][0] == well[0] - 1:
+            last = merged[-1]
+            merged[-1] = [well[0], min(last[1], well[1]), well[2], max(last[3], well[3]), last[4]]
+        else:
+            merged.append(well)
+    for _, x1, y1, x2, y2 in merged:
+        block.rect("NWell", x1, y1, x2, y2)
+    return top_edge

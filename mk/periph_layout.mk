@@ -1,0 +1,11 @@
+# PERIPHERY LAYOUT
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(error set PYTHON_EXE to a Python that has the klayout module))
+KIT_KLAYOUT ?= $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: read_out-layout write_driver-layout
+
+# Each script takes about a second, so it runs every time like the far segment's.
+read_out-layout write_driver-layout: %-layout:
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT_PYTHON) layout/$*.py
+
+layout: read_out-layout
