@@ -323,8 +323,15 @@ def draw(block, lines, columns, top_pins, bottom_pins=(), side_pins=None, left=0
                 ty = plan[side] + track * TRACK if side == "above" else plan[side] - track * TRACK
                 xs = []
                 for px, py, is_pad in found:
+                    shared = [x for x in xs if abs(x - px) < LANDING]
                     if is_pad and not track:
                         block.via1(px, ty)
+                    elif shared:
+                        # Stubs from both sides of a channel meet on one via.
+                        block.vwire("Metal1", px, min(py, ty), max(py, ty), STUB)
+                        block.rect("Metal1", min(px, shared[0]) - STUB / 2, ty - LANDING / 2,
+                                   max(px, shared[0]) + STUB / 2, ty + LANDING / 2)
+                        stubs.append((px, py, ty, net))
                     else:
                         block.stub(px, py, ty)
                         stubs.append((px, py, ty, net))
@@ -355,7 +362,8 @@ def draw(block, lines, columns, top_pins, bottom_pins=(), side_pins=None, left=0
         for xb, yb1, yb2, net_b in stubs[number + 1:]:
             low_a, high_a = min(ya1, ya2) - LANDING / 2, max(ya1, ya2) + LANDING / 2
             low_b, high_b = min(yb1, yb2) - LANDING / 2, max(yb1, yb2) + LANDING / 2
-            if net_a != net_b and abs(xa - xb) < STUB + M1_SPACE and low_a < high_b and low_b < high_a:
+            near = low_a < high_b + M1_SPACE and low_b < high_a + M1_SPACE
+            if net_a != net_b and abs(xa - xb) < STUB + M1_SPACE and near:
                 raise SystemExit(f"{block.name}: stubs of {net_a} and {net_b} meet at x {xa:.2f}")
 
     # columns
@@ -369,6 +377,7 @@ def draw(block, lines, columns, top_pins, bottom_pins=(), side_pins=None, left=0
             high = top_edge
         if net in bottom_pins:
             low = 0.0
+        low = min(low, high - MIN_WIRE)
         block.vwire("Metal3", x, low, high)
         if net in top_pins:
             block.label("Metal3", x, top_edge - 0.15, net)
@@ -391,3 +400,172 @@ def draw(block, lines, columns, top_pins, bottom_pins=(), side_pins=None, left=0
     for _, x1, y1, x2, y2 in merged:
         block.rect("NWell", x1, y1, x2, y2)
     return top_edge
+
+
+# CELL ROWS
+# A row of pmos over a row of nmos, for the stages whose wiring sets a block's speed. Drains meet
+# across the channel between the rows on Metal1 strips, shared gates are joined by poly with their
+# pads in the channel, and sources reach rails outside the rows. Gates that are not shared have
+# pads outside, beyond the rails.
+CHANNEL = 1.2
+RAIL = 0.35                  # rail from the tallest device of its row
+PAD_OUT = 0.5                # outer gate pads from their rail
+LEVEL = 0.35                 # channel levels from the rows
+
+
+def row_height(row):
+    outer = max(row.get("outer", {}).values(), default=-1) + 1
+    span = (outer - 1) * TRACK + PAD_OUT if outer else 0.0
+    return 2 * span + 2 * RAIL + row["n_high"] + CHANNEL + row["p_high"]
+
+
+def row_start(block, row, x, anchor):
+    """Left edge of the nmos row that puts the anchor's terminal (device name, index) at x."""
+    for name, (kind, params), *_ in row["n"]:
+        if name == anchor[0]:
+            return x - offsets(block, kind, params)[0][anchor[1]]
+    raise SystemExit(f"{block.name}: no {anchor[0]} in the row")
+
+
+def cell_row(block, row, x0, y0, columns):
+    """Draw the row from its nmos row's left edge x0 and bottom y0; return {net: ys} on columns.
+
+    row: "n" [(name, size, terminals, gate, gap after)], "p" [(name, size, terminals, gate, nmos
+    partner whose terminal it stands over, "left" or "right", gap after)], "strips" [nets],
+    "shared" [(device names, "low" or "high", pad)] with pad ("between", a, b) or ("offset", dx),
+    "jumpers" [(net, level)], "outer" {net: track}, "leave" {net: "strip" or "pad"}, and the
+    heights of the tallest nmos and pmos, "n_high" and "p_high".
+    """
+    outer = row.get("outer", {})
+    count = max(outer.values(), default=-1) + 1
+    span = (count - 1) * TRACK + PAD_OUT if count else 0.0
+    vss_rail = y0 + span
+    n_top = vss_rail + RAIL + row["n_high"]
+    p_bottom = n_top + CHANNEL
+    vdd_rail = p_bottom + row["p_high"] + RAIL
+    pad_y = {"n": vss_rail - PAD_OUT, "p": vdd_rail + PAD_OUT}
+    levels = {"low": n_top + LEVEL, "high": p_bottom - LEVEL}
+    reach = {}
+
+    # nmos, tops on one line
+    devices = {}
+    row_n, x = [], x0
+    for name, (kind, params), nets, gate, gap in row["n"]:
+        height = block.outline(block.pcell(kind, params)).height()
+        device = Device(block, kind, params, x, n_top - height)
+        if kind == "ptap1":
+            device.terms = [device.terms[0]]
+        device.nets, device.gate, device.gap = nets, gate, gap
+        devices[name] = device
+        row_n.append(device)
+        x += device.activ.width() + gap
+
+    # pmos, bottoms on one line, each over a terminal of its nmos partner
+    row_p = []
+    for name, (kind, params), nets, gate, partner, side, gap in row["p"]:
+        terms, _ = offsets(block, kind, params)
+        if partner:
+            index = 0 if side == "left" else -1
+            x = devices[partner].x(index) - terms[index]
+        else:
+            x = row_p[-1].activ.right + row_p[-1].gap
+        device = Device(block, kind, params, x, p_bottom)
+        if kind == "ntap1":
+            device.terms = [device.terms[len(device.terms) // 2]]
+        device.nets, device.gate, device.gap = nets, gate, gap
+        if row_p and device.activ.left - row_p[-1].activ.right < 0.3:
+            raise SystemExit(f"{block.name}: {name} overlaps its neighbour")
+        devices[name] = device
+        row_p.append(device)
+    implants(block, row_p)
+
+    # bars within each row
+    for devices_in_row in (row_n, row_p):
+        for left, right in zip(devices_in_row, devices_in_row[1:]):
+            if left.activ.right + JOIN >= right.activ.left and left.nets[-1] == right.nets[0]:
+                block.bar(left, right)
+
+    # drains across the channel, each strip named by its nmos terminal's x
+    strips = {}
+    for net in row["strips"]:
+        lower = [d.terms[i] for d in row_n for i, n in enumerate(d.nets) if n == net]
+        upper = [d.terms[i] for d in row_p for i, n in enumerate(d.nets) if n == net]
+        a = min(lower, key=lambda term: min(abs(term.center().x - other.center().x) for other in upper))
+        b = min(upper, key=lambda term: abs(term.center().x - a.center().x))
+        if abs(a.center().x - b.center().x) > 0.1:
+            raise SystemExit(f"{block.name}: the {net} drains do not meet")
+        x1 = min(a.center().x, b.center().x) - 0.1
+        x2 = max(a.center().x, b.center().x) + 0.1
+        block.rect("Metal1", x1, a.top - 0.1, x2, b.bottom + 0.1)
+        strips[net] = a.center().x
+
+    # shared gates, joined by poly at their level
+    pads = {}
+    for names, level, (how, *where) in row["shared"]:
+        y = levels[level]
+        gates = [devices[name].gates[0] for name in names]
+        for poly in gates:
+            neck = min(poly.width(), PAD) / 2
+            x = poly.center().x
+            block.rect("GatPoly", x - neck, min(poly.top - 0.01, y), x + neck, max(poly.bottom + 0.01, y))
+        if how == "between":
+            x = sum(devices[name].gates[0].center().x for name in where) / 2
+        else:
+            x = sum(poly.center().x for poly in gates) / len(gates) + where[0]
+        xs = [poly.center().x for poly in gates] + [x]
+        block.rect("GatPoly", min(xs) - PAD / 2, y - PAD / 2, max(xs) + PAD / 2, y + PAD / 2)
+        block.square("Cont", x, y, 0.16)
+        block.square("Metal1", x, y, PAD)
+        pads.setdefault(devices[names[0]].gate, []).append((x, y))
+
+    # strips to pads on Metal1
+    for net, level in row.get("jumpers", ()):
+        y = levels[level]
+        xs = [strips[net]] + [x for x, py in pads[net] if py == y]
+        block.hwire("Metal1", min(xs), max(xs), y, WIRE)
+
+    # nets that leave the row on their columns, from a strip between the levels or from a pad
+    for net, where in row.get("leave", {}).items():
+        if where == "strip":
+            x, y = strips[net], (levels["low"] + levels["high"]) / 2
+        else:
+            x, y = pads[net][0]
+        block.via1(x, y)
+        block.track([x, columns[net]], y)
+        block.via2(columns[net], y)
+        reach[net] = [y]
+
+    # rails
+    for net, rail, devices_in_row, down in (("vss", vss_rail, row_n, True), ("vdd", vdd_rail, row_p, False)):
+        xs = [columns[net]]
+        for device in devices_in_row:
+            for term, term_net in zip(device.terms, device.nets):
+                if term_net == net:
+                    start = term.bottom + STUB / 2 if down else term.top - STUB / 2
+                    block.stub(term.center().x, start, rail)
+                    xs.append(term.center().x)
+        block.track(xs, rail)
+        block.via2(columns[net], rail)
+        reach[net] = [rail]
+
+    # outer gate pads and their tracks
+    for side, devices_in_row, sign in (("n", row_n, -1), ("p", row_p, 1)):
+        found = {}
+        for device in devices_in_row:
+            if device.gate in outer:
+                found.setdefault(device.gate, []).append(block.gate_pad(device, pad_y[side]))
+        for net, xs in found.items():
+            y = pad_y[side] + sign * outer[net] * TRACK
+            for x in xs:
+                if outer[net]:
+                    block.stub(x, pad_y[side], y)
+                else:
+                    block.via1(x, y)
+            block.track(xs + [columns[net]], y)
+            block.via2(columns[net], y)
+            reach.setdefault(net, []).append(y)
+
+    # well over the pmos row
+    block.rect("NWell", min(d.activ.left for d in row_p) - WELL, p_bottom - WELL,
+               max(d.activ.right for d in row_p) + WELL, p_bottom + row["p_high"] + WELL)
+    return reach

@@ -8,4 +8,4 @@ KIT_KLAYOUT ?= $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout
 read_out-layout write_driver-layout: %-layout:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT_PYTHON) layout/$*.py
 
-layout: read_out-layout
+layout: read_out-layout write_driver-layout
