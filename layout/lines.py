@@ -196,11 +196,9 @@ def offsets(block, kind, params):
 
 
 # LINES, TRACKS AND COLUMNS
-# Devices stand in lines across the block. A line's terminals rise to Metal2 tracks on one side of it
-# and its gate pads reach tracks on the other; a line with "down" set turns both over. A line whose
-# terminals go down over a line whose terminals go up shares one channel of tracks with it, given in
-# the lower line's "above". The tracks of one net meet on its Metal3 column. Tracks and columns are
-# given by hand for each block.
+# Devices stand in lines across the block. A line's terminals rise to Metal2 tracks over it and its
+# gate pads reach tracks under it; the tracks of one net meet on its Metal3 column. Tracks and
+# columns are given by hand for each block.
 def mos(kind, w, l, ng="1"):
     return kind, {"w": w, "l": l, "ng": ng}
 
@@ -209,29 +207,18 @@ NTAP = ("ntap1", {"w": "1u", "l": "0.6u"})
 PTAP = ("ptap1", {"w": "0.3u", "l": "0.8u"})
 
 
-def shares_channel(lines, index):
-    return index + 1 < len(lines) and lines[index].get("down") and not lines[index + 1].get("down")
-
-
 def draw(block, lines, columns, top_pins, bottom_pins=(), side_pins=None, left=0.4, width=10.0):
     """Place the lines top to bottom and wire them; return the top edge.
 
     lines: dicts with "devices" [(name, (kind, params), terminal nets left to right, gate net, Activ
-    gap after)], "above" and "below" {net: track index}, and "down"; or "custom", drawing a line of
-    its own "height" from the y it is given and returning {net: ys} where it meets columns.
-    columns: {net: x} of Metal3.
-    side_pins: {net: (line index, side)}, whose track crosses the block.
+    gap after)] and "above" and "below" {net: track index, 0 next to the line}; or "custom", which
+    draws a line of its own "height" from the y that it is given and returns {net: ys} where it
+    meets columns. columns: {net: x} of Metal3. side_pins: {net: (line index, side)}, whose track
+    crosses the block.
     """
     side_pins = side_pins or {}
-    heights = []
-    for line in lines:
-        top = 0.0
-        for entry in line.get("devices", ()):
-            kind, params = entry[1]
-            top = max(top, block.outline(block.pcell(kind, params)).top)
-        heights.append(top)
 
-    # heights, bottom line first; track index 0 lies next to its line
+    # heights, bottom line first
     def count(tracks):
         return max(tracks.values(), default=0)
 
@@ -243,19 +230,11 @@ def draw(block, lines, columns, top_pins, bottom_pins=(), side_pins=None, left=0
             plans[index] = {"bottom": y}
             y += line["height"] + GAP
             continue
-        if line.get("down"):
-            if shares_channel(lines, index):
-                below = plans[index + 1]["above"] + count(lines[index + 1]["above"]) * TRACK
-            else:
-                below = y + count(line["below"]) * TRACK
-            base = below + ABOVE
-            above = base + heights[index] + PAD_DROP
-            plans[index] = {"base": base, "below": below, "above": above, "terms": "below"}
-        else:
-            below = y + count(line["below"]) * TRACK
-            base = below + PAD_DROP
-            above = base + heights[index] + ABOVE
-            plans[index] = {"base": base, "below": below, "above": above, "terms": "above"}
+        height = max(block.outline(block.pcell(*entry[1])).top for entry in line["devices"])
+        below = y + count(line["below"]) * TRACK
+        base = below + PAD_DROP
+        above = base + height + ABOVE
+        plans[index] = {"base": base, "height": height, "below": below, "above": above}
         y = above + count(line["above"]) * TRACK + GAP
     top_edge = y - GAP + EDGE
 
@@ -263,15 +242,12 @@ def draw(block, lines, columns, top_pins, bottom_pins=(), side_pins=None, left=0
     spans = {}        # (line, side, index) -> [(x1, x2, net)]
     reach = {}        # net -> ys of its tracks
     stubs = []        # Metal1 (x, y1, y2, net)
-    wells = []
-    carried = {}      # terminals of a line that go down into the next line's channel
     for index, line in enumerate(lines):
         plan = plans[index]
         if "custom" in line:
             for net, ys in line["custom"](block, plan["bottom"]).items():
                 reach.setdefault(net, []).extend(ys)
             continue
-        down = bool(line.get("down"))
         x = left
         placed = []
         for name, (kind, params), nets, gate, gap in line["devices"]:
@@ -280,37 +256,29 @@ def draw(block, lines, columns, top_pins, bottom_pins=(), side_pins=None, left=0
                 device.terms = [device.terms[len(device.terms) // 2]]
             elif len(device.terms) != len(nets):
                 raise SystemExit(f"{block.name}: {name} has {len(device.terms)} terminals")
-            device.name, device.nets, device.gate, device.gap = name, nets, gate, gap
+            device.nets, device.gate, device.gap = nets, gate, gap
             placed.append(device)
             x += device.activ.width() + gap
 
         implants(block, placed)
-        pmos = [d for d in placed if d.kind in ("pmos", "ntap1")]
-        if pmos:
-            wells.append([index, min(d.activ.left for d in pmos) - WELL, plan["base"] - WELL,
-                          max(d.activ.right for d in pmos) + WELL, plan["base"] + heights[index] + WELL])
+        well = [d for d in placed if d.kind in ("pmos", "ntap1")]
+        if well:
+            block.rect("NWell", min(d.activ.left for d in well) - WELL, plan["base"] - WELL,
+                       max(d.activ.right for d in well) + WELL, plan["base"] + plan["height"] + WELL)
 
         # points of each net, a bar joining facing terminals of one net
-        terms_side, gates_side = ("below", "above") if down else ("above", "below")
         points = {"above": {}, "below": {}}
-        for net, found in carried.items():
-            points["above"].setdefault(net, []).extend(found)
-        carried = {}
         for number, device in enumerate(placed):
             previous = placed[number - 1] if number else None
             joined = previous is not None and previous.gap <= JOIN and previous.nets[-1] == device.nets[0]
             if joined:
                 block.bar(previous, device)
-            target = carried if shares_channel(lines, index) else points[terms_side]
             for term, net in zip(device.terms, device.nets):
-                if joined and term is device.terms[0]:
-                    continue
-                end = term.bottom + STUB / 2 if down else term.top - STUB / 2
-                target.setdefault(net, []).append((term.center().x, end, False))
+                if not (joined and term is device.terms[0]):
+                    points["above"].setdefault(net, []).append((term.center().x, term.top - STUB / 2, False))
             for finger in range(len(device.gates) if device.gate else 0):
-                pad = plan[gates_side]
-                x = block.gate_pad(device, pad, finger)
-                points[gates_side].setdefault(device.gate, []).append((x, pad, True))
+                x = block.gate_pad(device, plan["below"], finger)
+                points["below"].setdefault(device.gate, []).append((x, plan["below"], True))
 
         # tracks
         for side in ("above", "below"):
@@ -323,15 +291,8 @@ def draw(block, lines, columns, top_pins, bottom_pins=(), side_pins=None, left=0
                 ty = plan[side] + track * TRACK if side == "above" else plan[side] - track * TRACK
                 xs = []
                 for px, py, is_pad in found:
-                    shared = [x for x in xs if abs(x - px) < LANDING]
                     if is_pad and not track:
                         block.via1(px, ty)
-                    elif shared:
-                        # Stubs from both sides of a channel meet on one via.
-                        block.vwire("Metal1", px, min(py, ty), max(py, ty), STUB)
-                        block.rect("Metal1", min(px, shared[0]) - STUB / 2, ty - LANDING / 2,
-                                   max(px, shared[0]) + STUB / 2, ty + LANDING / 2)
-                        stubs.append((px, py, ty, net))
                     else:
                         block.stub(px, py, ty)
                         stubs.append((px, py, ty, net))
@@ -342,15 +303,10 @@ def draw(block, lines, columns, top_pins, bottom_pins=(), side_pins=None, left=0
                     reach.setdefault(net, []).append(ty)
                 elif len(found) < 2:
                     raise SystemExit(f"{block.name}: {net} needs a column")
-                x1, x2 = min(xs) - LANDING / 2, max(xs) + LANDING / 2
                 if side_pins.get(net) == (index, side):
-                    x1, x2 = 0.0, width
+                    xs += [LANDING / 2, width - LANDING / 2]
                     block.label("Metal2", 0.15, ty, net)
-                if x2 - x1 < MIN_WIRE:
-                    middle = (x1 + x2) / 2
-                    x1, x2 = middle - MIN_WIRE / 2, middle + MIN_WIRE / 2
-                block.hwire("Metal2", x1, x2, ty)
-                spans.setdefault((index, side, track), []).append((x1, x2, net))
+                spans.setdefault((index, side, track), []).append((*block.track(xs, ty), net))
 
     # tracks and stubs that would touch
     for key, found in spans.items():
@@ -389,16 +345,6 @@ def draw(block, lines, columns, top_pins, bottom_pins=(), side_pins=None, left=0
             if net_a < net_b and abs(xa - xb) < WIRE + SPACE and la < hb and lb < ha:
                 raise SystemExit(f"{block.name}: columns {net_a} and {net_b} meet")
 
-    # wells, one for each run of pmos lines
-    merged = []
-    for well in wells:
-        if merged and merged[-1][0] == well[0] - 1:
-            last = merged[-1]
-            merged[-1] = [well[0], min(last[1], well[1]), well[2], max(last[3], well[3]), last[4]]
-        else:
-            merged.append(well)
-    for _, x1, y1, x2, y2 in merged:
-        block.rect("NWell", x1, y1, x2, y2)
     return top_edge
 
 
