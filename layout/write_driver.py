@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-from lines import NTAP, PTAP, Block, cell_row, draw, mos, row_height
+from rows import NTAP, PTAP, Block, mos, stack
 
 # PINS THAT MEET THE COLUMN, Metal3 at the top edge
 WBLB_X = 0.6
@@ -23,9 +23,9 @@ def nmos(w, l):
 
 
 # THE DRIVER AS ONE CELL ROW
-# Devices as in spice/write_driver.sp. The stages run wblb, d_p, d and d_n, wbl from left to right;
-# the two that drive d_n's and d_p's loads face the other way, so that each jumper from a drain to
-# the next gate crosses no other strip.
+# Devices as in spice/write_driver.sp. The stages that drive wblb, d_p, d_n and wbl stand from left
+# to right, the first two with their drains on the left, so that no jumper from a drain to the next
+# gate crosses another strip.
 DRIVER = {
     "n": [  # name, size, terminals, gate, gap after
         ("XMN4A", nmos("1u", "0.13u"), ["wblb", "wblb_s"], "d_p", 0.3),
@@ -37,12 +37,12 @@ DRIVER = {
         ("XMN3A", nmos("1u", "0.13u"), ["wbl_s", "wbl"], "d_n", 0.5),
         ("ptap", PTAP, ["vss"], None, 0.0),
     ],
-    "p": [  # name, size, terminals, gate, nmos partner and its terminal, gap after
-        ("XMP4", pmos("1u", "0.3u"), ["wblb", "vdd"], "d_p", "XMN4A", "left", 0.42),
-        ("ntap", NTAP, ["vdd"], None, None, None, 0.0),
-        ("XMP2", pmos("0.3u", "0.3u"), ["d_p", "vdd"], "d_n", "XMN2", "left", 0.0),
-        ("XMP1", pmos("0.3u", "0.2u"), ["vdd", "d_n"], "d", "XMN1", "right", 0.0),
-        ("XMP3", pmos("1u", "0.3u"), ["vdd", "wbl"], "d_n", "XMN3A", "right", 0.0),
+    "p": [  # name, size, terminals, gate, (nmos partner, its terminal, own terminal), gap after
+        ("XMP4", pmos("1u", "0.3u"), ["wblb", "vdd"], "d_p", ("XMN4A", 0, 0), 0.42),
+        ("ntap", NTAP, ["vdd"], None, None, 0.0),
+        ("XMP2", pmos("0.3u", "0.3u"), ["d_p", "vdd"], "d_n", ("XMN2", 0, 0), 0.0),
+        ("XMP1", pmos("0.3u", "0.2u"), ["vdd", "d_n"], "d", ("XMN1", -1, -1), 0.0),
+        ("XMP3", pmos("1u", "0.3u"), ["vdd", "wbl"], "d_n", ("XMN3A", -1, -1), 0.0),
     ],
     "strips": ["wblb", "d_p", "d_n", "wbl"],
     "shared": [
@@ -62,10 +62,8 @@ COLUMNS = {"wblb": WBLB_X, "vdd": VDD_X, "d": D_X, "vss": VSS_X, "wbl": WBL_X}
 
 def main():
     block = Block("write_driver")
-    driver = {"custom": lambda block, y0: cell_row(block, DRIVER, LEFT, y0, COLUMNS),
-              "height": row_height(DRIVER)}
-    draw(block, [driver], COLUMNS, top_pins=("wbl", "wblb", "vdd", "vss"), bottom_pins=("d",),
-         width=WIDTH)
+    stack(block, [(DRIVER, LEFT)], COLUMNS, top_pins=("wbl", "wblb", "vdd", "vss"), bottom_pins=("d",),
+          width=WIDTH)
     block.write()
 
 

@@ -23,13 +23,10 @@ STUB = 0.21                  # Metal1 as wide as a via's landing, so no notch fo
 WIRE = 0.2                   # Metal2 and Metal3
 TRACK = 0.41                 # Metal2 and Metal3 pitch
 SPACE = 0.21                 # Metal2 and Metal3 spacing
-M1_SPACE = 0.18
 LANDING = 0.29               # a via's landing along its wire
 MIN_WIRE = 0.75              # Metal2 length that holds 0.144 um2
 PAD = 0.3                    # poly and Metal1 gate pad
-PAD_DROP = 0.35              # gate pad centre under a line's Activ
-ABOVE = 0.3                  # first terminal track over a line's Activ
-GAP = 0.55                   # lowest gate track to the next line's highest terminal track
+GAP = 0.55                   # from one row's outermost track to the next row's
 EDGE = 0.5                   # pin tracks to the block's top and bottom edges
 WELL = 0.31                  # NWell around pmos Activ
 PSD_SPACE = 0.31             # pSD spacing
@@ -195,157 +192,12 @@ def offsets(block, kind, params):
     return terms, gates
 
 
-# LINES, TRACKS AND COLUMNS
-# Devices stand in lines across the block. A line's terminals rise to Metal2 tracks over it and its
-# gate pads reach tracks under it; the tracks of one net meet on its Metal3 column. Tracks and
-# columns are given by hand for each block.
 def mos(kind, w, l, ng="1"):
     return kind, {"w": w, "l": l, "ng": ng}
 
 
 NTAP = ("ntap1", {"w": "1u", "l": "0.6u"})
 PTAP = ("ptap1", {"w": "0.3u", "l": "0.8u"})
-
-
-def draw(block, lines, columns, top_pins, bottom_pins=(), side_pins=None, left=0.4, width=10.0):
-    """Place the lines top to bottom and wire them; return the top edge.
-
-    lines: dicts with "devices" [(name, (kind, params), terminal nets left to right, gate net, Activ
-    gap after)] and "above" and "below" {net: track index, 0 next to the line}; or "custom", which
-    draws a line of its own "height" from the y that it is given and returns {net: ys} where it
-    meets columns. columns: {net: x} of Metal3. side_pins: {net: (line index, side)}, whose track
-    crosses the block.
-    """
-    side_pins = side_pins or {}
-
-    # heights, bottom line first
-    def count(tracks):
-        return max(tracks.values(), default=0)
-
-    y = EDGE
-    plans = [None] * len(lines)
-    for index in reversed(range(len(lines))):
-        line = lines[index]
-        if "custom" in line:
-            plans[index] = {"bottom": y}
-            y += line["height"] + GAP
-            continue
-        height = max(block.outline(block.pcell(*entry[1])).top for entry in line["devices"])
-        below = y + count(line["below"]) * TRACK
-        base = below + PAD_DROP
-        above = base + height + ABOVE
-        plans[index] = {"base": base, "height": height, "below": below, "above": above}
-        y = above + count(line["above"]) * TRACK + GAP
-    top_edge = y - GAP + EDGE
-
-    # devices
-    spans = {}        # (line, side, index) -> [(x1, x2, net)]
-    reach = {}        # net -> ys of its tracks
-    stubs = []        # Metal1 (x, y1, y2, net)
-    for index, line in enumerate(lines):
-        plan = plans[index]
-        if "custom" in line:
-            for net, ys in line["custom"](block, plan["bottom"]).items():
-                reach.setdefault(net, []).extend(ys)
-            continue
-        x = left
-        placed = []
-        for name, (kind, params), nets, gate, gap in line["devices"]:
-            device = Device(block, kind, params, x, plan["base"])
-            if kind in ("ntap1", "ptap1"):
-                device.terms = [device.terms[len(device.terms) // 2]]
-            elif len(device.terms) != len(nets):
-                raise SystemExit(f"{block.name}: {name} has {len(device.terms)} terminals")
-            device.nets, device.gate, device.gap = nets, gate, gap
-            placed.append(device)
-            x += device.activ.width() + gap
-
-        implants(block, placed)
-        well = [d for d in placed if d.kind in ("pmos", "ntap1")]
-        if well:
-            block.rect("NWell", min(d.activ.left for d in well) - WELL, plan["base"] - WELL,
-                       max(d.activ.right for d in well) + WELL, plan["base"] + plan["height"] + WELL)
-
-        # points of each net, a bar joining facing terminals of one net
-        points = {"above": {}, "below": {}}
-        for number, device in enumerate(placed):
-            previous = placed[number - 1] if number else None
-            joined = previous is not None and previous.gap <= JOIN and previous.nets[-1] == device.nets[0]
-            if joined:
-                block.bar(previous, device)
-            for term, net in zip(device.terms, device.nets):
-                if not (joined and term is device.terms[0]):
-                    points["above"].setdefault(net, []).append((term.center().x, term.top - STUB / 2, False))
-            for finger in range(len(device.gates) if device.gate else 0):
-                x = block.gate_pad(device, plan["below"], finger)
-                points["below"].setdefault(device.gate, []).append((x, plan["below"], True))
-
-        # tracks
-        for side in ("above", "below"):
-            for net, found in points[side].items():
-                if len(found) == 1 and not found[0][2] and net not in columns:
-                    continue      # a stack's middle node, bridged by its bar
-                if net not in line[side]:
-                    raise SystemExit(f"{block.name}: line {index} has no {side} track for {net}")
-                track = line[side][net]
-                ty = plan[side] + track * TRACK if side == "above" else plan[side] - track * TRACK
-                xs = []
-                for px, py, is_pad in found:
-                    if is_pad and not track:
-                        block.via1(px, ty)
-                    else:
-                        block.stub(px, py, ty)
-                        stubs.append((px, py, ty, net))
-                    xs.append(px)
-                if net in columns:
-                    xs.append(columns[net])
-                    block.via2(columns[net], ty)
-                    reach.setdefault(net, []).append(ty)
-                elif len(found) < 2:
-                    raise SystemExit(f"{block.name}: {net} needs a column")
-                if side_pins.get(net) == (index, side):
-                    xs += [LANDING / 2, width - LANDING / 2]
-                    block.label("Metal2", 0.15, ty, net)
-                spans.setdefault((index, side, track), []).append((*block.track(xs, ty), net))
-
-    # tracks and stubs that would touch
-    for key, found in spans.items():
-        found.sort()
-        for (a1, a2, net_a), (b1, b2, net_b) in zip(found, found[1:]):
-            if b1 - a2 < SPACE:
-                raise SystemExit(f"{block.name}: {net_a} and {net_b} meet on line {key[0]}, {key[1]} {key[2]}")
-    for number, (xa, ya1, ya2, net_a) in enumerate(stubs):
-        for xb, yb1, yb2, net_b in stubs[number + 1:]:
-            low_a, high_a = min(ya1, ya2) - LANDING / 2, max(ya1, ya2) + LANDING / 2
-            low_b, high_b = min(yb1, yb2) - LANDING / 2, max(yb1, yb2) + LANDING / 2
-            near = low_a < high_b + M1_SPACE and low_b < high_a + M1_SPACE
-            if net_a != net_b and abs(xa - xb) < STUB + M1_SPACE and near:
-                raise SystemExit(f"{block.name}: stubs of {net_a} and {net_b} meet at x {xa:.2f}")
-
-    # columns
-    bars = {}
-    for net, x in columns.items():
-        ys = reach.get(net, [])
-        if not ys:
-            raise SystemExit(f"{block.name}: column {net} meets no track")
-        low, high = min(ys) - LANDING / 2, max(ys) + LANDING / 2
-        if net in top_pins:
-            high = top_edge
-        if net in bottom_pins:
-            low = 0.0
-        low = min(low, high - MIN_WIRE)
-        block.vwire("Metal3", x, low, high)
-        if net in top_pins:
-            block.label("Metal3", x, top_edge - 0.15, net)
-        if net in bottom_pins:
-            block.label("Metal3", x, 0.15, net)
-        bars[net] = (x, low, high)
-    for net_a, (xa, la, ha) in bars.items():
-        for net_b, (xb, lb, hb) in bars.items():
-            if net_a < net_b and abs(xa - xb) < WIRE + SPACE and la < hb and lb < ha:
-                raise SystemExit(f"{block.name}: columns {net_a} and {net_b} meet")
-
-    return top_edge
 
 
 # CELL ROWS
@@ -373,14 +225,15 @@ def row_start(block, row, x, anchor):
     raise SystemExit(f"{block.name}: no {anchor[0]} in the row")
 
 
-def cell_row(block, row, x0, y0, columns):
+def cell_row(block, row, x0, y0, columns, width=10.0):
     """Draw the row from its nmos row's left edge x0 and bottom y0; return {net: ys} on columns.
 
-    row: "n" [(name, size, terminals, gate, gap after)], "p" [(name, size, terminals, gate, nmos
-    partner whose terminal it stands over, "left" or "right", gap after)], "strips" [nets],
-    "shared" [(device names, "low" or "high", pad)] with pad ("between", a, b) or ("offset", dx),
-    "jumpers" [(net, level)], "outer" {net: track}, "leave" {net: "strip" or "pad"}, and the
-    heights of the tallest nmos and pmos, "n_high" and "p_high".
+    row: "n" [(name, size, terminals, gate, gap after)], "p" [(name, size, terminals, gate,
+    (nmos partner, its terminal, own terminal) that puts the two terminals on one x, gap after)],
+    "strips" [nets], "shared" [(device names, "low" or "high", pad)] with pad ("between", a, b)
+    or ("offset", dx), "jumpers" [(net, level)], "outer" {net: track}, "side" {net: "n" or "p"}
+    for an outer track that crosses the block, "leave" {net: "pad", "strip", "low" or "high"},
+    and the heights of the tallest nmos and pmos, "n_high" and "p_high".
     """
     outer = row.get("outer", {})
     count = max(outer.values(), default=-1) + 1
@@ -408,11 +261,10 @@ def cell_row(block, row, x0, y0, columns):
 
     # pmos, bottoms on one line, each over a terminal of its nmos partner
     row_p = []
-    for name, (kind, params), nets, gate, partner, side, gap in row["p"]:
+    for name, (kind, params), nets, gate, partner, gap in row["p"]:
         terms, _ = offsets(block, kind, params)
         if partner:
-            index = 0 if side == "left" else -1
-            x = devices[partner].x(index) - terms[index]
+            x = devices[partner[0]].x(partner[1]) - terms[partner[2]]
         else:
             x = row_p[-1].activ.right + row_p[-1].gap
         device = Device(block, kind, params, x, p_bottom)
@@ -449,7 +301,7 @@ def cell_row(block, row, x0, y0, columns):
     pads = {}
     for names, level, (how, *where) in row["shared"]:
         y = levels[level]
-        gates = [devices[name].gates[0] for name in names]
+        gates = [poly for name in names for poly in devices[name].gates]
         for poly in gates:
             neck = min(poly.width(), PAD) / 2
             x = poly.center().x
@@ -470,12 +322,13 @@ def cell_row(block, row, x0, y0, columns):
         xs = [strips[net]] + [x for x, py in pads[net] if py == y]
         block.hwire("Metal1", min(xs), max(xs), y, WIRE)
 
-    # nets that leave the row on their columns, from a strip between the levels or from a pad
+    # nets that leave the row on their columns, from a pad or a strip
+    levels["strip"] = (levels["low"] + levels["high"]) / 2
     for net, where in row.get("leave", {}).items():
-        if where == "strip":
-            x, y = strips[net], (levels["low"] + levels["high"]) / 2
-        else:
+        if where == "pad":
             x, y = pads[net][0]
+        else:
+            x, y = strips[net], levels[where]
         block.via1(x, y)
         block.track([x, columns[net]], y)
         block.via2(columns[net], y)
@@ -507,7 +360,11 @@ def cell_row(block, row, x0, y0, columns):
                     block.stub(x, pad_y[side], y)
                 else:
                     block.via1(x, y)
-            block.track(xs + [columns[net]], y)
+            xs.append(columns[net])
+            if row.get("side", {}).get(net) == side:
+                xs += [LANDING / 2, width - LANDING / 2]
+                block.label("Metal2", 0.15, y, net)
+            block.track(xs, y)
             block.via2(columns[net], y)
             reach.setdefault(net, []).append(y)
 
@@ -515,3 +372,40 @@ def cell_row(block, row, x0, y0, columns):
     block.rect("NWell", min(d.activ.left for d in row_p) - WELL, p_bottom - WELL,
                max(d.activ.right for d in row_p) + WELL, p_bottom + row["p_high"] + WELL)
     return reach
+
+
+# BLOCK
+def stack(block, rows, columns, top_pins, bottom_pins=(), width=10.0):
+    """Stack the cell rows, (row, nmos left edge) from the top down, and draw the Metal3 columns.
+
+    Return the top edge. Each column runs through every row that it meets, and on to the top edge
+    for top_pins and to the bottom edge for bottom_pins.
+    """
+    y = EDGE
+    reach = {}
+    for row, x0 in reversed(rows):
+        for net, ys in cell_row(block, row, x0, y, columns, width).items():
+            reach.setdefault(net, []).extend(ys)
+        y += row_height(row) + GAP
+    top_edge = y - GAP + EDGE
+
+    bars = {}
+    for net, x in columns.items():
+        ys = reach.get(net, [])
+        if not ys:
+            raise SystemExit(f"{block.name}: column {net} meets no row")
+        low, high = min(ys) - LANDING / 2, max(ys) + LANDING / 2
+        if net in top_pins:
+            high = top_edge
+            block.label("Metal3", x, top_edge - 0.15, net)
+        if net in bottom_pins:
+            low = 0.0
+            block.label("Metal3", x, 0.15, net)
+        low = min(low, high - MIN_WIRE)
+        block.vwire("Metal3", x, low, high)
+        bars[net] = (x, low, high)
+    for net_a, (xa, la, ha) in bars.items():
+        for net_b, (xb, lb, hb) in bars.items():
+            if net_a < net_b and abs(xa - xb) < WIRE + SPACE and la < hb and lb < ha:
+                raise SystemExit(f"{block.name}: columns {net_a} and {net_b} meet")
+    return top_edge
