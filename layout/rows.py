@@ -27,7 +27,7 @@ LANDING = 0.29               # a via's landing along its wire
 MIN_WIRE = 0.75              # Metal2 length that holds 0.144 um2
 PAD = 0.3                    # poly and Metal1 gate pad
 GAP = 0.55                   # from one row's outermost track to the next row's
-EDGE = 0.5                   # pin tracks to the block's top and bottom edges
+EDGE = 0.5                   # outermost tracks to the block's top and bottom edges
 WELL = 0.31                  # NWell around pmos Activ
 PSD_SPACE = 0.31             # pSD spacing
 JOIN = 0.45                  # largest Activ gap that a Metal1 bar bridges
@@ -219,9 +219,11 @@ def row_height(row):
 
 def row_start(block, row, x, anchor):
     """Left edge of the nmos row that puts the anchor's terminal (device name, index) at x."""
-    for name, (kind, params), *_ in row["n"]:
+    left = 0.0
+    for name, (kind, params), nets, gate, gap in row["n"]:
         if name == anchor[0]:
-            return x - offsets(block, kind, params)[0][anchor[1]]
+            return x - left - offsets(block, kind, params)[0][anchor[1]]
+        left += block.outline(block.pcell(kind, params)).width() + gap
     raise SystemExit(f"{block.name}: no {anchor[0]} in the row")
 
 
@@ -369,8 +371,13 @@ def cell_row(block, row, x0, y0, columns, width=10.0):
             reach.setdefault(net, []).append(y)
 
     # well over the pmos row
-    block.rect("NWell", min(d.activ.left for d in row_p) - WELL, p_bottom - WELL,
-               max(d.activ.right for d in row_p) + WELL, p_bottom + row["p_high"] + WELL)
+    # A well that comes within half its spacing of a side runs on to it, so that the wells of
+    # abutting blocks merge.
+    left = min(d.activ.left for d in row_p) - WELL
+    right = max(d.activ.right for d in row_p) + WELL
+    left = 0.0 if left < WELL else left
+    right = width if right > width - WELL else right
+    block.rect("NWell", left, p_bottom - WELL, right, p_bottom + row["p_high"] + WELL)
     return reach
 
 
