@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-from rows import NTAP, PTAP, Block, mos, row_start, stack
+from rows import NTAP, PTAP, Block, mos, stack
 
 # PINS THAT MEET THE COLUMN, Metal3 at the top edge
 SENSED_X = 0.55
@@ -82,6 +82,7 @@ LATCH = {
     "n_high": 0.8,           # the substrate tie
     "p_high": 1.2,           # the pin driver's pull-up
 }
+LATCH_LEFT = 0.4
 
 
 def main():
@@ -90,8 +91,7 @@ def main():
         "sensed": SENSED_X, "rbl": RBL_X, "latch_clk": 4.35, "clk_n": 5.2, "vdd": VDD_X, "dout": DOUT_X,
         "vss": VSS_X,
     }
-    latch_left = row_start(block, LATCH, SENSED_X, ("XMTN", 0))
-    stack(block, [(SENSE, SENSE_LEFT), (LATCH, latch_left)], columns,
+    stack(block, [(SENSE, SENSE_LEFT), (LATCH, LATCH_LEFT)], columns,
           top_pins=("rbl", "sensed", "vdd", "vss"), bottom_pins=("dout",), width=WIDTH)
     block.write()
 

@@ -217,16 +217,6 @@ def row_height(row):
     return 2 * span + 2 * RAIL + row["n_high"] + CHANNEL + row["p_high"]
 
 
-def row_start(block, row, x, anchor):
-    """Left edge of the nmos row that puts the anchor's terminal (device name, index) at x."""
-    left = 0.0
-    for name, (kind, params), nets, gate, gap in row["n"]:
-        if name == anchor[0]:
-            return x - left - offsets(block, kind, params)[0][anchor[1]]
-        left += block.outline(block.pcell(kind, params)).width() + gap
-    raise SystemExit(f"{block.name}: no {anchor[0]} in the row")
-
-
 def cell_row(block, row, x0, y0, columns, width=10.0):
     """Draw the row from its nmos row's left edge x0 and bottom y0; return {net: ys} on columns.
 
@@ -285,7 +275,7 @@ def cell_row(block, row, x0, y0, columns, width=10.0):
             if left.activ.right + JOIN >= right.activ.left and left.nets[-1] == right.nets[0]:
                 block.bar(left, right)
 
-    # drains across the channel, each strip named by its nmos terminal's x
+    # drains across the channel, each strip on its nmos terminal's x
     strips = {}
     for net in row["strips"]:
         lower = [d.terms[i] for d in row_n for i, n in enumerate(d.nets) if n == net]
