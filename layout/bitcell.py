@@ -32,10 +32,11 @@ Q_Y = 1.6                    # also the pad line below the read row
 RWLA_Y = 2.65                # also the pad line above the read row
 RWLB_Y = 3.35
 
-# Metal3 columns. The far nodes keep 0.4 um and more from their neighbours, since every fF there
-# slows the far read.
+# Metal3 columns, but the far nodes run on Metal4 over the array, a level away from the write bitline
+# and vss beside them, since every fF there slows the far read.
 COLUMNS = {"wbl": 0.5, "fara": 1.1, "ffa": 2.12, "vss": 2.66, "ffb": 3.2, "farb": 4.22, "wblb": 4.82,
            "vdd": 6.68}
+FAR_NODES = ("fara", "farb")
 
 
 def draw():
@@ -69,6 +70,8 @@ def draw():
     for net, y in (("wbl", line), ("vss", line), ("wblb", line), ("vdd", line), ("fara", read_line),
                    ("ffa", read_line), ("ffb", read_line), ("farb", read_line)):
         cell.drop(COLUMNS[net], y)
+        if net in FAR_NODES:
+            cell.via3(COLUMNS[net], y)
 
     # inner nodes: each terminal's Metal1 grows to the rule's area
     for x, y in ((strip["MWA"].x(-1), line), (strip["MNQ"].x(-1), line), (strip["MNQB"].x(0), line),
@@ -114,7 +117,7 @@ def draw():
     cell.hwire("Metal2", 0, WIDTH, RWLB_Y)
 
     # columns and well, each the cell's full height so that rows abut
-    for x in COLUMNS.values():
-        cell.vwire("Metal3", x, 0, HEIGHT)
+    for net, x in COLUMNS.items():
+        cell.vwire("Metal4" if net in FAR_NODES else "Metal3", x, 0, HEIGHT)
     cell.rect("NWell", WELL[0], -0.31, WELL[1], HEIGHT - 0.31)
     return cell.cell

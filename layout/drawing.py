@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0),
     "Metal2.pin": (10, 2), "Metal3.pin": (30, 2),
 }
 
@@ -77,6 +78,11 @@ class Canvas:
         self.square("Via2", x, y, VIA)
         self.square("Metal2", x, y, 0.29, WIRE)
         self.square("Metal3", x, y, WIRE, 0.29)
+
+    def via3(self, x, y):
+        self.square("Via3", x, y, VIA)
+        self.square("Metal3", x, y, 0.29, 0.5)
+        self.square("Metal4", x, y, WIRE, 0.29)
 
     def drop(self, x, y, low=False):
         """Via1 and Via2 stacked on a terminal, onto the Metal3 column above it.

@@ -231,8 +231,7 @@ def main():
     top.via2(COLUMNS["fara"], jog)
     top.via2(COLUMNS["farb"], jog)
     top.vwire("Metal3", COLUMNS["fara"], jog - 0.145, spans_b["bank"][0])
-    top.vwire("Metal3", COLUMNS["fara"], TOP, spans_a["bank"][1])
-    top.vwire("Metal3", COLUMNS["farb"], TOP, jog + 0.145)
+    top.vwire("Metal3", COLUMNS["farb"], TOP - 0.4, jog + 0.145)
     for net, x in KN_JUMPERS.items():
         top.via2(x, kn_a[net])
         top.via2(x, kn_b[net])
@@ -246,9 +245,17 @@ def main():
     for net in ("wbl", "wblb", "vss", "vdd"):
         top.vwire("Metal3", COLUMNS[net], BOTTOM, 0)
         label_column(net, COLUMNS[net], BOTTOM + 0.15)
-    for net in ("fara", "farb", "ffa", "ffb"):
+    for net in ("ffa", "ffb"):
         top.vwire("Metal3", COLUMNS[net], ends[net] - 0.145, 0)
         label_column(net, COLUMNS[net], TOP - 0.5)
+
+    # far nodes: Metal4 over the array, Metal3 in the periphery
+    for net in bitcell.FAR_NODES:
+        top.vwire("Metal3", COLUMNS[net], ends[net] - 0.145, 0.4)
+        top.via3(COLUMNS[net], 0.15)
+        top.via3(COLUMNS[net], TOP - 0.15)
+        label_column(net, COLUMNS[net], -0.8)
+    top.vwire("Metal3", COLUMNS["fara"], TOP - 0.4, spans_a["bank"][1])
     write("far_segment")
 
 
