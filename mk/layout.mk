@@ -7,6 +7,7 @@ KIT_KLAYOUT := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout
 # The script takes under a second, so it runs every time and no stale GDS survives a change.
 layout:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT_PYTHON) layout/far_segment.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT_PYTHON) layout/near_segment.py
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/far_segment_png.py doc/far_segment_layout.png
