@@ -2,7 +2,7 @@
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(error set PYTHON_EXE to a Python that has the klayout module))
 KIT_KLAYOUT := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png column-png
 
 # The script takes under a second, so it runs every time and no stale GDS survives a change.
 layout:
@@ -11,6 +11,9 @@ layout:
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/far_segment_png.py doc/far_segment_layout.png
+
+column-png: layout
+	$(KLAYOUT_PYTHON) layout/column_png.py build/gds/column_layout.png
 
 # Every bench of signoff/mbak.toml simulates the drawn far segment.
 signoff $(BENCHES) calibration_cells: layout
