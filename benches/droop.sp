@@ -169,10 +169,10 @@ cw_kn2 kn2 0 16f
 * STATES
 * Register 9 holds the zero that is read, and every other cell holds a one, near cells too.
 * Far cells are named as in the extracted far segment, a flat netlist (xcellN_q).
-.ic v(xcol.xnear.xcell0.q)={vdd} v(xcol.xnear.xcell0.qb)=0
-.ic v(xcol.xnear.xcell1.q)={vdd} v(xcol.xnear.xcell1.qb)=0
-.ic v(xcol.xnear.xcell2.q)={vdd} v(xcol.xnear.xcell2.qb)=0
-.ic v(xcol.xnear.xcell3.q)={vdd} v(xcol.xnear.xcell3.qb)=0
+.ic v(xcol.xnear.xcell0_q)={vdd} v(xcol.xnear.xcell0_qb)=0
+.ic v(xcol.xnear.xcell1_q)={vdd} v(xcol.xnear.xcell1_qb)=0
+.ic v(xcol.xnear.xcell2_q)={vdd} v(xcol.xnear.xcell2_qb)=0
+.ic v(xcol.xnear.xcell3_q)={vdd} v(xcol.xnear.xcell3_qb)=0
 .ic v(xcol.xfar.xcell4_q)={vdd} v(xcol.xfar.xcell4_qb)=0
 .ic v(xcol.xfar.xcell5_q)={vdd} v(xcol.xfar.xcell5_qb)=0
 .ic v(xcol.xfar.xcell6_q)={vdd} v(xcol.xfar.xcell6_qb)=0

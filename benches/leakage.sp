@@ -47,10 +47,10 @@ xbuffer 0 0 0 high kn0 kn1 kn2 code0 code1 code2 cal_done buffer_supply 0 code_b
 * Even registers hold one and odd registers zero, as half of the random power-up states do. The
 * operating point needs gmin stepping, which ignores a nodeset and leaves the symmetric cells at
 * their metastable point, so the states are held as initial conditions of a short transient.
-.ic v(xnear.xcell0.q)={vdd} v(xnear.xcell0.qb)=0
-.ic v(xnear.xcell1.q)=0 v(xnear.xcell1.qb)={vdd}
-.ic v(xnear.xcell2.q)={vdd} v(xnear.xcell2.qb)=0
-.ic v(xnear.xcell3.q)=0 v(xnear.xcell3.qb)={vdd}
+.ic v(xnear.xcell0_q)={vdd} v(xnear.xcell0_qb)=0
+.ic v(xnear.xcell1_q)=0 v(xnear.xcell1_qb)={vdd}
+.ic v(xnear.xcell2_q)={vdd} v(xnear.xcell2_qb)=0
+.ic v(xnear.xcell3_q)=0 v(xnear.xcell3_qb)={vdd}
 .ic v(xfar.xcell4.q)={vdd} v(xfar.xcell4.qb)=0
 .ic v(xfar.xcell5.q)=0 v(xfar.xcell5.qb)={vdd}
 .ic v(xfar.xcell6.q)={vdd} v(xfar.xcell6.qb)=0

@@ -38,8 +38,8 @@ cdoutb doutb 0 10f
 
 * STATES
 * Register 1 holds the zero that is read, and every other cell holds a one.
-.ic v(xnear.xcell0.q)={vdd} v(xnear.xcell0.qb)=0 v(xnear.xcell1.q)=0 v(xnear.xcell1.qb)={vdd}
-.ic v(xnear.xcell2.q)={vdd} v(xnear.xcell2.qb)=0 v(xnear.xcell3.q)={vdd} v(xnear.xcell3.qb)=0
+.ic v(xnear.xcell0_q)={vdd} v(xnear.xcell0_qb)=0 v(xnear.xcell1_q)=0 v(xnear.xcell1_qb)={vdd}
+.ic v(xnear.xcell2_q)={vdd} v(xnear.xcell2_qb)=0 v(xnear.xcell3_q)={vdd} v(xnear.xcell3_qb)=0
 
 .control
 set num_threads=1

@@ -137,11 +137,9 @@ def power_up_deck():
     lines = banner(f"random power-up states, seed {SEED}")
     for column in range(schedule.COLUMNS):
         for row in range(schedule.REGISTERS):
-            # The far segment is simulated from its extraction, a flat netlist whose cell nets are xcellN_q.
-            if row < schedule.NEAR_REGISTERS:
-                q = f"xdut.xcol{column}.xnear.xcell{row}.q"
-            else:
-                q = f"xdut.xcol{column}.xfar.xcell{row}_q"
+            # Both segments are simulated from their extractions, flat netlists whose cell nets are xcellN_q.
+            segment = "xnear" if row < schedule.NEAR_REGISTERS else "xfar"
+            q = f"xdut.xcol{column}.{segment}.xcell{row}_q"
             bit = generator.getrandbits(1)
             lines.append(f".ic v({q})={level(bit)} v({q}b)={level(1 - bit)}")
     return "\n".join(lines) + "\n"

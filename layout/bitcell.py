@@ -32,11 +32,12 @@ Q_Y = 1.6                    # also the pad line below the read row
 RWLA_Y = 2.65                # also the pad line above the read row
 RWLB_Y = 3.35
 
-# Metal3 columns, but the far nodes run on Metal4 over the array, a level away from the write bitline
-# and vss beside them, since every fF there slows the far read.
-COLUMNS = {"wbl": 0.5, "fara": 1.1, "ffa": 2.12, "vss": 2.66, "ffb": 3.2, "farb": 4.22, "wblb": 4.82,
+# Columns on Metal3, but the far nodes run on Metal4 over the array, a level away from the feet,
+# write bitlines and vss, since every fF on a far node slows the far read. The write bitlines step out
+# from their terminals on Metal2 to widen the gap further.
+COLUMNS = {"wbl": 0.25, "fara": 1.1, "ffa": 2.12, "vss": 2.66, "ffb": 3.2, "farb": 4.22, "wblb": 5.05,
            "vdd": 6.68}
-FAR_NODES = ("fara", "farb")
+UPPER = ("fara", "farb")
 
 
 def draw():
@@ -67,11 +68,17 @@ def draw():
     cell.vwire("Metal1", COLUMNS["vdd"], line, read_line, 0.21)
 
     # drops onto the columns
-    for net, y in (("wbl", line), ("vss", line), ("wblb", line), ("vdd", line), ("fara", read_line),
-                   ("ffa", read_line), ("ffb", read_line), ("farb", read_line)):
+    for net, y in (("vss", line), ("vdd", line), ("fara", read_line), ("ffa", read_line), ("ffb", read_line),
+                   ("farb", read_line)):
         cell.drop(COLUMNS[net], y)
-        if net in FAR_NODES:
+        if net in UPPER:
             cell.via3(COLUMNS[net], y)
+    for net, terminal in (("wbl", strip["MWA"].x(0)), ("wblb", strip["MWB"].x(-1))):
+        cell.via1(terminal, line)
+        cell.square("Metal1", terminal, line, 0.31, 0.3)
+        cell.via2(COLUMNS[net], line)
+        cell.rect("Metal2", min(terminal, COLUMNS[net]) - 0.145, line - 0.145, max(terminal, COLUMNS[net]) + 0.145,
+                  line + 0.145)
 
     # inner nodes: each terminal's Metal1 grows to the rule's area
     for x, y in ((strip["MWA"].x(-1), line), (strip["MNQ"].x(-1), line), (strip["MNQB"].x(0), line),
@@ -118,6 +125,6 @@ def draw():
 
     # columns and well, each the cell's full height so that rows abut
     for net, x in COLUMNS.items():
-        cell.vwire("Metal4" if net in FAR_NODES else "Metal3", x, 0, HEIGHT)
+        cell.vwire("Metal4" if net in UPPER else "Metal3", x, 0, HEIGHT)
     cell.rect("NWell", WELL[0], -0.31, WELL[1], HEIGHT - 0.31)
     return cell.cell

@@ -46,40 +46,17 @@ def array():
             top.label("Metal2", 0.15, y + track, f"{net}{register}")
 
 
-# PRECHARGE, FOOT AND SPLIT
+# FOOT AND SPLIT
 # Below the array, on the near segment's side, so that the read bitlines leave the split devices
-# straight into the near segment. The two precharge devices share their source in the well strip,
-# which the array's Metal1 supply line reaches; each far node reaches its precharge on Metal2.
-LINE_P = -1.2
-LINE_N = -3.7
-BOTTOM = -6.5
+# straight into the near segment.
+LINE_N = -2.0
+BOTTOM = -4.8
 
 
 def lower_periphery():
-    precharge_x = COLUMNS["vdd"] - 0.66
-    pre_a = top.device("pmos", PRECHARGE, precharge_x, LINE_P)
-    pre_b = top.device("pmos", PRECHARGE, precharge_x + 0.51, LINE_P)
-    line = pre_a.y()
-    top.vwire("Metal1", COLUMNS["vdd"], line, 0.0, 0.21)
-    top.rise(pre_a.x(0), line, -0.55)
-    top.hwire("Metal2", COLUMNS["fara"] - 0.145, pre_a.x(0) + 0.145, -0.55)
-    top.via2(COLUMNS["fara"], -0.55)
-    top.via1(pre_b.x(-1), line)
-    top.square("Metal1", pre_b.x(-1), line, 0.31, 0.3)
-    top.hwire("Metal2", COLUMNS["farb"] - 0.145, pre_b.x(-1) + 0.145, line)
-    top.via2(COLUMNS["farb"], line)
-    pad = pad_below(pre_a)
-    top.via1(top.gate_pad(pre_a, pad), pad)
-    control(pad, "prefa_n")
-    x = top.gate_pad(pre_b, pad)
-    top.rise(x, pad, pad - TRACK)
-    control(pad - TRACK, "prefb_n")
-    top.rect("NWell", bitcell.WELL[0], LINE_P - 0.31, bitcell.WELL[1], -0.31)
-
-    # foot and split devices; the feet share their vss terminal
     split_a = top.device("nmos", FOOT, COLUMNS["fara"] - 0.15, LINE_N)
     foot_a = top.device("nmos", FOOT, COLUMNS["ffa"] - 0.15, LINE_N)
-    foot_b = top.device("nmos", FOOT, foot_a.x(-1) - 0.15, LINE_N)
+    foot_b = top.device("nmos", FOOT, foot_a.x(-1) - 0.15, LINE_N)   # the feet share their vss terminal
     split_b = top.device("nmos", FOOT, COLUMNS["farb"] - 0.66, LINE_N)
     line = split_a.y()
     rbla, rblb = split_a.x(-1), split_b.x(0)
@@ -107,7 +84,7 @@ def lower_periphery():
         top.vwire("Metal3", column, BOTTOM, jog + 0.145)
     label_column("rbla", COLUMNS["fara"], BOTTOM + 0.15)
     label_column("rblb", COLUMNS["farb"], BOTTOM + 0.15)
-    return {"fara": line, "farb": line, "ffa": line, "ffb": line}
+    return line
 
 
 # KEEPER BANKS
@@ -120,12 +97,13 @@ LEGS = [  # leg, its net, its leg switch and control, pitch to the next line
     ("XMK4C", "leg4", None, 1.2), ("XMK4D", "leg4", None, 1.2),
 ]
 KN_TRACK = -0.62             # leg control, clear of the feedback drop under the pad
-KN_JUMPERS = {"kn0": 0.25, "kn1": 7.4, "kn2": 7.85}
+KN_JUMPERS = {"kn0": 7.1, "kn1": 7.51, "kn2": 7.92}   # clear of the node column
 BANK_HEIGHT = 19.0
 
 
-def bank(y_top, labelled):
-    """One keeper bank with its feedback inverter, drawn downward from y_top."""
+def bank(y_top, port):
+    """One port's keeper bank, feedback inverter and far precharge, drawn downward from y_top."""
+    labelled = port == "a"
     node = COLUMNS["fara"]
     keeper_x = node - 0.15
     leg_width = width_of("pmos", LEG)
@@ -138,6 +116,8 @@ def bank(y_top, labelled):
     def reach(net, y):
         low, high = spans.get(net, (y, y))
         spans[net] = (min(low, y), max(high, y))
+        if net == "bank":
+            top.via3(cols["bank"], y)
 
     def to_column(x, y, net):
         top.hwire("Metal2", min(x, cols[net]) - 0.145, max(x, cols[net]) + 0.145, y)
@@ -158,15 +138,24 @@ def bank(y_top, labelled):
     top.via1(x, pad)
     to_column(x, pad, "bank")
 
-    # feedback pull-up
+    # precharge and feedback pull-up, both sources on one Metal2 rail
     y0 = y_top - 2.5
+    precharge = top.device("pmos", PRECHARGE, keeper_x, y0)
     pull_up = top.device("pmos", FEEDBACK_P, cols["fb"] - 0.15, y0)
+    top.drop(precharge.x(0), precharge.y(0))
+    reach("bank", precharge.y(0))
     top.drop(pull_up.x(0), pull_up.y(0))
     reach("fb", pull_up.y(0))
     rail = y0 + 0.65
-    top.rise(pull_up.x(-1), pull_up.terms[-1].top, rail)
-    to_column(pull_up.x(-1), rail, "vdd")
+    for device in (precharge, pull_up):
+        top.rise(device.x(-1), device.terms[-1].top, rail)
+    top.hwire("Metal2", precharge.x(-1) - 0.145, cols["vdd"] + 0.145, rail)
+    top.via2(cols["vdd"], rail)
+    reach("vdd", rail)
     pad = pad_below(pull_up)
+    x = top.gate_pad(precharge, pad)
+    top.rise(x, pad, pad - 0.41)
+    control(pad - 0.41, f"pref{port}_n")
     x = top.gate_pad(pull_up, pad)
     top.via1(x, pad)
     to_column(x, pad, "bank")
@@ -209,28 +198,30 @@ def bank(y_top, labelled):
     tap = top.device("ntap1", NTAP, cols["fb"] - 0.5, y0 - 0.15)
     top.rise(tap.x(0), tap.terms[0].center().y, tap.y(0))
     to_column(tap.x(0), tap.y(0), "vdd")
-    for net in ("bank", "fb"):
+    # The node column is on Metal4, as over the array.
+    for net, layer in (("bank", "Metal4"), ("fb", "Metal3")):
         low, high = spans[net]
-        top.vwire("Metal3", cols[net], low - 0.145, high + 0.145)
+        top.vwire(layer, cols[net], low - 0.145, high + 0.145)
     top.rect("NWell", keeper_x - 1.31, tap.activ.bottom - 1.31, switch_x + 0.81 + 0.31, y_top - 2.5 + 0.3 + 0.31)
     return spans, kn_tracks
 
 
 def main():
     array()
-    ends = lower_periphery()
+    line = lower_periphery()
 
     bank_a_top = TOP + BANK_HEIGHT
     bank_b_top = bank_a_top + BANK_HEIGHT
-    spans_a, kn_a = bank(bank_a_top, True)
-    spans_b, kn_b = bank(bank_b_top, False)
+    spans_a, kn_a = bank(bank_a_top, "a")
+    spans_b, kn_b = bank(bank_b_top, "b")
 
     # port B's node column meets farb under its bank
     jog = bank_a_top + 0.4
     top.hwire("Metal2", COLUMNS["fara"] - 0.145, COLUMNS["farb"] + 0.145, jog)
     top.via2(COLUMNS["fara"], jog)
     top.via2(COLUMNS["farb"], jog)
-    top.vwire("Metal3", COLUMNS["fara"], jog - 0.145, spans_b["bank"][0])
+    top.via3(COLUMNS["fara"], jog)
+    top.vwire("Metal4", COLUMNS["fara"], jog - 0.145, spans_b["bank"][0])
     top.vwire("Metal3", COLUMNS["farb"], TOP - 0.4, jog + 0.145)
     for net, x in KN_JUMPERS.items():
         top.via2(x, kn_a[net])
@@ -245,17 +236,16 @@ def main():
     for net in ("wbl", "wblb", "vss", "vdd"):
         top.vwire("Metal3", COLUMNS[net], BOTTOM, 0)
         label_column(net, COLUMNS[net], BOTTOM + 0.15)
-    for net in ("ffa", "ffb"):
-        top.vwire("Metal3", COLUMNS[net], ends[net] - 0.145, 0)
-        label_column(net, COLUMNS[net], TOP - 0.5)
 
     # far nodes: Metal4 over the array, Metal3 in the periphery
-    for net in bitcell.FAR_NODES:
-        top.vwire("Metal3", COLUMNS[net], ends[net] - 0.145, 0.4)
-        top.via3(COLUMNS[net], 0.15)
-        top.via3(COLUMNS[net], TOP - 0.15)
-        label_column(net, COLUMNS[net], -0.8)
-    top.vwire("Metal3", COLUMNS["fara"], TOP - 0.4, spans_a["bank"][1])
+    for net in ("fara", "farb", "ffa", "ffb"):
+        upper = net in bitcell.UPPER
+        top.vwire("Metal3", COLUMNS[net], line - 0.145, 0.4 if upper else 0)
+        label_column(net, COLUMNS[net], -0.6)
+        if upper:
+            top.via3(COLUMNS[net], 0.15)
+    top.via3(COLUMNS["farb"], TOP - 0.15)
+    top.vwire("Metal4", COLUMNS["fara"], TOP - 0.4, spans_a["bank"][0])
     write("far_segment")
 
 

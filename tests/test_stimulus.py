@@ -112,6 +112,6 @@ def test_power_up_states():
     for column in range(16):
         assert f"xdut.xcol{column}.xnear.xcell3" in cells and f"xdut.xcol{column}.xfar.xcell4" in cells
         assert f".ic v(xdut.xcol{column}.xfar.xcell4_q)=" in "\n".join(lines)
-        assert f".ic v(xdut.xcol{column}.xnear.xcell3.q)=" in "\n".join(lines)
+        assert f".ic v(xdut.xcol{column}.xnear.xcell3_q)=" in "\n".join(lines)
         assert f"xdut.xcol{column}.xfar.xcell15" in cells
     assert 96 < sum(cells.values()) < 160

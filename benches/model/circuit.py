@@ -184,13 +184,11 @@ def sources(cycles):
 
 
 def cell_states(words):
-    """.ic lines for column 0's bitcells, from {register: bit}. Far cells carry the extracted netlist's flat names."""
+    """.ic lines for column 0's bitcells, from {register: bit}. Both segments carry the extracted netlist's flat names."""
     lines = []
     for register, bit in sorted(words.items()):
-        if register < schedule.NEAR_REGISTERS:
-            q, qb = f"xcol0.xnear.xcell{register}.q", f"xcol0.xnear.xcell{register}.qb"
-        else:
-            q, qb = f"xcol0.xfar.xcell{register}_q", f"xcol0.xfar.xcell{register}_qb"
+        segment = "xnear" if register < schedule.NEAR_REGISTERS else "xfar"
+        q, qb = f"xcol0.{segment}.xcell{register}_q", f"xcol0.{segment}.xcell{register}_qb"
         high, low = (q, qb) if bit else (qb, q)
         lines.append(f".ic v({high})={{vdd}} v({low})=0")
     return "\n".join(lines)
