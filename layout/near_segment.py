@@ -16,11 +16,11 @@ KEEPER = {"w": "0.15u", "l": "4u", "ng": "1"}          # XMKPA, XMKPB
 TRACK = 0.45                 # Metal2 control track pitch
 REGISTERS = 4
 TOP = REGISTERS * HEIGHT     # the far segment abuts here
-LINE_P = -1.2
-LINE_KA = -2.9
-LINE_KB = -4.1
-LINE_N = -5.4
-BOTTOM = -6.6
+RAIL = -0.5
+LINE_KA = -1.2
+LINE_KB = -2.8
+LINE_N = -4.6
+BOTTOM = -5.8
 
 top = Canvas("near_segment")
 
@@ -39,47 +39,37 @@ def main():
         for net, track in (("wwl", bitcell.WWL_Y), ("rwla", bitcell.RWLA_Y), ("rwlb", bitcell.RWLB_Y)):
             top.label("Metal2", 0.15, y + track, f"{net}{register}")
 
-    # PRECHARGE
-    # As in the far segment: a pair sharing its source in the well strip, each bitline on Metal2.
-    pre_a = top.device("pmos", PRECHARGE, COLUMNS["vdd"] - 0.66, LINE_P)
-    pre_b = top.device("pmos", PRECHARGE, COLUMNS["vdd"] - 0.15, LINE_P)
-    line = pre_a.y()
-    top.vwire("Metal1", COLUMNS["vdd"], line, 0.0, 0.21)
-    top.rise(pre_a.x(0), line, -0.55)
-    top.hwire("Metal2", COLUMNS["fara"] - 0.145, pre_a.x(0) + 0.145, -0.55)
-    top.via2(COLUMNS["fara"], -0.55)
-    top.via1(pre_b.x(-1), line)
-    top.square("Metal1", pre_b.x(-1), line, 0.31, 0.3)
-    top.hwire("Metal2", COLUMNS["farb"] - 0.145, pre_b.x(-1) + 0.145, line)
-    top.via2(COLUMNS["farb"], line)
-    pad = pad_below(pre_a)
-    top.via1(top.gate_pad(pre_a, pad), pad)
-    control(pad, "prena_n")
-    x = top.gate_pad(pre_b, pad)
-    top.rise(x, pad, pad - TRACK)
-    control(pad - TRACK, "prenb_n")
-
-    # FIXED KEEPERS
-    # One unit each, the node terminal under port A's bitline column. Port B's reaches its column on
-    # Metal2, under port A's column, which it passes without a via.
+    # PRECHARGE AND FIXED KEEPERS
+    # Each port's precharge shares its bitline terminal with its keeper unit, so the bitline reaches
+    # both through one drop. Port A's pair sits under its column; port B's keeper is too long to end
+    # under its column, so its pair meets the column over a short Metal2 step. Both precharge sources
+    # rise in Metal1 to a vdd rail under the array.
     for y0, port in ((LINE_KA, "a"), (LINE_KB, "b")):
-        unit = top.device("pmos", KEEPER, COLUMNS["fara"] - 0.15, y0)
+        node = COLUMNS["fara"] if port == "a" else COLUMNS["vss"] + 0.41
+        precharge = top.device("pmos", PRECHARGE, node - 0.66, y0)
+        unit = top.device("pmos", KEEPER, node - 0.15, y0)
+        line = unit.y()
         if port == "a":
-            top.drop(unit.x(0), unit.y(0))
+            top.drop(node, line)
         else:
-            top.via1(unit.x(0), unit.y(0))
-            top.square("Metal1", unit.x(0), unit.y(0), 0.31, 0.3)
-            top.hwire("Metal2", unit.x(0) - 0.145, COLUMNS["farb"] + 0.145, unit.y(0))
-            top.via2(COLUMNS["farb"], unit.y(0))
-        top.hwire("Metal1", unit.x(-1), COLUMNS["vdd"], unit.y(-1), 0.21)
-        top.drop(COLUMNS["vdd"], unit.y(-1))
+            top.via1(node, line)
+            top.square("Metal1", node, line, 0.31, 0.3)
+            top.hwire("Metal2", node - 0.145, COLUMNS["farb"] + 0.145, line)
+            top.via2(COLUMNS["farb"], line)
+        top.rise(precharge.x(0), line, RAIL)
+        top.hwire("Metal1", unit.x(-1), COLUMNS["vdd"], line, 0.21)
+        top.drop(COLUMNS["vdd"], line)
         pad = pad_below(unit)
-        top.via1(top.gate_pad(unit, pad, unit.gates[0].center().x), pad)
-        control(pad, f"sensed{port}")
-    # The keepers' well joins the well strip, which the cells' ties hold at vdd. It stays under 3 um
-    # tall, so that the deck derives no buried layer from it.
-    top.rect("NWell", bitcell.WELL[0], LINE_KA, bitcell.WELL[1], -0.31)
-    top.rect("NWell", COLUMNS["fara"] - 0.15 - 0.31, LINE_KB - 0.31, bitcell.WELL[1], LINE_KA + 0.3 + 0.31)
+        top.via1(top.gate_pad(precharge, pad), pad)
+        control(pad, f"pren{port}_n")
+        x = top.gate_pad(unit, pad, unit.gates[0].center().x)
+        top.rise(x, pad, pad - TRACK)
+        control(pad - TRACK, f"sensed{port}")
+    top.hwire("Metal2", COLUMNS["fara"] - 0.66, COLUMNS["vdd"] + 0.145, RAIL)
+    top.via2(COLUMNS["vdd"], RAIL)
+    # One well for both lines, joined to the cells' well strip and its ties. It stays under 3 um tall,
+    # so that the deck derives no buried layer from it.
+    top.rect("NWell", COLUMNS["fara"] - 0.66 - 0.31, LINE_KB - 0.31, bitcell.WIDTH, -0.31)
 
     # FEET, sharing their vss terminal
     foot_a = top.device("nmos", FOOT, COLUMNS["ffa"] - 0.15, LINE_N)
