@@ -47,43 +47,47 @@ def array():
 
 
 # FOOT AND SPLIT
-# Below the array, on the near segment's side, so that the read bitlines leave the split devices
-# straight into the near segment.
-LINE_N = -2.0
-BOTTOM = -4.8
+# Below the array, on the near segment's side. Each split device has its read bitline terminal under
+# the column that the near segment continues, so the sense node leaves it straight down; its far node
+# terminal steps aside and climbs in Metal1 to a Metal2 jog under the array. The gates reach their
+# tracks above the line, where the far nodes cross them, not the read bitlines.
+JOG = -0.5
+LINE_N = -3.85
+BOTTOM = -4.15
 
 
 def lower_periphery():
-    split_a = top.device("nmos", FOOT, COLUMNS["fara"] - 0.15, LINE_N)
+    split_a = top.device("nmos", FOOT, COLUMNS["fara"] - 0.66, LINE_N)
     foot_a = top.device("nmos", FOOT, COLUMNS["ffa"] - 0.15, LINE_N)
     foot_b = top.device("nmos", FOOT, foot_a.x(-1) - 0.15, LINE_N)   # the feet share their vss terminal
-    split_b = top.device("nmos", FOOT, COLUMNS["farb"] - 0.66, LINE_N)
+    split_b = top.device("nmos", FOOT, COLUMNS["farb"] - 0.15, LINE_N)
     line = split_a.y()
-    rbla, rblb = split_a.x(-1), split_b.x(0)
-    for x in (COLUMNS["fara"], rbla, COLUMNS["ffa"], COLUMNS["vss"], COLUMNS["ffb"], rblb, COLUMNS["farb"]):
+    for x in (COLUMNS["fara"], COLUMNS["ffa"], COLUMNS["vss"], COLUMNS["ffb"], COLUMNS["farb"]):
         top.drop(x, line, low=True)
 
-    # gates on the control tracks below the line
-    pad = pad_below(split_a)
+    # far terminals up to the jog
+    for terminal, climb, column in ((split_a.x(0), COLUMNS["wbl"] + 0.05, COLUMNS["fara"]),
+                                    (split_b.x(-1), COLUMNS["wblb"] - 0.1, COLUMNS["farb"])):
+        top.rect("Metal1", min(terminal, climb) - 0.105, LINE_N, max(terminal, climb) + 0.105, line + 0.6)
+        top.rise(climb, line, JOG)
+        top.hwire("Metal2", min(climb, column) - 0.145, max(climb, column) + 0.145, JOG)
+        top.via2(column, JOG)
+
+    # gates on the control tracks above the line
+    pad = min(term.top for term in split_a.terms) + 0.2 + PAD / 2
     for device, net, step in ((foot_a, "footfa", 0), (foot_b, "footfb", 1), (split_a, "splita", 2),
                               (split_b, "splitb", 3)):
         x = top.gate_pad(device, pad)
         if step:
-            top.rise(x, pad, pad - step * TRACK)
+            top.rise(x, pad, pad + step * TRACK)
         else:
             top.via1(x, pad)
-        control(pad - step * TRACK, net)
+        control(pad + step * TRACK, net)
 
-    # read bitlines jog back onto the cells' far node columns, where the near segment has them
-    jog = BOTTOM + 0.65
-    for x, column in ((rbla, COLUMNS["fara"]), (rblb, COLUMNS["farb"])):
-        top.vwire("Metal3", x, jog - 0.145, line)
-        top.via2(x, jog)
-        top.via2(column, jog)
-        top.hwire("Metal2", min(x, column) - 0.145, max(x, column) + 0.145, jog)
-        top.vwire("Metal3", column, BOTTOM, jog + 0.145)
-    label_column("rbla", COLUMNS["fara"], BOTTOM + 0.15)
-    label_column("rblb", COLUMNS["farb"], BOTTOM + 0.15)
+    # read bitlines
+    for net, column in (("rbla", COLUMNS["fara"]), ("rblb", COLUMNS["farb"])):
+        top.vwire("Metal3", column, BOTTOM, line + 0.145)
+        label_column(net, column, BOTTOM + 0.15)
     return line
 
 
@@ -238,12 +242,13 @@ def main():
         label_column(net, COLUMNS[net], BOTTOM + 0.15)
 
     # far nodes: Metal4 over the array, Metal3 in the periphery
-    for net in ("fara", "farb", "ffa", "ffb"):
-        upper = net in bitcell.UPPER
-        top.vwire("Metal3", COLUMNS[net], line - 0.145, 0.4 if upper else 0)
-        label_column(net, COLUMNS[net], -0.6)
-        if upper:
-            top.via3(COLUMNS[net], 0.15)
+    for net in ("ffa", "ffb"):
+        top.vwire("Metal3", COLUMNS[net], line - 0.145, 0)
+        label_column(net, COLUMNS[net], -0.25)
+    for net in bitcell.UPPER:
+        top.vwire("Metal3", COLUMNS[net], JOG - 0.145, 0.4)
+        top.via3(COLUMNS[net], 0.15)
+        label_column(net, COLUMNS[net], -0.25)
     top.via3(COLUMNS["farb"], TOP - 0.15)
     top.vwire("Metal4", COLUMNS["fara"], TOP - 0.4, spans_a["bank"][0])
     write("far_segment")
