@@ -14,6 +14,7 @@ FOOT = {"w": "0.6u", "l": "0.13u", "ng": "1"}          # XMFTA, XMFTB
 KEEPER = {"w": "0.15u", "l": "4u", "ng": "1"}          # XMKPA, XMKPB
 
 TRACK = 0.45                 # Metal2 control track pitch
+SENSED = {"a": COLUMNS["ffb"] + 0.51, "b": COLUMNS["wblb"] + 0.65}   # sense output columns
 REGISTERS = 4
 TOP = REGISTERS * HEIGHT     # the far segment abuts here
 RAIL = -0.5
@@ -62,9 +63,15 @@ def main():
         pad = pad_below(unit)
         top.via1(top.gate_pad(precharge, pad), pad)
         control(pad, f"pren{port}_n")
+        # The keeper's gate is the column's own sense output, so it leaves on a Metal3 column of its
+        # own towards the read out below, not on a track across the word.
         x = top.gate_pad(unit, pad, unit.gates[0].center().x)
-        top.rise(x, pad, pad - TRACK)
-        control(pad - TRACK, f"sensed{port}")
+        column, via = SENSED[port], pad - 0.5
+        top.vwire("Metal1", x, via, pad, 0.21)
+        top.hwire("Metal1", x - 0.105, column, via, 0.3)
+        top.drop(column, via)
+        top.vwire("Metal3", column, BOTTOM, via)
+        top.label("Metal3", column, BOTTOM + 0.15, f"sensed{port}")
     top.hwire("Metal2", COLUMNS["fara"] - 0.66, COLUMNS["vdd"] + 0.145, RAIL)
     top.via2(COLUMNS["vdd"], RAIL)
     # One well for both lines, joined to the cells' well strip and its ties. It stays under 3 um tall,
