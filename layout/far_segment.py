@@ -48,11 +48,11 @@ def array():
 
 # FOOT AND SPLIT
 # Below the array, on the near segment's side. Each split device has its read bitline terminal under
-# the column that the near segment continues, so the sense node leaves it straight down; its far node
-# terminal steps aside and climbs in Metal1 to a Metal2 jog under the array. The gates reach their
-# tracks above the line, where the far nodes cross them, not the read bitlines.
+# the column that the near segment continues, so the sense node leaves it straight down, and its far
+# node terminal climbs in Metal1 to a Metal2 jog under the array. The feet's gates reach their tracks
+# above the line, the splits' below it.
 JOG = -0.5
-LINE_N = -3.85
+LINE_N = -2.95
 BOTTOM = -4.15
 
 
@@ -66,23 +66,22 @@ def lower_periphery():
         top.drop(x, line, low=True)
 
     # far terminals up to the jog
-    for terminal, climb, column in ((split_a.x(0), COLUMNS["wbl"] + 0.05, COLUMNS["fara"]),
-                                    (split_b.x(-1), COLUMNS["wblb"] - 0.1, COLUMNS["farb"])):
-        top.rect("Metal1", min(terminal, climb) - 0.105, LINE_N, max(terminal, climb) + 0.105, line + 0.6)
-        top.rise(climb, line, JOG)
-        top.hwire("Metal2", min(climb, column) - 0.145, max(climb, column) + 0.145, JOG)
+    for terminal, column in ((split_a.x(0), COLUMNS["fara"]), (split_b.x(-1), COLUMNS["farb"])):
+        top.rise(terminal, line, JOG)
+        top.hwire("Metal2", min(terminal, column) - 0.145, max(terminal, column) + 0.145, JOG)
         top.via2(column, JOG)
 
-    # gates on the control tracks above the line
-    pad = min(term.top for term in split_a.terms) + 0.2 + PAD / 2
-    for device, net, step in ((foot_a, "footfa", 0), (foot_b, "footfb", 1), (split_a, "splita", 2),
-                              (split_b, "splitb", 3)):
+    # gates on their tracks
+    above = min(term.top for term in split_a.terms) + 0.2 + PAD / 2
+    below = pad_below(split_a)
+    for device, net, pad, track in ((foot_a, "footfa", above, above), (foot_b, "footfb", above, above + TRACK),
+                                    (split_a, "splita", below, below), (split_b, "splitb", below, below - TRACK)):
         x = top.gate_pad(device, pad)
-        if step:
-            top.rise(x, pad, pad + step * TRACK)
-        else:
+        if track == pad:
             top.via1(x, pad)
-        control(pad + step * TRACK, net)
+        else:
+            top.rise(x, pad, track)
+        control(track, net)
 
     # read bitlines
     for net, column in (("rbla", COLUMNS["fara"]), ("rblb", COLUMNS["farb"])):
@@ -128,31 +127,32 @@ def bank(y_top, port):
         top.via2(cols[net], y)
         reach(net, y)
 
-    # feedback pull-down and substrate tie
+    # feedback inverter, its gates beside the node column and its output carried to the legs' gate
+    # column instead, since wire on the node slows the far read and wire on fb costs nothing
     y0 = y_top - 1.0
-    pull_down = top.device("nmos", FEEDBACK_N, cols["fb"] - 0.15, y0)
-    tap = top.device("ptap1", PTAP, pull_down.activ.right + 0.3, y0 - 0.25)
+    pull_down = top.device("nmos", FEEDBACK_N, node + 0.3, y0)
+    tap = top.device("ptap1", PTAP, cols["vss"] - 0.15, y0 - 0.25)
     top.bar(pull_down, -1, tap, 0)
-    top.drop(pull_down.x(0), pull_down.y(0))
-    reach("fb", pull_down.y(0))
-    top.rise(tap.x(0), tap.terms[0].bottom, y0 + 0.9)
-    to_column(tap.x(0), y0 + 0.9, "vss")
+    top.drop(cols["vss"], pull_down.y(-1))
+    reach("vss", pull_down.y(-1))
+    top.rise(pull_down.x(0), pull_down.y(0), y0 + 0.75)
+    to_column(pull_down.x(0), y0 + 0.75, "fb")
     pad = pad_below(pull_down)
     x = top.gate_pad(pull_down, pad)
     top.via1(x, pad)
     to_column(x, pad, "bank")
 
-    # precharge and feedback pull-up, both sources on one Metal2 rail
+    # precharge and feedback pull-up on one shared source, which rises to a Metal2 rail
     y0 = y_top - 2.5
     precharge = top.device("pmos", PRECHARGE, keeper_x, y0)
-    pull_up = top.device("pmos", FEEDBACK_P, cols["fb"] - 0.15, y0)
+    pull_up = top.device("pmos", FEEDBACK_P, precharge.x(-1) - 0.15, y0)
     top.drop(precharge.x(0), precharge.y(0))
     reach("bank", precharge.y(0))
-    top.drop(pull_up.x(0), pull_up.y(0))
-    reach("fb", pull_up.y(0))
+    top.via1(pull_up.x(-1), pull_up.y(-1))
+    top.square("Metal1", pull_up.x(-1), pull_up.y(-1), 0.31, 0.3)
+    to_column(pull_up.x(-1), pull_up.y(-1), "fb")
     rail = y0 + 0.65
-    for device in (precharge, pull_up):
-        top.rise(device.x(-1), device.terms[-1].top, rail)
+    top.rise(precharge.x(-1), precharge.terms[-1].top, rail)
     top.hwire("Metal2", precharge.x(-1) - 0.145, cols["vdd"] + 0.145, rail)
     top.via2(cols["vdd"], rail)
     reach("vdd", rail)

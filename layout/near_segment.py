@@ -14,7 +14,7 @@ FOOT = {"w": "0.6u", "l": "0.13u", "ng": "1"}          # XMFTA, XMFTB
 KEEPER = {"w": "0.15u", "l": "4u", "ng": "1"}          # XMKPA, XMKPB
 
 TRACK = 0.45                 # Metal2 control track pitch
-SENSED = {"a": COLUMNS["ffb"] + 0.51, "b": COLUMNS["wblb"] + 0.65}   # sense output columns
+SENSED = {"a": (5.86, 5.2), "b": (7.3, 7.2)}   # sense output column and keeper gate pad, clear of the bitlines
 REGISTERS = 4
 TOP = REGISTERS * HEIGHT     # the far segment abuts here
 RAIL = -0.5
@@ -52,11 +52,13 @@ def main():
         line = unit.y()
         if port == "a":
             top.drop(node, line)
+            top.via3(node, line)
         else:
             top.via1(node, line)
             top.square("Metal1", node, line, 0.31, 0.3)
             top.hwire("Metal2", node - 0.145, COLUMNS["farb"] + 0.145, line)
             top.via2(COLUMNS["farb"], line)
+            top.via3(COLUMNS["farb"], line)
         top.rise(precharge.x(0), line, RAIL)
         top.hwire("Metal1", unit.x(-1), COLUMNS["vdd"], line, 0.21)
         top.drop(COLUMNS["vdd"], line)
@@ -65,8 +67,9 @@ def main():
         control(pad, f"pren{port}_n")
         # The keeper's gate is the column's own sense output, so it leaves on a Metal3 column of its
         # own towards the read out below, not on a track across the word.
-        x = top.gate_pad(unit, pad, unit.gates[0].center().x)
-        column, via = SENSED[port], pad - 0.5
+        column, x = SENSED[port]
+        top.gate_pad(unit, pad, x)
+        via = pad - 0.5
         top.vwire("Metal1", x, via, pad, 0.21)
         top.hwire("Metal1", x - 0.105, column, via, 0.3)
         top.drop(column, via)
@@ -92,11 +95,12 @@ def main():
     control(pad - TRACK, "footnb")
 
     # COLUMNS
-    # The read bitlines run on Metal4 over the array, as the far nodes do, and on Metal3 elsewhere.
+    # The read bitlines run on Metal4, as the far nodes do, and come down to Metal3 only at the edges.
     for net, name in (("fara", "rbla"), ("farb", "rblb")):
         x = COLUMNS[net]
-        top.vwire("Metal3", x, BOTTOM, 0.4)
-        top.via3(x, 0.15)
+        top.vwire("Metal4", x, BOTTOM + 0.1, 0)
+        top.via3(x, BOTTOM + 0.25)
+        top.vwire("Metal3", x, BOTTOM, BOTTOM + 0.5)
         top.via3(x, TOP - 0.15)
         top.vwire("Metal3", x, TOP - 0.4, TOP)
         top.label("Metal3", x, BOTTOM + 0.15, name)
