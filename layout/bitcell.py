@@ -68,9 +68,11 @@ def draw():
     cell.vwire("Metal1", COLUMNS["vdd"], line, read_line, 0.21)
 
     # drops onto the columns
+    # Port A's far node hangs its Metal2 landing down, away from rwla, where port B's would meet the q
+    # track.
     for net, y in (("vss", line), ("vdd", line), ("fara", read_line), ("ffa", read_line), ("ffb", read_line),
                    ("farb", read_line)):
-        cell.drop(COLUMNS[net], y)
+        cell.drop(COLUMNS[net], y, low=net == "fara")
         if net in UPPER:
             cell.via3(COLUMNS[net], y)
     for net, terminal in (("wbl", strip["MWA"].x(0)), ("wblb", strip["MWB"].x(-1))):
@@ -109,13 +111,15 @@ def draw():
     # q, with the data gates' pads below the read row on the track itself
     data_a = cell.gate_pad(read_a, Q_Y)
     data_b = cell.gate_pad(read_b, Q_Y)
-    cell.rise(q_node, line, Q_Y)
-    cell.rect("Metal1", data_a - PAD / 2, Q_Y - PAD / 2, q_node + 0.105, Q_Y + PAD / 2)
+    q_via = q_node + 0.1                      # clear of port A's far node landing
+    cell.vwire("Metal1", q_node, line, Q_Y, 0.21)
+    cell.rect("Metal1", data_a - PAD / 2, Q_Y - PAD / 2, q_via + 0.14, Q_Y + PAD / 2)
+    cell.via1(q_via, Q_Y)
     for x in (q_gates, pull_up_b_gate):
         cell.rise(x, QB_Y, Q_Y)
     cell.rise(pull_up.x(0), line, Q_Y)
     cell.via1(data_b, Q_Y)
-    cell.hwire("Metal2", q_node - 0.145, pull_up_b_gate + 0.145, Q_Y)
+    cell.hwire("Metal2", q_via - 0.145, pull_up_b_gate + 0.145, Q_Y)
 
     # read wordlines
     cell.via1(cell.gate_pad(word_a, RWLA_Y), RWLA_Y)

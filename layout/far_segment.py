@@ -83,10 +83,11 @@ def lower_periphery():
             top.rise(x, pad, track)
         control(track, net)
 
-    # read bitlines
+    # read bitlines, on Metal4 into the near segment
     for net, column in (("rbla", COLUMNS["fara"]), ("rblb", COLUMNS["farb"])):
-        top.vwire("Metal3", column, BOTTOM, line + 0.145)
-        label_column(net, column, BOTTOM + 0.15)
+        top.via3(column, line)
+        top.vwire("Metal4", column, BOTTOM, line + 0.145)
+        label_column(net, column, line)
     return line
 
 
@@ -167,10 +168,14 @@ def bank(y_top, port):
     # legs
     y0 = y_top - 4.55
     legs = {}
+    # The legs' node terminals share one Metal1 strap, which meets the node column at the first leg.
+    strap = []
     for _, net, control_net, pitch in LEGS:
         unit = top.device("pmos", LEG, keeper_x, y0)
-        top.drop(unit.x(0), unit.y(0))
-        reach("bank", unit.y(0))
+        if not strap:
+            top.drop(unit.x(0), unit.y(0))
+            reach("bank", unit.y(0))
+        strap.append(unit.y(0))
         pad = pad_below(unit)
         top.gate_pad(unit, pad, cols["fb"])
         top.drop(cols["fb"], pad)
@@ -196,6 +201,7 @@ def bank(y_top, port):
         y0 -= pitch
     for ys in legs.values():
         top.vwire("Metal3", cols["leg"], min(ys) - 0.145, max(ys) + 0.145)
+    top.vwire("Metal1", cols["bank"], min(strap), max(strap), 0.21)
 
     # well tie, inside the well by 1.31 um so that the buried layer that the deck derives from the
     # well covers the tie's own and leaves no narrow step

@@ -95,14 +95,14 @@ def main():
     control(pad - TRACK, "footnb")
 
     # COLUMNS
-    # The read bitlines run on Metal4, as the far nodes do, and come down to Metal3 only at the edges.
+    # The read bitlines run on Metal4, as the far nodes do, into the far segment above and down to Metal3
+    # at the read outs' edge.
     for net, name in (("fara", "rbla"), ("farb", "rblb")):
         x = COLUMNS[net]
         top.vwire("Metal4", x, BOTTOM + 0.1, 0)
         top.via3(x, BOTTOM + 0.25)
         top.vwire("Metal3", x, BOTTOM, BOTTOM + 0.5)
-        top.via3(x, TOP - 0.15)
-        top.vwire("Metal3", x, TOP - 0.4, TOP)
+        top.vwire("Metal4", x, 0, TOP)
         top.label("Metal3", x, BOTTOM + 0.15, name)
     for net in ("wbl", "wblb", "vss", "vdd"):
         top.vwire("Metal3", COLUMNS[net], BOTTOM, 0)
