@@ -15,5 +15,5 @@ layout-png: layout
 column-png: layout
 	$(KLAYOUT_PYTHON) layout/column_png.py build/gds/column_layout.png
 
-# Every bench of signoff/mbak.toml simulates the drawn far segment.
+# Every bench of signoff/mbak.toml simulates the drawn segments.
 signoff $(BENCHES) calibration_cells: layout
