@@ -1,4 +1,3 @@
-"""The bitcell, drawn once as a subcell that both segments place in an array."""
 from drawing import PAD, Canvas, pcell
 
 # DEVICE SIZES: w, l, ng, by schematic name

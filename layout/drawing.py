@@ -1,4 +1,3 @@
-"""Drawing primitives over the kit's PCells, shared by the bitcell and the segment scripts."""
 import os
 import sys
 from pathlib import Path
