@@ -84,155 +84,155 @@ XMN_far1 far_s a2_b vss vss sg13_lv_nmos w=0.6u l=0.13u          $ two in series
 * The drivers draw from a header that is off while the decoder is disabled,
 * so their 16 off pull-ups leak through one stacked device in standby.
 XMP_en en_b en vdd vdd sg13_lv_pmos w=0.6u l=0.13u               $ header gate only
-XMN_en en_b en en_s vss sg13_lv_nmos w=4u l=0.13u              $ turns the wide header on within 0.2 ns of a late enable
-XMN_ens en_s en vss vss sg13_lv_nmos w=4u l=0.13u              $ stacked, because it is off in standby
-XMP_head wl_vdd en_b vdd vdd sg13_lv_pmos w=80u l=0.3u           $ holds wl_vdd within 0.1 V while a wordline charges, 0.3 um long leaks an eighth as much per micron
+XMN_en en_b en en_s vss sg13_lv_nmos w=2u l=0.13u              $ turns the header on within 0.2 ns of a late enable
+XMN_ens en_s en vss vss sg13_lv_nmos w=2u l=0.13u              $ stacked, because it is off in standby
+XMP_head wl_vdd en_b vdd vdd sg13_lv_pmos w=35u l=0.3u           $ holds wl_vdd within 0.1 V while a 5 um driver charges its wordline, 0.3 um long leaks an eighth as much per micron
 
 * WORDLINE GATES AND DRIVERS
 * The phase input sits next to the output, so the lower nodes of a selected
 * stack are already discharged when the phase rises.
-XMP_wl0_0 wl0_b phase vdd vdd sg13_lv_pmos w=1u l=0.13u        $ ends the wordline quickly
+XMP_wl0_0 wl0_b phase vdd vdd sg13_lv_pmos w=0.5u l=0.13u        $ ends the wordline quickly
 XMP_wl0_1 wl0_b low0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u         $ parallel pull-up, minimum ratio
 XMP_wl0_2 wl0_b high0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u        $ parallel pull-up, minimum ratio
-XMN_wl0_0 wl0_b phase wl0_s1 vss sg13_lv_nmos w=1.3u l=0.13u     $ three in series
-XMN_wl0_1 wl0_s1 low0 wl0_s2 vss sg13_lv_nmos w=1.3u l=0.13u     $ three in series
-XMN_wl0_2 wl0_s2 high0 vss vss sg13_lv_nmos w=1.3u l=0.13u       $ three in series
-XMP_wl0 wl0 wl0_b wl_vdd vdd sg13_lv_pmos w=12u l=0.13u $ 32 access gates and 165 fF of wire to 90% within 0.2 ns of midswing
+XMN_wl0_0 wl0_b phase wl0_s1 vss sg13_lv_nmos w=0.7u l=0.13u     $ three in series, sized to the 5 um driver
+XMN_wl0_1 wl0_s1 low0 wl0_s2 vss sg13_lv_nmos w=0.7u l=0.13u     $ three in series, sized to the 5 um driver
+XMN_wl0_2 wl0_s2 high0 vss vss sg13_lv_nmos w=0.7u l=0.13u       $ three in series, sized to the 5 um driver
+XMP_wl0 wl0 wl0_b wl_vdd vdd sg13_lv_pmos w=5u l=0.13u $ 32 access gates and 28 fF of drawn wire, 90% within 0.2 ns of midswing
 XMN_wl0 wl0 wl0_b vss vss sg13_lv_nmos w=1u l=0.13u            $ falls before precharge
 
-XMP_wl1_0 wl1_b phase vdd vdd sg13_lv_pmos w=1u l=0.13u        $ ends the wordline quickly
+XMP_wl1_0 wl1_b phase vdd vdd sg13_lv_pmos w=0.5u l=0.13u        $ ends the wordline quickly
 XMP_wl1_1 wl1_b low1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u         $ parallel pull-up, minimum ratio
 XMP_wl1_2 wl1_b high0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u        $ parallel pull-up, minimum ratio
-XMN_wl1_0 wl1_b phase wl1_s1 vss sg13_lv_nmos w=1.3u l=0.13u     $ three in series
-XMN_wl1_1 wl1_s1 low1 wl1_s2 vss sg13_lv_nmos w=1.3u l=0.13u     $ three in series
-XMN_wl1_2 wl1_s2 high0 vss vss sg13_lv_nmos w=1.3u l=0.13u       $ three in series
-XMP_wl1 wl1 wl1_b wl_vdd vdd sg13_lv_pmos w=12u l=0.13u $ 32 access gates and 165 fF of wire to 90% within 0.2 ns of midswing
+XMN_wl1_0 wl1_b phase wl1_s1 vss sg13_lv_nmos w=0.7u l=0.13u     $ three in series, sized to the 5 um driver
+XMN_wl1_1 wl1_s1 low1 wl1_s2 vss sg13_lv_nmos w=0.7u l=0.13u     $ three in series, sized to the 5 um driver
+XMN_wl1_2 wl1_s2 high0 vss vss sg13_lv_nmos w=0.7u l=0.13u       $ three in series, sized to the 5 um driver
+XMP_wl1 wl1 wl1_b wl_vdd vdd sg13_lv_pmos w=5u l=0.13u $ 32 access gates and 28 fF of drawn wire, 90% within 0.2 ns of midswing
 XMN_wl1 wl1 wl1_b vss vss sg13_lv_nmos w=1u l=0.13u            $ falls before precharge
 
-XMP_wl2_0 wl2_b phase vdd vdd sg13_lv_pmos w=1u l=0.13u        $ ends the wordline quickly
+XMP_wl2_0 wl2_b phase vdd vdd sg13_lv_pmos w=0.5u l=0.13u        $ ends the wordline quickly
 XMP_wl2_1 wl2_b low2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u         $ parallel pull-up, minimum ratio
 XMP_wl2_2 wl2_b high0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u        $ parallel pull-up, minimum ratio
-XMN_wl2_0 wl2_b phase wl2_s1 vss sg13_lv_nmos w=1.3u l=0.13u     $ three in series
-XMN_wl2_1 wl2_s1 low2 wl2_s2 vss sg13_lv_nmos w=1.3u l=0.13u     $ three in series
-XMN_wl2_2 wl2_s2 high0 vss vss sg13_lv_nmos w=1.3u l=0.13u       $ three in series
-XMP_wl2 wl2 wl2_b wl_vdd vdd sg13_lv_pmos w=12u l=0.13u $ 32 access gates and 165 fF of wire to 90% within 0.2 ns of midswing
+XMN_wl2_0 wl2_b phase wl2_s1 vss sg13_lv_nmos w=0.7u l=0.13u     $ three in series, sized to the 5 um driver
+XMN_wl2_1 wl2_s1 low2 wl2_s2 vss sg13_lv_nmos w=0.7u l=0.13u     $ three in series, sized to the 5 um driver
+XMN_wl2_2 wl2_s2 high0 vss vss sg13_lv_nmos w=0.7u l=0.13u       $ three in series, sized to the 5 um driver
+XMP_wl2 wl2 wl2_b wl_vdd vdd sg13_lv_pmos w=5u l=0.13u $ 32 access gates and 28 fF of drawn wire, 90% within 0.2 ns of midswing
 XMN_wl2 wl2 wl2_b vss vss sg13_lv_nmos w=1u l=0.13u            $ falls before precharge
 
-XMP_wl3_0 wl3_b phase vdd vdd sg13_lv_pmos w=1u l=0.13u        $ ends the wordline quickly
+XMP_wl3_0 wl3_b phase vdd vdd sg13_lv_pmos w=0.5u l=0.13u        $ ends the wordline quickly
 XMP_wl3_1 wl3_b low3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u         $ parallel pull-up, minimum ratio
 XMP_wl3_2 wl3_b high0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u        $ parallel pull-up, minimum ratio
-XMN_wl3_0 wl3_b phase wl3_s1 vss sg13_lv_nmos w=1.3u l=0.13u     $ three in series
-XMN_wl3_1 wl3_s1 low3 wl3_s2 vss sg13_lv_nmos w=1.3u l=0.13u     $ three in series
-XMN_wl3_2 wl3_s2 high0 vss vss sg13_lv_nmos w=1.3u l=0.13u       $ three in series
-XMP_wl3 wl3 wl3_b wl_vdd vdd sg13_lv_pmos w=12u l=0.13u $ 32 access gates and 165 fF of wire to 90% within 0.2 ns of midswing
+XMN_wl3_0 wl3_b phase wl3_s1 vss sg13_lv_nmos w=0.7u l=0.13u     $ three in series, sized to the 5 um driver
+XMN_wl3_1 wl3_s1 low3 wl3_s2 vss sg13_lv_nmos w=0.7u l=0.13u     $ three in series, sized to the 5 um driver
+XMN_wl3_2 wl3_s2 high0 vss vss sg13_lv_nmos w=0.7u l=0.13u       $ three in series, sized to the 5 um driver
+XMP_wl3 wl3 wl3_b wl_vdd vdd sg13_lv_pmos w=5u l=0.13u $ 32 access gates and 28 fF of drawn wire, 90% within 0.2 ns of midswing
 XMN_wl3 wl3 wl3_b vss vss sg13_lv_nmos w=1u l=0.13u            $ falls before precharge
 
-XMP_wl4_0 wl4_b phase vdd vdd sg13_lv_pmos w=1u l=0.13u        $ ends the wordline quickly
+XMP_wl4_0 wl4_b phase vdd vdd sg13_lv_pmos w=0.5u l=0.13u        $ ends the wordline quickly
 XMP_wl4_1 wl4_b low0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u         $ parallel pull-up, minimum ratio
 XMP_wl4_2 wl4_b high1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u        $ parallel pull-up, minimum ratio
-XMN_wl4_0 wl4_b phase wl4_s1 vss sg13_lv_nmos w=1.3u l=0.13u     $ three in series
-XMN_wl4_1 wl4_s1 low0 wl4_s2 vss sg13_lv_nmos w=1.3u l=0.13u     $ three in series
-XMN_wl4_2 wl4_s2 high1 vss vss sg13_lv_nmos w=1.3u l=0.13u       $ three in series
-XMP_wl4 wl4 wl4_b wl_vdd vdd sg13_lv_pmos w=12u l=0.13u $ 32 access gates and 165 fF of wire to 90% within 0.2 ns of midswing
+XMN_wl4_0 wl4_b phase wl4_s1 vss sg13_lv_nmos w=0.7u l=0.13u     $ three in series, sized to the 5 um driver
+XMN_wl4_1 wl4_s1 low0 wl4_s2 vss sg13_lv_nmos w=0.7u l=0.13u     $ three in series, sized to the 5 um driver
+XMN_wl4_2 wl4_s2 high1 vss vss sg13_lv_nmos w=0.7u l=0.13u       $ three in series, sized to the 5 um driver
+XMP_wl4 wl4 wl4_b wl_vdd vdd sg13_lv_pmos w=5u l=0.13u $ 32 access gates and 28 fF of drawn wire, 90% within 0.2 ns of midswing
 XMN_wl4 wl4 wl4_b vss vss sg13_lv_nmos w=1u l=0.13u            $ falls before precharge
 
-XMP_wl5_0 wl5_b phase vdd vdd sg13_lv_pmos w=1u l=0.13u        $ ends the wordline quickly
+XMP_wl5_0 wl5_b phase vdd vdd sg13_lv_pmos w=0.5u l=0.13u        $ ends the wordline quickly
 XMP_wl5_1 wl5_b low1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u         $ parallel pull-up, minimum ratio
 XMP_wl5_2 wl5_b high1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u        $ parallel pull-up, minimum ratio
-XMN_wl5_0 wl5_b phase wl5_s1 vss sg13_lv_nmos w=1.3u l=0.13u     $ three in series
-XMN_wl5_1 wl5_s1 low1 wl5_s2 vss sg13_lv_nmos w=1.3u l=0.13u     $ three in series
-XMN_wl5_2 wl5_s2 high1 vss vss sg13_lv_nmos w=1.3u l=0.13u       $ three in series
-XMP_wl5 wl5 wl5_b wl_vdd vdd sg13_lv_pmos w=12u l=0.13u $ 32 access gates and 165 fF of wire to 90% within 0.2 ns of midswing
+XMN_wl5_0 wl5_b phase wl5_s1 vss sg13_lv_nmos w=0.7u l=0.13u     $ three in series, sized to the 5 um driver
+XMN_wl5_1 wl5_s1 low1 wl5_s2 vss sg13_lv_nmos w=0.7u l=0.13u     $ three in series, sized to the 5 um driver
+XMN_wl5_2 wl5_s2 high1 vss vss sg13_lv_nmos w=0.7u l=0.13u       $ three in series, sized to the 5 um driver
+XMP_wl5 wl5 wl5_b wl_vdd vdd sg13_lv_pmos w=5u l=0.13u $ 32 access gates and 28 fF of drawn wire, 90% within 0.2 ns of midswing
 XMN_wl5 wl5 wl5_b vss vss sg13_lv_nmos w=1u l=0.13u            $ falls before precharge
 
-XMP_wl6_0 wl6_b phase vdd vdd sg13_lv_pmos w=1u l=0.13u        $ ends the wordline quickly
+XMP_wl6_0 wl6_b phase vdd vdd sg13_lv_pmos w=0.5u l=0.13u        $ ends the wordline quickly
 XMP_wl6_1 wl6_b low2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u         $ parallel pull-up, minimum ratio
 XMP_wl6_2 wl6_b high1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u        $ parallel pull-up, minimum ratio
-XMN_wl6_0 wl6_b phase wl6_s1 vss sg13_lv_nmos w=1.3u l=0.13u     $ three in series
-XMN_wl6_1 wl6_s1 low2 wl6_s2 vss sg13_lv_nmos w=1.3u l=0.13u     $ three in series
-XMN_wl6_2 wl6_s2 high1 vss vss sg13_lv_nmos w=1.3u l=0.13u       $ three in series
-XMP_wl6 wl6 wl6_b wl_vdd vdd sg13_lv_pmos w=12u l=0.13u $ 32 access gates and 165 fF of wire to 90% within 0.2 ns of midswing
+XMN_wl6_0 wl6_b phase wl6_s1 vss sg13_lv_nmos w=0.7u l=0.13u     $ three in series, sized to the 5 um driver
+XMN_wl6_1 wl6_s1 low2 wl6_s2 vss sg13_lv_nmos w=0.7u l=0.13u     $ three in series, sized to the 5 um driver
+XMN_wl6_2 wl6_s2 high1 vss vss sg13_lv_nmos w=0.7u l=0.13u       $ three in series, sized to the 5 um driver
+XMP_wl6 wl6 wl6_b wl_vdd vdd sg13_lv_pmos w=5u l=0.13u $ 32 access gates and 28 fF of drawn wire, 90% within 0.2 ns of midswing
 XMN_wl6 wl6 wl6_b vss vss sg13_lv_nmos w=1u l=0.13u            $ falls before precharge
 
-XMP_wl7_0 wl7_b phase vdd vdd sg13_lv_pmos w=1u l=0.13u        $ ends the wordline quickly
+XMP_wl7_0 wl7_b phase vdd vdd sg13_lv_pmos w=0.5u l=0.13u        $ ends the wordline quickly
 XMP_wl7_1 wl7_b low3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u         $ parallel pull-up, minimum ratio
 XMP_wl7_2 wl7_b high1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u        $ parallel pull-up, minimum ratio
-XMN_wl7_0 wl7_b phase wl7_s1 vss sg13_lv_nmos w=1.3u l=0.13u     $ three in series
-XMN_wl7_1 wl7_s1 low3 wl7_s2 vss sg13_lv_nmos w=1.3u l=0.13u     $ three in series
-XMN_wl7_2 wl7_s2 high1 vss vss sg13_lv_nmos w=1.3u l=0.13u       $ three in series
-XMP_wl7 wl7 wl7_b wl_vdd vdd sg13_lv_pmos w=12u l=0.13u $ 32 access gates and 165 fF of wire to 90% within 0.2 ns of midswing
+XMN_wl7_0 wl7_b phase wl7_s1 vss sg13_lv_nmos w=0.7u l=0.13u     $ three in series, sized to the 5 um driver
+XMN_wl7_1 wl7_s1 low3 wl7_s2 vss sg13_lv_nmos w=0.7u l=0.13u     $ three in series, sized to the 5 um driver
+XMN_wl7_2 wl7_s2 high1 vss vss sg13_lv_nmos w=0.7u l=0.13u       $ three in series, sized to the 5 um driver
+XMP_wl7 wl7 wl7_b wl_vdd vdd sg13_lv_pmos w=5u l=0.13u $ 32 access gates and 28 fF of drawn wire, 90% within 0.2 ns of midswing
 XMN_wl7 wl7 wl7_b vss vss sg13_lv_nmos w=1u l=0.13u            $ falls before precharge
 
-XMP_wl8_0 wl8_b phase vdd vdd sg13_lv_pmos w=1u l=0.13u        $ ends the wordline quickly
+XMP_wl8_0 wl8_b phase vdd vdd sg13_lv_pmos w=0.5u l=0.13u        $ ends the wordline quickly
 XMP_wl8_1 wl8_b low0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u         $ parallel pull-up, minimum ratio
 XMP_wl8_2 wl8_b high2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u        $ parallel pull-up, minimum ratio
-XMN_wl8_0 wl8_b phase wl8_s1 vss sg13_lv_nmos w=1.3u l=0.13u     $ three in series
-XMN_wl8_1 wl8_s1 low0 wl8_s2 vss sg13_lv_nmos w=1.3u l=0.13u     $ three in series
-XMN_wl8_2 wl8_s2 high2 vss vss sg13_lv_nmos w=1.3u l=0.13u       $ three in series
-XMP_wl8 wl8 wl8_b wl_vdd vdd sg13_lv_pmos w=12u l=0.13u $ 32 access gates and 165 fF of wire to 90% within 0.2 ns of midswing
+XMN_wl8_0 wl8_b phase wl8_s1 vss sg13_lv_nmos w=0.7u l=0.13u     $ three in series, sized to the 5 um driver
+XMN_wl8_1 wl8_s1 low0 wl8_s2 vss sg13_lv_nmos w=0.7u l=0.13u     $ three in series, sized to the 5 um driver
+XMN_wl8_2 wl8_s2 high2 vss vss sg13_lv_nmos w=0.7u l=0.13u       $ three in series, sized to the 5 um driver
+XMP_wl8 wl8 wl8_b wl_vdd vdd sg13_lv_pmos w=5u l=0.13u $ 32 access gates and 28 fF of drawn wire, 90% within 0.2 ns of midswing
 XMN_wl8 wl8 wl8_b vss vss sg13_lv_nmos w=1u l=0.13u            $ falls before precharge
 
-XMP_wl9_0 wl9_b phase vdd vdd sg13_lv_pmos w=1u l=0.13u        $ ends the wordline quickly
+XMP_wl9_0 wl9_b phase vdd vdd sg13_lv_pmos w=0.5u l=0.13u        $ ends the wordline quickly
 XMP_wl9_1 wl9_b low1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u         $ parallel pull-up, minimum ratio
 XMP_wl9_2 wl9_b high2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u        $ parallel pull-up, minimum ratio
-XMN_wl9_0 wl9_b phase wl9_s1 vss sg13_lv_nmos w=1.3u l=0.13u     $ three in series
-XMN_wl9_1 wl9_s1 low1 wl9_s2 vss sg13_lv_nmos w=1.3u l=0.13u     $ three in series
-XMN_wl9_2 wl9_s2 high2 vss vss sg13_lv_nmos w=1.3u l=0.13u       $ three in series
-XMP_wl9 wl9 wl9_b wl_vdd vdd sg13_lv_pmos w=12u l=0.13u $ 32 access gates and 165 fF of wire to 90% within 0.2 ns of midswing
+XMN_wl9_0 wl9_b phase wl9_s1 vss sg13_lv_nmos w=0.7u l=0.13u     $ three in series, sized to the 5 um driver
+XMN_wl9_1 wl9_s1 low1 wl9_s2 vss sg13_lv_nmos w=0.7u l=0.13u     $ three in series, sized to the 5 um driver
+XMN_wl9_2 wl9_s2 high2 vss vss sg13_lv_nmos w=0.7u l=0.13u       $ three in series, sized to the 5 um driver
+XMP_wl9 wl9 wl9_b wl_vdd vdd sg13_lv_pmos w=5u l=0.13u $ 32 access gates and 28 fF of drawn wire, 90% within 0.2 ns of midswing
 XMN_wl9 wl9 wl9_b vss vss sg13_lv_nmos w=1u l=0.13u            $ falls before precharge
 
-XMP_wl10_0 wl10_b phase vdd vdd sg13_lv_pmos w=1u l=0.13u      $ ends the wordline quickly
+XMP_wl10_0 wl10_b phase vdd vdd sg13_lv_pmos w=0.5u l=0.13u      $ ends the wordline quickly
 XMP_wl10_1 wl10_b low2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u       $ parallel pull-up, minimum ratio
 XMP_wl10_2 wl10_b high2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u      $ parallel pull-up, minimum ratio
-XMN_wl10_0 wl10_b phase wl10_s1 vss sg13_lv_nmos w=1.3u l=0.13u  $ three in series
-XMN_wl10_1 wl10_s1 low2 wl10_s2 vss sg13_lv_nmos w=1.3u l=0.13u  $ three in series
-XMN_wl10_2 wl10_s2 high2 vss vss sg13_lv_nmos w=1.3u l=0.13u     $ three in series
-XMP_wl10 wl10 wl10_b wl_vdd vdd sg13_lv_pmos w=12u l=0.13u $ 32 access gates and 165 fF of wire to 90% within 0.2 ns of midswing
+XMN_wl10_0 wl10_b phase wl10_s1 vss sg13_lv_nmos w=0.7u l=0.13u  $ three in series, sized to the 5 um driver
+XMN_wl10_1 wl10_s1 low2 wl10_s2 vss sg13_lv_nmos w=0.7u l=0.13u  $ three in series, sized to the 5 um driver
+XMN_wl10_2 wl10_s2 high2 vss vss sg13_lv_nmos w=0.7u l=0.13u     $ three in series, sized to the 5 um driver
+XMP_wl10 wl10 wl10_b wl_vdd vdd sg13_lv_pmos w=5u l=0.13u $ 32 access gates and 28 fF of drawn wire, 90% within 0.2 ns of midswing
 XMN_wl10 wl10 wl10_b vss vss sg13_lv_nmos w=1u l=0.13u         $ falls before precharge
 
-XMP_wl11_0 wl11_b phase vdd vdd sg13_lv_pmos w=1u l=0.13u      $ ends the wordline quickly
+XMP_wl11_0 wl11_b phase vdd vdd sg13_lv_pmos w=0.5u l=0.13u      $ ends the wordline quickly
 XMP_wl11_1 wl11_b low3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u       $ parallel pull-up, minimum ratio
 XMP_wl11_2 wl11_b high2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u      $ parallel pull-up, minimum ratio
-XMN_wl11_0 wl11_b phase wl11_s1 vss sg13_lv_nmos w=1.3u l=0.13u  $ three in series
-XMN_wl11_1 wl11_s1 low3 wl11_s2 vss sg13_lv_nmos w=1.3u l=0.13u  $ three in series
-XMN_wl11_2 wl11_s2 high2 vss vss sg13_lv_nmos w=1.3u l=0.13u     $ three in series
-XMP_wl11 wl11 wl11_b wl_vdd vdd sg13_lv_pmos w=12u l=0.13u $ 32 access gates and 165 fF of wire to 90% within 0.2 ns of midswing
+XMN_wl11_0 wl11_b phase wl11_s1 vss sg13_lv_nmos w=0.7u l=0.13u  $ three in series, sized to the 5 um driver
+XMN_wl11_1 wl11_s1 low3 wl11_s2 vss sg13_lv_nmos w=0.7u l=0.13u  $ three in series, sized to the 5 um driver
+XMN_wl11_2 wl11_s2 high2 vss vss sg13_lv_nmos w=0.7u l=0.13u     $ three in series, sized to the 5 um driver
+XMP_wl11 wl11 wl11_b wl_vdd vdd sg13_lv_pmos w=5u l=0.13u $ 32 access gates and 28 fF of drawn wire, 90% within 0.2 ns of midswing
 XMN_wl11 wl11 wl11_b vss vss sg13_lv_nmos w=1u l=0.13u         $ falls before precharge
 
-XMP_wl12_0 wl12_b phase vdd vdd sg13_lv_pmos w=1u l=0.13u      $ ends the wordline quickly
+XMP_wl12_0 wl12_b phase vdd vdd sg13_lv_pmos w=0.5u l=0.13u      $ ends the wordline quickly
 XMP_wl12_1 wl12_b low0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u       $ parallel pull-up, minimum ratio
 XMP_wl12_2 wl12_b high3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u      $ parallel pull-up, minimum ratio
-XMN_wl12_0 wl12_b phase wl12_s1 vss sg13_lv_nmos w=1.3u l=0.13u  $ three in series
-XMN_wl12_1 wl12_s1 low0 wl12_s2 vss sg13_lv_nmos w=1.3u l=0.13u  $ three in series
-XMN_wl12_2 wl12_s2 high3 vss vss sg13_lv_nmos w=1.3u l=0.13u     $ three in series
-XMP_wl12 wl12 wl12_b wl_vdd vdd sg13_lv_pmos w=12u l=0.13u $ 32 access gates and 165 fF of wire to 90% within 0.2 ns of midswing
+XMN_wl12_0 wl12_b phase wl12_s1 vss sg13_lv_nmos w=0.7u l=0.13u  $ three in series, sized to the 5 um driver
+XMN_wl12_1 wl12_s1 low0 wl12_s2 vss sg13_lv_nmos w=0.7u l=0.13u  $ three in series, sized to the 5 um driver
+XMN_wl12_2 wl12_s2 high3 vss vss sg13_lv_nmos w=0.7u l=0.13u     $ three in series, sized to the 5 um driver
+XMP_wl12 wl12 wl12_b wl_vdd vdd sg13_lv_pmos w=5u l=0.13u $ 32 access gates and 28 fF of drawn wire, 90% within 0.2 ns of midswing
 XMN_wl12 wl12 wl12_b vss vss sg13_lv_nmos w=1u l=0.13u         $ falls before precharge
 
-XMP_wl13_0 wl13_b phase vdd vdd sg13_lv_pmos w=1u l=0.13u      $ ends the wordline quickly
+XMP_wl13_0 wl13_b phase vdd vdd sg13_lv_pmos w=0.5u l=0.13u      $ ends the wordline quickly
 XMP_wl13_1 wl13_b low1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u       $ parallel pull-up, minimum ratio
 XMP_wl13_2 wl13_b high3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u      $ parallel pull-up, minimum ratio
-XMN_wl13_0 wl13_b phase wl13_s1 vss sg13_lv_nmos w=1.3u l=0.13u  $ three in series
-XMN_wl13_1 wl13_s1 low1 wl13_s2 vss sg13_lv_nmos w=1.3u l=0.13u  $ three in series
-XMN_wl13_2 wl13_s2 high3 vss vss sg13_lv_nmos w=1.3u l=0.13u     $ three in series
-XMP_wl13 wl13 wl13_b wl_vdd vdd sg13_lv_pmos w=12u l=0.13u $ 32 access gates and 165 fF of wire to 90% within 0.2 ns of midswing
+XMN_wl13_0 wl13_b phase wl13_s1 vss sg13_lv_nmos w=0.7u l=0.13u  $ three in series, sized to the 5 um driver
+XMN_wl13_1 wl13_s1 low1 wl13_s2 vss sg13_lv_nmos w=0.7u l=0.13u  $ three in series, sized to the 5 um driver
+XMN_wl13_2 wl13_s2 high3 vss vss sg13_lv_nmos w=0.7u l=0.13u     $ three in series, sized to the 5 um driver
+XMP_wl13 wl13 wl13_b wl_vdd vdd sg13_lv_pmos w=5u l=0.13u $ 32 access gates and 28 fF of drawn wire, 90% within 0.2 ns of midswing
 XMN_wl13 wl13 wl13_b vss vss sg13_lv_nmos w=1u l=0.13u         $ falls before precharge
 
-XMP_wl14_0 wl14_b phase vdd vdd sg13_lv_pmos w=1u l=0.13u      $ ends the wordline quickly
+XMP_wl14_0 wl14_b phase vdd vdd sg13_lv_pmos w=0.5u l=0.13u      $ ends the wordline quickly
 XMP_wl14_1 wl14_b low2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u       $ parallel pull-up, minimum ratio
 XMP_wl14_2 wl14_b high3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u      $ parallel pull-up, minimum ratio
-XMN_wl14_0 wl14_b phase wl14_s1 vss sg13_lv_nmos w=1.3u l=0.13u  $ three in series
-XMN_wl14_1 wl14_s1 low2 wl14_s2 vss sg13_lv_nmos w=1.3u l=0.13u  $ three in series
-XMN_wl14_2 wl14_s2 high3 vss vss sg13_lv_nmos w=1.3u l=0.13u     $ three in series
-XMP_wl14 wl14 wl14_b wl_vdd vdd sg13_lv_pmos w=12u l=0.13u $ 32 access gates and 165 fF of wire to 90% within 0.2 ns of midswing
+XMN_wl14_0 wl14_b phase wl14_s1 vss sg13_lv_nmos w=0.7u l=0.13u  $ three in series, sized to the 5 um driver
+XMN_wl14_1 wl14_s1 low2 wl14_s2 vss sg13_lv_nmos w=0.7u l=0.13u  $ three in series, sized to the 5 um driver
+XMN_wl14_2 wl14_s2 high3 vss vss sg13_lv_nmos w=0.7u l=0.13u     $ three in series, sized to the 5 um driver
+XMP_wl14 wl14 wl14_b wl_vdd vdd sg13_lv_pmos w=5u l=0.13u $ 32 access gates and 28 fF of drawn wire, 90% within 0.2 ns of midswing
 XMN_wl14 wl14 wl14_b vss vss sg13_lv_nmos w=1u l=0.13u         $ falls before precharge
 
-XMP_wl15_0 wl15_b phase vdd vdd sg13_lv_pmos w=1u l=0.13u      $ ends the wordline quickly
+XMP_wl15_0 wl15_b phase vdd vdd sg13_lv_pmos w=0.5u l=0.13u      $ ends the wordline quickly
 XMP_wl15_1 wl15_b low3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u       $ parallel pull-up, minimum ratio
 XMP_wl15_2 wl15_b high3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u      $ parallel pull-up, minimum ratio
-XMN_wl15_0 wl15_b phase wl15_s1 vss sg13_lv_nmos w=1.3u l=0.13u  $ three in series
-XMN_wl15_1 wl15_s1 low3 wl15_s2 vss sg13_lv_nmos w=1.3u l=0.13u  $ three in series
-XMN_wl15_2 wl15_s2 high3 vss vss sg13_lv_nmos w=1.3u l=0.13u     $ three in series
-XMP_wl15 wl15 wl15_b wl_vdd vdd sg13_lv_pmos w=12u l=0.13u $ 32 access gates and 165 fF of wire to 90% within 0.2 ns of midswing
+XMN_wl15_0 wl15_b phase wl15_s1 vss sg13_lv_nmos w=0.7u l=0.13u  $ three in series, sized to the 5 um driver
+XMN_wl15_1 wl15_s1 low3 wl15_s2 vss sg13_lv_nmos w=0.7u l=0.13u  $ three in series, sized to the 5 um driver
+XMN_wl15_2 wl15_s2 high3 vss vss sg13_lv_nmos w=0.7u l=0.13u     $ three in series, sized to the 5 um driver
+XMP_wl15 wl15 wl15_b wl_vdd vdd sg13_lv_pmos w=5u l=0.13u $ 32 access gates and 28 fF of drawn wire, 90% within 0.2 ns of midswing
 XMN_wl15 wl15 wl15_b vss vss sg13_lv_nmos w=1u l=0.13u         $ falls before precharge
 
 .ends
