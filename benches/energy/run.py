@@ -30,10 +30,11 @@ COLUMN_GROUPS = {"xnear": "near_segment", "xfar": "far_segment", "xreada": "read
 # Port A's wordlines and controls, each through a source in series at its driver, and the data pin.
 LINES = {f"rwla{row}": "decoder_a" for row in range(16)} | {
     "prena_n": "read_ctrl_a", "prefa_n": "read_ctrl_a", "footna": "read_ctrl_a", "footfa": "read_ctrl_a",
-    "splita": "read_ctrl_a", "latcha": "read_ctrl_a",
+    "splita": "read_ctrl_a", "latcha": "read_ctrl_a", "act_a": "read_ctrl_a",
 }
 LINE_ROWS = {"wordline_a": [f"rwla{row}" for row in range(16)], "pren_a": ["prena_n"], "pref_a": ["prefa_n"],
              "footn_a": ["footna"], "footf_a": ["footfa"], "split_a": ["splita"], "latch_clk_a": ["latcha"],
+             "decoder_enable_a": ["act_a"],
              "pin_a": ["ra_data0"]}
 
 
@@ -48,8 +49,7 @@ def split_periphery(text):
         group = next((g for prefix, g in PERIPHERY_GROUPS.items() if words[0].startswith(prefix)), None)
         if group:
             words = [f"vdd_{group}" if word == "vdd" else word for word in words]
-            if group in set(LINES.values()):
-                words = [words[0]] + [f"{word}_drive" if word in LINES else word for word in words[1:]]
+            words = [words[0]] + [f"{word}_drive" if LINES.get(word) == group else word for word in words[1:]]
         lines.append(" ".join(words))
     if not all(f"vdd_{group}" in " ".join(lines) for group in PERIPHERY_GROUPS.values()):
         raise SystemExit("error: a periphery group found no instance in spice/mbak.sp")
