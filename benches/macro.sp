@@ -87,11 +87,8 @@ cl_keeper_code2 keeper_code2 0 10f
 
 * SOLVER
 * KLU and uic cut the run time. trtol and xtrtol are set, because ngspice otherwise drops trtol
-* to 1 for the logic's bridges. cshunt puts 0.01 fF from every node to ground: at reltol 1e-3 the
-* ss_cold all-zero run otherwise stops with a timestep too small at the 7.5 us falling edge. That
-* is a tenth of the bottom junction of a minimum drain (0.1 um2 at 0.98 fF/um2 in the kit's
-* sg13_lv NMOS card). make convergence compares this line with the default solver settings.
-.option klu reltol=1e-3 trtol=7 xtrtol=7 cshunt=1e-17
+* to 1 for the logic's bridges. make convergence compares this line with the default solver settings.
+.option klu reltol=1e-3 trtol=7 xtrtol=7
 
 .control
 set num_threads=1

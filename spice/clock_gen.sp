@@ -36,20 +36,18 @@ XMN10 ph_pre clk_b pre_stack vss sg13_lv_nmos w=5u l=0.13u  $ series pair, twice
 XMN11 pre_stack clk_b_late vss vss sg13_lv_nmos w=5u l=0.13u $ series pair, twice the inverter width
 
 * WRITE PULSE DELAY
-* The stages that are off in standby pull down through three shorter devices
-* in series instead of one long one, because a long NMOS leaks more here.
+* The two stages that are off in standby pull down through one long device. A
+* stack of three short ones leaked less, but its inner nodes floated below
+* ground while the stage was off, and the macro bench stopped with a timestep
+* too small as clk_b_end rose after a falling edge at the cold corners.
 XMP12 write_delay_a clk_b_late vdd vdd sg13_lv_pmos w=0.3u l=1u $ sets the pulse width
 XMN12 write_delay_a clk_b_late vss vss sg13_lv_nmos w=0.15u l=1u $ sets the pulse width
 XMP13 write_delay_b write_delay_a vdd vdd sg13_lv_pmos w=0.3u l=1u $ sets the pulse width
-XMN13 write_delay_b write_delay_a write_delay_b_1 vss sg13_lv_nmos w=0.15u l=0.25u $ three in series set the pulse width
-XMN13a write_delay_b_1 write_delay_a write_delay_b_2 vss sg13_lv_nmos w=0.15u l=0.25u $ three in series set the pulse width
-XMN13b write_delay_b_2 write_delay_a vss vss sg13_lv_nmos w=0.15u l=0.25u $ three in series set the pulse width
+XMN13 write_delay_b write_delay_a vss vss sg13_lv_nmos w=0.15u l=0.75u $ sets the pulse width, as long as three 0.25 um devices in series
 XMP14 write_delay_c write_delay_b vdd vdd sg13_lv_pmos w=0.3u l=1u $ sets the pulse width
 XMN14 write_delay_c write_delay_b vss vss sg13_lv_nmos w=0.15u l=1u $ sets the pulse width
 XMP15 clk_b_end write_delay_c vdd vdd sg13_lv_pmos w=0.3u l=1u $ sets the pulse width
-XMN15 clk_b_end write_delay_c clk_b_end_1 vss sg13_lv_nmos w=0.15u l=0.25u $ three in series set the pulse width
-XMN15a clk_b_end_1 write_delay_c clk_b_end_2 vss sg13_lv_nmos w=0.15u l=0.25u $ three in series set the pulse width
-XMN15b clk_b_end_2 write_delay_c vss vss sg13_lv_nmos w=0.15u l=0.25u $ three in series set the pulse width
+XMN15 clk_b_end write_delay_c vss vss sg13_lv_nmos w=0.15u l=0.75u $ sets the pulse width, as long as three 0.25 um devices in series
 
 * WRITE PULSE
 * Gating with clk_buf ends the pulse at the falling edge at the latest.
