@@ -1,16 +1,23 @@
 #!/usr/bin/env python3
+from bitcell import COLUMNS, WIDTH
+from near_segment import SENSED
 from rows import NTAP, PTAP, Block, mos, stack
 
 # PINS THAT MEET THE COLUMN, Metal3 at the top edge
-SENSED_X = 0.55
-RBL_X = 2.15
-VDD_X = 6.6
-VSS_X = 9.3
+# Port A's positions at the near segment's bottom edge. The two read outs stand one below the other,
+# since side by side each would have half the pitch, less than the latch row alone needs. Port B's
+# copy below takes its bitline and sense output over port A's copy on Metal4, which this block
+# leaves free.
+RBL_X = COLUMNS["fara"]
+SENSED_X = SENSED["a"][0]
+VDD_X = COLUMNS["vdd"]
+VSS_X = COLUMNS["vss"]
 
-# OUTPUT PIN, Metal3 at the bottom edge
-DOUT_X = 8.4
-
-WIDTH = 10.0
+# INNER COLUMNS AND THE OUTPUT PIN, Metal3
+# The output pin keeps clear of both ports' bitline and sense columns and of the write bitlines, so
+# that the assembled column can take it down on Metal4.
+DOUT_X = 4.64
+STORE_N_X = 7.7
 
 
 def pmos(w, l, ng="1"):
@@ -21,78 +28,93 @@ def nmos(w, l):
     return mos("nmos", w, l)
 
 
-# SENSE INVERTER AND LATCH CLOCK
-# A cell row under the column, so that rbl reaches its gates within a few microns. Devices as in
-# spice/read_out.sp and spice/sense_inverter.sp; the sense pull-up is drawn as two fingers of 1.7 um.
+# SENSE INVERTER AND PIN DRIVER
+# The sense inverter stands under the bitline, so that rbl reaches its gates within a micron. Devices
+# as in spice/read_out.sp and spice/sense_inverter.sp; the sense pull-up is drawn as two fingers of
+# 1.7 um.
 SENSE = {
     "n": [  # name, size, terminals, gate, gap after
-        ("XMSN", nmos("0.15u", "1u"), ["sensed", "vss"], "rbl", 0.3),
-        ("XMCKNS", nmos("0.15u", "0.13u"), ["vss", "clk_stack"], "latch_clk", 0.3),
-        ("XMCKN", nmos("0.15u", "0.13u"), ["clk_stack", "clk_n"], "latch_clk", 0.5),
-        ("ptap", PTAP, ["vss"], None, 0.0),
+        ("XMSN", nmos("0.15u", "1u"), ["vss", "sensed"], "rbl", 0.5),
+        ("ptap", PTAP, ["vss"], None, 1.65),
+        ("XMDN1", nmos("0.6u", "0.13u"), ["dout", "dout_s"], "store_n", "share"),
+        ("XMDN2", nmos("0.6u", "0.13u"), ["dout_s", "vss"], "store_n", 0.0),
     ],
-    "p": [  # name, size, terminals, gate, (nmos partner, its terminal, own terminal), gap after
-        ("XMSP", pmos("3.4u", "0.3u", "2"), ["vdd", "sensed", "vdd"], "rbl", ("XMSN", 0, 1), 0.0),
-        ("XMCKP", pmos("0.3u", "0.13u"), ["vdd", "clk_n"], "latch_clk", ("XMCKN", -1, -1), 0.5),
+    "p": [  # name, size, terminals, gate, placement, gap after
+        ("XMSP", pmos("3.4u", "0.3u", "2"), ["vdd", "sensed", "vdd"], "rbl", ("XMSN", 1, 1), 0.3),
         ("ntap", NTAP, ["vdd"], None, None, 0.0),
+        ("XMDP", pmos("1.2u", "0.3u"), ["dout", "vdd"], "store_n", ("XMDN1", 0, 0), 0.0),
     ],
-    "strips": ["sensed", "clk_n"],
+    "strips": ["sensed", "dout"],
     "shared": [
         (("XMSN", "XMSP"), "high", ("between", "XMSN", "XMSN")),
-        (("XMCKNS", "XMCKN", "XMCKP"), "high", ("between", "XMCKNS", "XMCKN")),
+        (("XMDN1", "XMDN2", "XMDP"), "high", ("between", "XMDN1", "XMDN2")),
     ],
-    "leave": {"rbl": "pad", "latch_clk": "pad", "sensed": "low", "clk_n": "low"},
+    "leave": {"rbl": "pad", "sensed": "low", "dout": "middle", "store_n": "pad"},
+    "channel": 1.65,
+    "levels": {"middle": 0.825},
     "n_high": 0.8,           # the substrate tie
     "p_high": 1.7,           # a finger of the sense pull-up
 }
-SENSE_LEFT = 1.3
+SENSE_LEFT = 0.3
 
-# LATCH AND PIN DRIVER
-# A cell row, so that store and store_n stay on Metal1 and poly: their wiring sets most of the
-# read delay.
+# LATCH AND ITS LOCAL CLOCK
+# One cell row, so that latch_clk, clk_n, store and store_n stay within it: their wire is paid on
+# every read. The feedback clock stands over the pass gate's nmos and the pass gate's pmos over the
+# feedback's clk_n device, so that each clock reaches both its gates by one poly line across the
+# channel. latch_clk crosses the block below the row, away from every other track.
 LATCH = {
     "n": [  # name, size, terminals, gate, gap after
-        ("XMTN", nmos("0.3u", "0.13u"), ["sensed", "store"], "latch_clk", 0.3),
-        ("XMFN2", nmos("0.15u", "0.13u"), ["store", "fn"], "clk_n", 0.3),
+        ("XMCKNS", nmos("0.15u", "0.13u"), ["vss", "clk_stack"], "latch_clk", 0.3),
+        ("XMCKN", nmos("0.15u", "0.13u"), ["clk_stack", "clk_n"], "latch_clk", 0.5),
+        ("ptap", PTAP, ["vss"], None, 0.5),
+        ("XMTN", nmos("0.3u", "0.13u"), ["sensed", "store"], "latch_clk", 0.34),
+        ("XMFN2", nmos("0.15u", "0.13u"), ["store", "fn"], "clk_n", "share"),
         ("XMFN1", nmos("0.15u", "0.13u"), ["fn", "vss"], "store_n", 0.3),
-        ("XMINS", nmos("0.6u", "0.13u"), ["vss", "store_s"], "store", 0.3),
-        ("XMIN", nmos("0.6u", "0.13u"), ["store_s", "store_n"], "store", 0.5),
-        ("XMDN2", nmos("0.6u", "0.13u"), ["vss", "dout_s"], "store_n", 0.3),
-        ("XMDN1", nmos("0.6u", "0.13u"), ["dout_s", "dout"], "store_n", 0.5),
-        ("ptap", PTAP, ["vss"], None, 0.0),
+        ("XMIN", nmos("0.6u", "0.13u"), ["store_n", "store_s"], "store", "share"),
+        ("XMINS", nmos("0.6u", "0.13u"), ["store_s", "vss"], "store", 0.0),
     ],
-    "p": [  # name, size, terminals, gate, (nmos partner, its terminal, own terminal), gap after
-        ("XMTP", pmos("0.3u", "0.2u"), ["sensed", "store"], "clk_n", ("XMTN", -1, -1), 0.3),
-        ("XMFP2", pmos("0.15u", "0.13u"), ["store", "fp"], "latch_clk", None, 0.3),
-        ("XMFP1", pmos("0.15u", "0.5u"), ["fp", "vdd"], "store_n", None, 0.3),
-        ("XMIP", pmos("0.4u", "0.2u"), ["vdd", "store_n"], "store", ("XMIN", -1, -1), 0.5),
-        ("XMDP", pmos("1.2u", "0.3u"), ["vdd", "dout"], "store_n", ("XMDN1", -1, -1), 0.5),
-        ("ntap", NTAP, ["vdd"], None, None, 0.0),
+    "p": [  # name, size, terminals, gate, placement, gap after
+        ("ntap", NTAP, ["vdd"], None, ("x", 0.24), 0.0),
+        ("XMCKP", pmos("0.3u", "0.13u"), ["vdd", "clk_n"], "latch_clk", ("XMCKN", 1, 1), 0.0),
+        ("XMFP2", pmos("0.15u", "0.13u"), ["fp", "store"], "latch_clk", ("XMTN", 1, 1), 0.0),
+        ("XMFP1", pmos("0.15u", "0.5u"), ["vdd", "fp"], "store_n", ("share", "XMFP2"), 0.0),
+        ("XMTP", pmos("0.3u", "0.2u"), ["store", "sensed"], "clk_n", ("XMFN2", 0, 0), 0.0),
+        ("XMIP", pmos("0.4u", "0.2u"), ["store_n", "vdd"], "store", ("XMIN", 0, 0), 0.0),
     ],
-    "strips": ["sensed", "store", "store_n", "dout"],
+    "strips": ["clk_n", ("store", "XMTN"), "store_n"],
     "shared": [
-        (("XMFN1", "XMFP1"), "low", ("offset", 0.0)),
-        (("XMINS", "XMIN", "XMIP"), "high", ("between", "XMINS", "XMIN")),
-        (("XMDN2", "XMDN1", "XMDP"), "low", ("between", "XMDN2", "XMDN1")),
+        (("XMCKN", "XMCKP"), "clock", ("none",)),
+        (("XMTN", "XMFP2"), "clock", ("none",)),
+        (("XMFN2", "XMTP"), "hold", ("at", 4.84)),
+        (("XMIN", "XMINS", "XMIP"), "store", ("between", "XMIN", "XMINS")),
+        (("XMFN1",), "hold", ("offset", 0.0)),
     ],
-    "jumpers": [("store", "high"), ("store_n", "low")],
-    "outer": {"latch_clk": 0, "clk_n": 1},
+    "jumpers": [("store_n", "hold")],
+    "stubs": [("XMTN", 0, "sense"), ("XMTP", 1, "sense")],
+    "bridges": [
+        ("clk_n", "hold", [("strip", "clk_n"), ("pad", "clk_n")]),
+        ("store", "store", [("strip", "store"), ("pad", "store")]),
+        ("sensed", "sense", [("stub", "XMTN"), ("stub", "XMTP"), ("column", "sensed")]),
+    ],
+    "leave": {"store_n": "hold"},
+    "outer": {"n": {"latch_clk": 1}, "p": {"store_n": 0}},
     "side": {"latch_clk": "n"},
-    "leave": {"sensed": "strip", "dout": "strip"},
+    "channel": 2.07,
+    "levels": {"hold": 0.4, "clock": 0.85, "store": 1.26, "sense": 1.67},
+    "well_to_sides": True,
     "n_high": 0.8,           # the substrate tie
-    "p_high": 1.2,           # the pin driver's pull-up
+    "p_high": 0.6,           # the well tie
 }
-LATCH_LEFT = 0.4
+LATCH_LEFT = 0.31
 
 
 def main():
     block = Block("read_out")
     columns = {
-        "sensed": SENSED_X, "rbl": RBL_X, "latch_clk": 4.35, "clk_n": 5.2, "vdd": VDD_X, "dout": DOUT_X,
-        "vss": VSS_X,
+        "rbl": RBL_X, "vss": VSS_X, "dout": DOUT_X, "sensed": SENSED_X, "vdd": VDD_X, "store_n": STORE_N_X,
     }
     stack(block, [(SENSE, SENSE_LEFT), (LATCH, LATCH_LEFT)], columns,
-          top_pins=("rbl", "sensed", "vdd", "vss"), bottom_pins=("dout",), width=WIDTH)
+          top_pins=("rbl", "sensed", "vdd", "vss"), bottom_pins=("dout", "vdd", "vss"), width=WIDTH)
     block.write()
 
 

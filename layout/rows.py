@@ -144,7 +144,11 @@ class Block:
     def bar(self, a, b):
         """Metal1 joint between a's right terminal and b's left one."""
         left, right = a.terms[-1], b.terms[0]
-        self.rect("Metal1", left.left, max(left.bottom, right.bottom), right.right, min(left.top, right.top))
+        bottom, top = max(left.bottom, right.bottom), min(left.top, right.top)
+        if top - bottom < WIRE:
+            middle = (top + bottom) / 2
+            bottom, top = middle - WIRE / 2, middle + WIRE / 2
+        self.rect("Metal1", left.left, bottom, right.right, top)
 
     def track(self, xs, y):
         """Metal2 along y through every x, at least long enough for its area."""
@@ -152,6 +156,8 @@ class Block:
         if x2 - x1 < MIN_WIRE:
             middle = (x1 + x2) / 2
             x1, x2 = middle - MIN_WIRE / 2, middle + MIN_WIRE / 2
+            if x1 < 0:
+                x1, x2 = min(xs) - LANDING / 2, min(xs) - LANDING / 2 + MIN_WIRE
         self.hwire("Metal2", x1, x2, y)
         return x1, x2
 
@@ -209,39 +215,65 @@ CHANNEL = 1.2
 RAIL = 0.35                  # rail from the tallest device of its row
 PAD_OUT = 0.5                # outer gate pads from their rail
 LEVEL = 0.35                 # channel levels from the rows
+SHARED_M1 = 0.45             # Metal1 of a shared terminal, 0.09 um2 at a stub's width
+
+
+def outer_tracks(row):
+    """Outer tracks below the nmos rail and above the pmos rail, {"n": {net: track}, "p": {...}}."""
+    outer = row.get("outer", {})
+    return {side: outer.get(side, {}) for side in ("n", "p")}
+
+
+def outer_span(tracks):
+    count = max(tracks.values(), default=-1) + 1
+    return (count - 1) * TRACK + PAD_OUT if count else 0.0
 
 
 def row_height(row):
-    outer = max(row.get("outer", {}).values(), default=-1) + 1
-    span = (outer - 1) * TRACK + PAD_OUT if outer else 0.0
-    return 2 * span + 2 * RAIL + row["n_high"] + CHANNEL + row["p_high"]
+    spans = sum(outer_span(tracks) for tracks in outer_tracks(row).values())
+    return spans + 2 * RAIL + row["n_high"] + row.get("channel", CHANNEL) + row["p_high"]
+
+
+def place_after(block, previous, kind, params, gap):
+    """Left edge of a device after previous: gap beyond its Activ, or on its last terminal for "share"."""
+    if gap == "share":
+        terms, _ = offsets(block, kind, params)
+        return previous.x(-1) - terms[0]
+    return previous.activ.right + gap
 
 
 def cell_row(block, row, x0, y0, columns, width=10.0):
     """Draw the row from its nmos row's left edge x0 and bottom y0; return {net: ys} on columns.
 
-    row: "n" [(name, size, terminals, gate, gap after)], "p" [(name, size, terminals, gate,
-    (nmos partner, its terminal, own terminal) that puts the two terminals on one x, gap after)],
-    "strips" [nets], "shared" [(device names, "low" or "high", pad)] with pad ("between", a, b)
-    or ("offset", dx), "jumpers" [(net, level)], "outer" {net: track}, "side" {net: "n" or "p"}
-    for an outer track that crosses the block, "leave" {net: "pad", "strip", "low" or "high"},
-    and the heights of the tallest nmos and pmos, "n_high" and "p_high".
+    row: "n" [(name, size, terminals, gate, gap after or "share")], "p" [(name, size, terminals,
+    gate, placement, gap after)] with placement (nmos partner, its terminal, own terminal) that
+    puts the two terminals on one x, ("share", pmos) that puts the own last terminal on that pmos's
+    first, ("x", left edge) or None for after the previous pmos; "strips" [net or (net, nmos)],
+    "shared" [(device names, level, pad)] with pad ("between", a, b), ("offset", dx), ("at", x) or
+    ("none",), "jumpers" [(net, level)] on Metal1, "stubs" [(device, terminal, level)] from a
+    terminal into the channel, "bridges" [(net, level, points)] on Metal2 through points
+    ("strip", net), ("pad", net), ("stub", device) or ("column", net), "outer" {"n" or "p":
+    {net: track}}, "side" {net: "n" or "p"} for an outer track that crosses the block, "leave"
+    {net: "pad" or a level}, "channel" and "levels" {name: height above the nmos row} for a row of
+    its own channel, "well_to_sides" for a well across the whole width, and the heights of the tallest nmos and pmos, "n_high" and "p_high".
     """
-    outer = row.get("outer", {})
-    count = max(outer.values(), default=-1) + 1
-    span = (count - 1) * TRACK + PAD_OUT if count else 0.0
-    vss_rail = y0 + span
+    outer = outer_tracks(row)
+    channel = row.get("channel", CHANNEL)
+    vss_rail = y0 + outer_span(outer["n"])
     n_top = vss_rail + RAIL + row["n_high"]
-    p_bottom = n_top + CHANNEL
+    p_bottom = n_top + channel
     vdd_rail = p_bottom + row["p_high"] + RAIL
     pad_y = {"n": vss_rail - PAD_OUT, "p": vdd_rail + PAD_OUT}
     levels = {"low": n_top + LEVEL, "high": p_bottom - LEVEL}
+    levels.update({name: n_top + height for name, height in row.get("levels", {}).items()})
     reach = {}
 
     # nmos, tops on one line
     devices = {}
     row_n, x = [], x0
     for name, (kind, params), nets, gate, gap in row["n"]:
+        if row_n and row_n[-1].gap == "share":
+            x = place_after(block, row_n[-1], kind, params, "share")
         height = block.outline(block.pcell(kind, params)).height()
         device = Device(block, kind, params, x, n_top - height)
         if kind == "ptap1":
@@ -249,25 +281,43 @@ def cell_row(block, row, x0, y0, columns, width=10.0):
         device.nets, device.gate, device.gap = nets, gate, gap
         devices[name] = device
         row_n.append(device)
-        x += device.activ.width() + gap
+        if gap != "share":
+            x = place_after(block, device, kind, params, gap)
 
-    # pmos, bottoms on one line, each over a terminal of its nmos partner
+    # pmos, bottoms on one line, each placed as its entry says
     row_p = []
     for name, (kind, params), nets, gate, partner, gap in row["p"]:
         terms, _ = offsets(block, kind, params)
-        if partner:
-            x = devices[partner[0]].x(partner[1]) - terms[partner[2]]
-        else:
+        if partner is None:
             x = row_p[-1].activ.right + row_p[-1].gap
+        elif partner[0] == "x":
+            x = partner[1]
+        elif partner[0] == "share":
+            x = devices[partner[1]].x(0) - terms[-1]
+        else:
+            x = devices[partner[0]].x(partner[1]) - terms[partner[2]]
         device = Device(block, kind, params, x, p_bottom)
         if kind == "ntap1":
             device.terms = [device.terms[len(device.terms) // 2]]
         device.nets, device.gate, device.gap = nets, gate, gap
-        if row_p and device.activ.left - row_p[-1].activ.right < 0.3:
-            raise SystemExit(f"{block.name}: {name} overlaps its neighbour")
         devices[name] = device
         row_p.append(device)
+    row_p.sort(key=lambda device: device.activ.left)
+    for left, right in zip(row_p, row_p[1:]):
+        shared = abs(left.x(-1) - right.x(0)) < 0.001 and left.nets[-1] == right.nets[0]
+        if not shared and right.activ.left - left.activ.right < 0.3 - 1e-6:
+            raise SystemExit(f"{block.name}: pmos at {right.activ.left:.3f} overlaps its neighbour")
     implants(block, row_p)
+
+    # shared terminals, their Metal1 grown away from the channel to the minimum area
+    for device in row_n:
+        if device.gap == "share":
+            term = device.terms[-1]
+            block.vwire("Metal1", term.center().x, term.top - SHARED_M1, term.top, STUB)
+    for name, _, _, _, partner, _ in row["p"]:
+        if partner and partner[0] == "share":
+            term = devices[name].terms[-1]
+            block.vwire("Metal1", term.center().x, term.bottom, term.bottom + SHARED_M1, STUB)
 
     # bars within each row
     for devices_in_row in (row_n, row_p):
@@ -277,8 +327,10 @@ def cell_row(block, row, x0, y0, columns, width=10.0):
 
     # drains across the channel, each strip on its nmos terminal's x
     strips = {}
-    for net in row["strips"]:
-        lower = [d.terms[i] for d in row_n for i, n in enumerate(d.nets) if n == net]
+    for entry in row["strips"]:
+        net, only = (entry, None) if isinstance(entry, str) else entry
+        lower = [d.terms[i] for d in row_n for i, n in enumerate(d.nets)
+                 if n == net and (only is None or d is devices[only])]
         upper = [d.terms[i] for d in row_p for i, n in enumerate(d.nets) if n == net]
         a = min(lower, key=lambda term: min(abs(term.center().x - other.center().x) for other in upper))
         b = min(upper, key=lambda term: abs(term.center().x - a.center().x))
@@ -298,8 +350,14 @@ def cell_row(block, row, x0, y0, columns, width=10.0):
             neck = min(poly.width(), PAD) / 2
             x = poly.center().x
             block.rect("GatPoly", x - neck, min(poly.top - 0.01, y), x + neck, max(poly.bottom + 0.01, y))
+        if how == "none":
+            xs = [poly.center().x for poly in gates]
+            block.rect("GatPoly", min(xs) - neck, y - neck, max(xs) + neck, y + neck)
+            continue
         if how == "between":
             x = sum(devices[name].gates[0].center().x for name in where) / 2
+        elif how == "at":
+            x = where[0]
         else:
             x = sum(poly.center().x for poly in gates) / len(gates) + where[0]
         xs = [poly.center().x for poly in gates] + [x]
@@ -314,6 +372,31 @@ def cell_row(block, row, x0, y0, columns, width=10.0):
         xs = [strips[net]] + [x for x, py in pads[net] if py == y]
         block.hwire("Metal1", min(xs), max(xs), y, WIRE)
 
+    # terminals into the channel
+    stubs = {}
+    for name, index, level in row.get("stubs", ()):
+        term = devices[name].terms[index]
+        start = term.top - STUB / 2 if devices[name] in row_n else term.bottom + STUB / 2
+        block.stub(term.center().x, start, levels[level])
+        stubs[name] = term.center().x
+
+    # Metal2 across the channel
+    for net, level, points in row.get("bridges", ()):
+        y = levels[level]
+        xs = []
+        for kind, key in points:
+            if kind == "column":
+                xs.append(columns[key])
+                block.via2(columns[key], y)
+                reach.setdefault(key, []).append(y)
+                continue
+            x = {"strip": lambda: strips[key], "stub": lambda: stubs[key],
+                 "pad": lambda: next(px for px, py in pads[key] if py == y)}[kind]()
+            if kind != "stub":
+                block.via1(x, y)
+            xs.append(x)
+        block.track(xs, y)
+
     # nets that leave the row on their columns, from a pad or a strip
     levels["strip"] = (levels["low"] + levels["high"]) / 2
     for net, where in row.get("leave", {}).items():
@@ -324,7 +407,7 @@ def cell_row(block, row, x0, y0, columns, width=10.0):
         block.via1(x, y)
         block.track([x, columns[net]], y)
         block.via2(columns[net], y)
-        reach[net] = [y]
+        reach.setdefault(net, []).append(y)
 
     # rails
     for net, rail, devices_in_row, down in (("vss", vss_rail, row_n, True), ("vdd", vdd_rail, row_p, False)):
@@ -337,28 +420,30 @@ def cell_row(block, row, x0, y0, columns, width=10.0):
                     xs.append(term.center().x)
         block.track(xs, rail)
         block.via2(columns[net], rail)
-        reach[net] = [rail]
+        reach.setdefault(net, []).append(rail)
 
     # outer gate pads and their tracks
     for side, devices_in_row, sign in (("n", row_n, -1), ("p", row_p, 1)):
+        tracks = outer[side]
         found = {}
         for device in devices_in_row:
-            if device.gate in outer:
+            if device.gate in tracks:
                 found.setdefault(device.gate, []).append(block.gate_pad(device, pad_y[side]))
         for net, xs in found.items():
-            y = pad_y[side] + sign * outer[net] * TRACK
+            y = pad_y[side] + sign * tracks[net] * TRACK
             for x in xs:
-                if outer[net]:
+                if tracks[net]:
                     block.stub(x, pad_y[side], y)
                 else:
                     block.via1(x, y)
-            xs.append(columns[net])
+            if net in columns:
+                xs.append(columns[net])
+                block.via2(columns[net], y)
+                reach.setdefault(net, []).append(y)
             if row.get("side", {}).get(net) == side:
                 xs += [LANDING / 2, width - LANDING / 2]
                 block.label("Metal2", 0.15, y, net)
             block.track(xs, y)
-            block.via2(columns[net], y)
-            reach.setdefault(net, []).append(y)
 
     # well over the pmos row
     # A well that comes within half its spacing of a side runs on to it, so that the wells of
@@ -367,6 +452,8 @@ def cell_row(block, row, x0, y0, columns, width=10.0):
     right = max(d.activ.right for d in row_p) + WELL
     left = 0.0 if left < WELL else left
     right = width if right > width - WELL else right
+    if row.get("well_to_sides"):
+        left, right = 0.0, width
     block.rect("NWell", left, p_bottom - WELL, right, p_bottom + row["p_high"] + WELL)
     return reach
 

@@ -1,17 +1,19 @@
 #!/usr/bin/env python3
+from bitcell import COLUMNS, WIDTH
 from rows import NTAP, PTAP, Block, mos, stack
 
 # PINS THAT MEET THE COLUMN, Metal3 at the top edge
-WBLB_X = 0.6
-VDD_X = 2.0
-VSS_X = 6.5
-WBL_X = 8.5
+# The write bitlines come down from the near segment over both read outs on Metal4, and step onto
+# these columns at the block's top edge.
+WBL_X = COLUMNS["wbl"]
+VSS_X = COLUMNS["vss"]
+WBLB_X = COLUMNS["wblb"]
+VDD_X = COLUMNS["vdd"]
 
 # DATA PIN, Metal3 at the bottom edge
-D_X = 4.9
+D_X = 3.3
 
-LEFT = 0.4
-WIDTH = 10.0
+LEFT = 0.31
 
 
 def pmos(w, l):
@@ -23,46 +25,47 @@ def nmos(w, l):
 
 
 # THE DRIVER AS ONE CELL ROW
-# Devices as in spice/write_driver.sp. The stages that drive wblb, d_p, d_n and wbl stand from left
-# to right, the first two with their drains on the left, so that no jumper from a drain to the next
-# gate crosses another strip.
+# Devices as in spice/write_driver.sp. The stages that drive wbl, d_n, d_p and wblb stand from left
+# to right, under their bitline pins, the last two with their drains on the right, so that no
+# jumper from a drain to the next gate crosses another strip. Each stacked pair shares its middle
+# terminal.
 DRIVER = {
     "n": [  # name, size, terminals, gate, gap after
-        ("XMN4A", nmos("1u", "0.13u"), ["wblb", "wblb_s"], "d_p", 0.3),
-        ("XMN4B", nmos("1u", "0.13u"), ["wblb_s", "vss"], "d_p", 0.9),
-        ("XMN2", nmos("0.3u", "0.13u"), ["d_p", "vss"], "d_n", 0.3),
-        ("XMN1S", nmos("0.3u", "0.13u"), ["vss", "n1_stack"], "d", 0.3),
-        ("XMN1", nmos("0.3u", "0.13u"), ["n1_stack", "d_n"], "d", 0.5),
-        ("XMN3B", nmos("1u", "0.13u"), ["vss", "wbl_s"], "d_n", 0.3),
-        ("XMN3A", nmos("1u", "0.13u"), ["wbl_s", "wbl"], "d_n", 0.5),
-        ("ptap", PTAP, ["vss"], None, 0.0),
+        ("XMN3A", nmos("1u", "0.13u"), ["wbl", "wbl_s"], "d_n", "share"),
+        ("XMN3B", nmos("1u", "0.13u"), ["wbl_s", "vss"], "d_n", 0.3),
+        ("XMN1", nmos("0.3u", "0.13u"), ["d_n", "n1_stack"], "d", "share"),
+        ("XMN1S", nmos("0.3u", "0.13u"), ["n1_stack", "vss"], "d", 0.3),
+        ("XMN2", nmos("0.3u", "0.13u"), ["vss", "d_p"], "d_n", 0.48),
+        ("ptap", PTAP, ["vss"], None, 0.48),
+        ("XMN4B", nmos("1u", "0.13u"), ["vss", "wblb_s"], "d_p", "share"),
+        ("XMN4A", nmos("1u", "0.13u"), ["wblb_s", "wblb"], "d_p", 0.0),
     ],
-    "p": [  # name, size, terminals, gate, (nmos partner, its terminal, own terminal), gap after
-        ("XMP4", pmos("1u", "0.3u"), ["wblb", "vdd"], "d_p", ("XMN4A", 0, 0), 0.42),
+    "p": [  # name, size, terminals, gate, placement, gap after
+        ("XMP3", pmos("1u", "0.3u"), ["wbl", "vdd"], "d_n", ("XMN3A", 0, 0), 0.0),
+        ("XMP1", pmos("0.3u", "0.2u"), ["d_n", "vdd"], "d", ("XMN1", 0, 0), 0.0),
+        ("XMP2", pmos("0.3u", "0.3u"), ["vdd", "d_p"], "d_n", ("XMN2", 1, 1), 0.3),
         ("ntap", NTAP, ["vdd"], None, None, 0.0),
-        ("XMP2", pmos("0.3u", "0.3u"), ["d_p", "vdd"], "d_n", ("XMN2", 0, 0), 0.0),
-        ("XMP1", pmos("0.3u", "0.2u"), ["vdd", "d_n"], "d", ("XMN1", -1, -1), 0.0),
-        ("XMP3", pmos("1u", "0.3u"), ["vdd", "wbl"], "d_n", ("XMN3A", -1, -1), 0.0),
+        ("XMP4", pmos("1u", "0.3u"), ["vdd", "wblb"], "d_p", ("XMN4A", 1, 1), 0.0),
     ],
-    "strips": ["wblb", "d_p", "d_n", "wbl"],
+    "strips": ["wbl", "d_n", "d_p", "wblb"],
     "shared": [
-        (("XMN4A", "XMN4B", "XMP4"), "low", ("between", "XMN4A", "XMN4B")),
-        (("XMN2", "XMP2"), "low", ("offset", 0.35)),
-        (("XMN1S", "XMN1", "XMP1"), "high", ("between", "XMN1S", "XMN1")),
-        (("XMN3B", "XMN3A", "XMP3"), "low", ("between", "XMN3B", "XMN3A")),
+        (("XMN3A", "XMN3B", "XMP3"), "low", ("between", "XMN3A", "XMN3B")),
+        (("XMN1", "XMN1S", "XMP1"), "high", ("between", "XMN1", "XMN1S")),
+        (("XMN2", "XMP2"), "low", ("offset", -0.35)),
+        (("XMN4B", "XMN4A", "XMP4"), "low", ("between", "XMN4B", "XMN4A")),
     ],
-    "jumpers": [("d_p", "low"), ("d_n", "low")],
-    "leave": {"wblb": "strip", "d": "pad", "wbl": "strip"},
+    "jumpers": [("d_n", "low"), ("d_p", "low")],
+    "leave": {"wbl": "strip", "d": "pad", "wblb": "high"},
     "n_high": 1.0,
     "p_high": 1.0,
 }
 
-COLUMNS = {"wblb": WBLB_X, "vdd": VDD_X, "d": D_X, "vss": VSS_X, "wbl": WBL_X}
+COLUMNS_OF_BLOCK = {"wbl": WBL_X, "vss": VSS_X, "d": D_X, "wblb": WBLB_X, "vdd": VDD_X}
 
 
 def main():
     block = Block("write_driver")
-    stack(block, [(DRIVER, LEFT)], COLUMNS, top_pins=("wbl", "wblb", "vdd", "vss"), bottom_pins=("d",),
+    stack(block, [(DRIVER, LEFT)], COLUMNS_OF_BLOCK, top_pins=("wbl", "wblb", "vdd", "vss"), bottom_pins=("d",),
           width=WIDTH)
     block.write()
 
