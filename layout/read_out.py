@@ -64,7 +64,7 @@ SENSE_LEFT = 0.3
 # channel. latch_clk crosses the block below the row, away from every other track.
 LATCH = {
     "n": [  # name, size, terminals, gate, gap after
-        ("XMCKNS", nmos("0.15u", "0.13u"), ["vss", "clk_stack"], "latch_clk", 0.3),
+        ("XMCKNS", nmos("0.15u", "0.13u"), ["vss", "clk_stack"], "latch_clk", 0.36),
         ("XMCKN", nmos("0.15u", "0.13u"), ["clk_stack", "clk_n"], "latch_clk", 0.5),
         ("ptap", PTAP, ["vss"], None, 0.5),
         ("XMTN", nmos("0.3u", "0.13u"), ["sensed", "store"], "latch_clk", 0.34),
@@ -75,7 +75,7 @@ LATCH = {
     ],
     "p": [  # name, size, terminals, gate, placement, gap after
         ("ntap", NTAP, ["vdd"], None, ("x", 0.24), 0.0),
-        ("XMCKP", pmos("0.3u", "0.13u"), ["vdd", "clk_n"], "latch_clk", ("XMCKN", 1, 1), 0.0),
+        ("XMCKP", pmos("0.15u", "0.13u"), ["vdd", "clk_n"], "latch_clk", ("XMCKN", 1, 1), 0.0),
         ("XMFP2", pmos("0.15u", "0.13u"), ["fp", "store"], "latch_clk", ("XMTN", 1, 1), 0.0),
         ("XMFP1", pmos("0.15u", "0.5u"), ["vdd", "fp"], "store_n", ("share", "XMFP2"), 0.0),
         ("XMTP", pmos("0.3u", "0.2u"), ["store", "sensed"], "clk_n", ("XMFN2", 0, 0), 0.0),
@@ -85,7 +85,7 @@ LATCH = {
     "shared": [
         (("XMCKN", "XMCKP"), "clock", ("none",)),
         (("XMTN", "XMFP2"), "clock", ("none",)),
-        (("XMFN2", "XMTP"), "hold", ("at", 4.84)),
+        (("XMFN2", "XMTP"), "hold", ("offset", -0.39)),
         (("XMIN", "XMINS", "XMIP"), "store", ("between", "XMIN", "XMINS")),
         (("XMFN1",), "hold", ("offset", 0.0)),
     ],

@@ -360,6 +360,7 @@ def cell_row(block, row, x0, y0, columns, width=10.0):
             x = where[0]
         else:
             x = sum(poly.center().x for poly in gates) / len(gates) + where[0]
+        x = snap(x)
         xs = [poly.center().x for poly in gates] + [x]
         block.rect("GatPoly", min(xs) - PAD / 2, y - PAD / 2, max(xs) + PAD / 2, y + PAD / 2)
         block.square("Cont", x, y, 0.16)

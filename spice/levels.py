@@ -17,7 +17,7 @@ WIRE_FF_PER_COLUMN = {
     "rwla": 1.76, "rwlb": 1.86, "wwl": 3.25,
     "pren": 1.45, "footn": 2.40,
     "pref": 1.34, "footf": 2.62, "split": 2.27, "kn": 10.66,
-    "latch": 2.21,
+    "latch": 2.22,
 }
 BLOCK_OF_LINE = {
     "pren": "near_segment", "footn": "near_segment",

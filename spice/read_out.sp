@@ -4,7 +4,7 @@
 xsense rbl sensed vdd vss sense_inverter
 
 * OUTPUT LATCH, TRANSPARENT WHILE LATCH_CLK IS HIGH
-XMCKP clk_n latch_clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ local clock only
+XMCKP clk_n latch_clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ local clock, minimum: it drives two latch gates, and every column's copy loads latch_clk
 XMCKN clk_n latch_clk clk_stack vss sg13_lv_nmos w=0.15u l=0.13u $ stacked, off in standby, minimum keeps the load on latch_clk
 XMCKNS clk_stack latch_clk vss vss sg13_lv_nmos w=0.15u l=0.13u $ stacked
 XMTN sensed latch_clk store vss sg13_lv_nmos w=0.3u l=0.13u $ passes the restore low
