@@ -9,3 +9,8 @@ read_out-layout write_driver-layout: %-layout:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT_PYTHON) layout/$*.py
 
 layout: read_out-layout write_driver-layout
+
+# One column stacked as assembled, into build/gds/column_stack.gds, for a DRC by hand.
+.PHONY: column-stack
+column-stack: layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT_PYTHON) layout/column_stack.py
