@@ -26,7 +26,7 @@ COLUMN_GATES = {
     "kn1": ("sg13_lv_pmos", 0.6),
     "kn2": ("sg13_lv_pmos", 0.6),
 }
-LATCH_CLOCK_UM = {"sg13_lv_pmos": 0.45, "sg13_lv_nmos": 0.45}   # read_out's latch clock gates
+LATCH_CLOCK_UM = {"sg13_lv_pmos": 0.3, "sg13_lv_nmos": 0.6}     # read_out's latch clock gates
 WRITE_DATA_UM = {"sg13_lv_pmos": 0.3, "sg13_lv_nmos": 0.6}      # write_driver input
 
 CODE_DRIVE = ("code0", "code1", "code2", "done", "replica_en")
