@@ -41,7 +41,7 @@ DRIVER = {
         ("XMN4A", nmos("1u", "0.13u"), ["wblb_s", "wblb"], "d_p", 0.0),
     ],
     "p": [  # name, size, terminals, gate, placement, gap after
-        ("XMP3", pmos("1u", "0.3u"), ["wbl", "vdd"], "d_n", ("XMN3A", 0, 0), 0.0),
+        ("XMP3", pmos("0.8u", "0.3u"), ["wbl", "vdd"], "d_n", ("XMN3A", 0, 0), 0.0),
         ("XMP1", pmos("0.3u", "0.2u"), ["d_n", "vdd"], "d", ("XMN1", 0, 0), 0.0),
         ("XMP2", pmos("0.4u", "0.3u"), ["vdd", "d_p"], "d_n", ("XMN2", 1, 1), 0.3),
         ("ntap", NTAP, ["vdd"], None, None, 0.0),
