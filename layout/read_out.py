@@ -58,8 +58,8 @@ SENSE = {
 SENSE_LEFT = 0.3
 
 # LATCH AND ITS LOCAL CLOCK
-# One cell row, so that latch_clk, clk_n, store and store_n stay within it: their wire is paid on
-# every read. The feedback clock stands over the pass gate's nmos and the pass gate's pmos over the
+# One cell row, so that latch_clk and clk_n, which switch on every read, stay within it, and store
+# stays on short Metal2 across its channel. The feedback clock stands over the pass gate's nmos and the pass gate's pmos over the
 # feedback's clk_n device, so that each clock reaches both its gates by one poly line across the
 # channel. latch_clk crosses the block below the row, away from every other track.
 LATCH = {
