@@ -450,3 +450,91 @@ case allows. ``make model-convergence`` runs both settings.
 The next ``.ci/run``, on commit 1e2231a, took 43.3 minutes wall and 324 CPU minutes, with the
 planted faults in 135 s. signoff still starts the model bench after the calibration rows, in the
 order of the rows, so listing it first in the configuration did not move it.
+
+Macro stop at sf_cold with the inputs at the stated hold
+--------------------------------------------------------
+
+Pattern 5 of the macro bench (every input launched 0.1 ns after the rising edge) stopped at sf_cold
+with "timestep too small" at 8.077 us, 2.3 ns after a falling edge, at the deck's reltol 1e-3 with
+cshunt. The ss_cold all-zero stop at 7.5026 us, which cshunt had covered, fell at the same place in
+its cycle. A run that saved every node from 8.062 us reproduced the stop; ngspice named no device.
+At the last good point clk_b_end, the end of clock_gen's write pulse delay, was rising through its
+0.3/1 um pull-up, while the two inner nodes of its pull-down stack (three 0.15/0.25 um devices in
+series, all off) floated about 0.15 V below ground on junction capacitance alone. The stage before
+it was built the same way, with its inner nodes at -0.25 V. The keeper legs, which float between
+an off unit and an off switch and are pumped above vdd during a read of one at the cold corners,
+were suspected first: reordering them moved the stop to 8.097 us, again as clk_b_end rose.
+
+Fix: each of the two stacks is one 0.15/0.75 um device, as long as the three in series, so no node
+of the write pulse delay floats. The macro deck dropped cshunt. Pattern 5 then read 0 bit errors
+and 0 invariant errors at all five corners, and patterns 0 to 2 at sf_cold and pattern 2 at ss_cold
+at the deck's settings. ``make convergence`` runs ss_cold patterns 0 to 2 and sf_cold pattern 5 at
+reltol 1e-4 as well: the same bits, and supply charge over the 20 fast cycles within 0.76% (sf_cold
+pattern 5) and 0.49% (ss_cold pattern 2). The single long devices leak more than the stacks did,
+12 nA at ff_hot on the signed-off column. The keeper legs still float, but no run stops on them.
+
+DC sweeps of the bitcell margins that restart
+---------------------------------------------
+
+The first margins deck swept one source that every state-setting source and wordline followed, so
+the write cells flipped during the hold sweeps and the hold cells during the write sweeps. A cell
+that flips can fail a sweep point, and ngspice then restarts the point by gmin stepping, which set
+every latch in the deck afresh: at tt all twenty hold cells lost their state at 0.45 V of supply
+together, at the metastable point of a matched cell. With mismatch, the write driver's data step in
+the setting part of a write sweep did the same, and the state check at the start of the measured
+part failed.
+
+Fix: each group of cells rests while the other is swept, the data is held for a whole write sweep
+and the state is set by a current into q that is exactly zero from -0.3 V of sweep on, and itl2 is
+500. The states at the start of every measured part are checked. A restart that remains can only
+set a cell early into the state that the sweep drives it to, which lowers a margin and raises a
+retention voltage, never the other way.
+
+Far node and read bitline capacitance of the narrow column
+----------------------------------------------------------
+
+At the 8.1 um pitch, far nodes drawn on Metal3 took 16.7 fF from a write bitline 0.4 um away, and
+extracting the near segment as well took far access at ss_cold to 3.59 ns (far_access bench), partly
+because the column's bitline estimates were still added on top of the extracted wiring. A probe of
+2 fF on each node gave 0.060 ns at ss_cold on fara, 0.074 ns on rbla and 0.034 ns on senseda.
+
+Fix: far nodes and near bitlines run on Metal4 over the array, the write bitlines step out, the near
+precharge shares its bitline terminal with the fixed keeper, the sense outputs leave on columns of
+their own instead of tracks across the word, the split devices turn so the read bitline leaves
+straight down, and the estimates left spice/column.sp. Far access at ss_cold is 3.35 ns with the
+signed-off periphery.
+
+First drawings of read_out and the write driver
+-----------------------------------------------
+
+read_out drawn with its devices in lines and Metal2 tracks between them took 0.60 ns at tt and
+0.88 ns at ss_cold on sense_delay, because store and store_n carried 4 to 5 fF of wire each and
+coupled to each other, and it added 0.10 ns to far access through 3 fF on rbl and 2.6 fF on sensed.
+The write driver drawn the same way took 0.83 ns at tt and 1.24 ns at ss_cold on write_time, over
+the 1.0 ns limit, with about 4 fF on each of d_n and d_p.
+
+Fix: both are drawn as PMOS rows over NMOS rows with drains joined across a narrow gap and shared
+gates in poly, and the sense inverter stands in its own row right under the column.
+
+Drawn read_out gave back the wordline's saving
+----------------------------------------------
+
+With every block of the column drawn at the first read_out drawing (10 um wide), a near read cost
+0.982 pJ on the energy bench against 0.922 pJ on the signed-off tree, although the wordline fell by
+0.20 pJ. The latch clock crossed each read_out on Metal2 with 5.07 fF of wire, against 1 fF
+estimated, and read_out's local clock node carried 4.0 fF. latch_clk rose from 0.061 to 0.156 pJ and
+read_out from 0.106 to 0.235 pJ.
+
+Fix: read_out is redrawn at the column's 8.1 um pitch with the local clock inverter in the latch
+row and the latch_clk track away from the vss rail (latch_clk 2.22 fF and clk_n 1.19 fF a column),
+and its local clock pull-up is 0.15 um. latch_clk costs 0.089 pJ and read_out 0.156 pJ; sense_delay
+rose by about 0.04 ns and stays under 0.7 ns at every corner.
+
+Planted decoder fault no longer caught by the model
+---------------------------------------------------
+
+With the drawn column a wordline carries about a fifth of its signed-off load, and its drivers were
+sized down from 12 to 5 um. Wordline drivers at 0.3 um then moved the model's far access only from
+2.05 to 2.48 ns at tt, under the 4.0 ns of model_t_far, so that fault was no longer caught. The
+patch stays on model_t_far as a listed miss in signoff/pending, and a second entry of the same patch
+is judged by far_access, which it fails at ss_cold with 4.15 ns.
