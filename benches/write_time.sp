@@ -4,7 +4,8 @@ MBAK write time, data and write wordline together to the written cell's crossing
 .include $ROOT/spice/bitcell.sp
 .include $ROOT/spice/write_driver.sp
 
-* The column's write bitline wire, estimated at 0.8 fF for each bitcell pitch.
+* The column's write bitline wire at 0.8 fF for each bitcell pitch, 12.8 fF, just above the 12.5 fF
+* that wblb carries in the far and near segments' extractions.
 .param wire_per_cell = 0.8f
 
 vdd vdd 0 {vdd}

@@ -259,8 +259,10 @@ Every capture case holds at these figures (inputs bench: schematic, with the wor
 drawing shows as estimates; 0 capture errors at every corner).
 
 The pin timing is 0.75 ns setup and 0.1 ns hold. `make hold-case` runs the walking one with
-every input launched 0.1 ns after the rising edge, at ss_cold and ff_hot: 0 bit errors and
-0 invariant errors at both (drawn, run of this tree outside CI, 23.7 CPU minutes for both).
+every input launched 0.1 ns after the rising edge at all five corners, at the macro deck's own
+solver settings: 0 bit errors, 0 invariant errors and calibration in 4 clocks at every corner
+(drawn column, run of commit a57e910 outside CI, about 13 minutes wall a corner with three runs
+side by side on a loaded 8-core machine, 67 CPU minutes for the five).
 
 ### Printed design figures
 

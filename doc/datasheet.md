@@ -155,13 +155,19 @@ fails and code 1 holds.
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| Far segment of one column | 1129.7 (21.04 by 53.70 um) | drawn |
+| Bitcell | 30.4 (8.1 by 3.75 um) | drawn |
+| Far segment, 12 cells with both ports' keeper banks, precharge, feet and splits | 736.4 | drawn |
+| Near segment, 4 cells with both ports' precharge, feet and keepers | 168.5 | drawn |
+| read_out, one port | 97.0 (8.1 by 11.98 um) | drawn |
+| Write driver | 35.5 (7.25 by 4.9 um) | drawn |
+| One bit column as assembled | 1107 (8.1 by 136.7 um) | drawn, stacked |
 | Calibration logic, routed | 611 in cells, 9545 as a block of its own | flow |
-| Macro | about 29,000 | estimate |
+| Macro | about 20,200 | estimate |
 
-The macro's estimate takes each column as the drawn far segment, a near segment of 40% of it and
-60 um2 of read and write periphery (16 columns, 26,200 um2), and adds about 2,500 um2 for the
-decoders, input latches, read controls, clock generator, replica and code buffer, and the logic's
-cells. Only the far segment is drawn.
+The block areas are signoff's, the bounding box of each drawn block. The column is the stack that
+`make column-stack` draws (write driver, port B's and port A's read_out, near segment, far segment).
+The macro's estimate is 16 such columns (17,700 um2) and about 2,500 um2 for the decoders, input
+latches, read controls, clock generator, replica and code buffer, and the logic's cells, which are
+not drawn.
 
-![Far segment layout](far_segment_layout.png)
+![One bit column as assembled](column_layout.png)
