@@ -5,8 +5,10 @@ The plan was reviewed by reading, before any circuit was designed, a second time
 timing, and a third time on the first whole circuit (V1 to V11). Each finding below has its failing
 case, the fix that went into the design, and the run that shows it. Results name the bench that made
 them and say whether the far segment was drawn (extracted, capacitance only) or schematic; every
-other block is schematic. Figures come from the ``.ci/run`` of commit 1e2231a on a clean clone
-unless the row names another run. "Not yet built" means that the run does not exist yet.
+other block is schematic. Figures of R1 to V11 come from the ``.ci/run`` of commit 1e2231a on a
+clean clone, and those of the review of the signed-off macro (W1 to W5, X1 to X5) from the
+``.ci/run`` of commit a57e910, with the whole bit column drawn, unless the row names another run.
+"Not yet built" means that the run does not exist yet.
 
 Findings
 --------
@@ -220,3 +222,85 @@ Findings
      - The macro keeps two slow cycles after cal_done (7 slow edges in place of 13), each bench was
        timed at one corner before its corners went in, and the configurations run side by side.
      - CI on a clean clone: 38.5 minutes wall and 293 CPU minutes, rc 0 (SIGNOFF OPEN for mbak, PASS for far_segment).
+   * - W1
+     - Pattern 5 of the macro bench (inputs launched at the edge plus the stated 0.1 ns hold)
+       stopped at sf_cold with "timestep too small" at 8.077 us at the deck's settings, and the hold
+       case ran only at ss_cold and ff_hot, while the inputs bench puts the worst hold at sf_cold.
+     - high
+     - The two stacks of three off NMOS in clock_gen's write pulse delay, whose inner nodes floated
+       below ground, are one long device each. The macro deck dropped cshunt. ``make hold-case``
+       runs all five corners, and ``make convergence`` adds sf_cold pattern 5 at reltol 1e-4.
+     - ``make hold-case`` at all five corners: 0 bit errors, 0 invariant errors and calibration in
+       4 clocks at every corner (drawn column, run of this tree outside CI). Patterns 0 to 2 at
+       every corner in CI: 0 bit errors. ``make convergence``'s cases agree at reltol 1e-4 within
+       0.76% of supply charge (doc/failures.rst). Fixed.
+   * - W2
+     - edge_toggle in rtl/mbak_cal.sv serves only the benches' edge count, yet it is routed and
+       leaks in standby.
+     - medium
+     - Not yet built: the benches count the logic's edges with a counter of their own.
+     - Not yet built.
+   * - W3
+     - Standby at ff_hot met 1 uA by 19 nA, and two of five mismatch samples exceeded it.
+     - high
+     - The narrow column must not add to it. The search logic under a header, with the code in held
+       latches, and a project row over five mismatch samples are not yet built.
+     - standby at ff_hot: 0.974 uA on the drawn column (standby bench, CI), at most the 0.981 uA
+       of the signed-off tree. The rest is not yet built.
+   * - W4
+     - The main figure was taken on a near path that was schematic with estimated wire, and the
+       21.04 um pitch put 165 fF of wire on each near read wordline.
+     - medium
+     - The bitcell is drawn once at 8.1 um, and the near segment, read_out and write driver are
+       drawn at the same pitch, each with its configuration (near_droop, read_out_delay,
+       write_time). Every bench simulates the four extractions.
+     - near_energy at tt: 0.784 pJ with every column block extracted (macro pattern 4, CI), so the
+       0.8 pJ stretch target is met. near_droop 2.26 to 3.55 mV, read_out_delay 0.34 to 0.62 ns,
+       write_time 0.45 to 0.86 ns over the five corners, each SIGNOFF PASS. Fixed.
+   * - W5
+     - An idle cycle costs 0.882 pJ, as much as a near read adds.
+     - medium
+     - Not yet built: a cheaper clock in every cycle and a project row on idle energy.
+     - An idle cycle costs 0.788 pJ on the drawn column (macro pattern 4, CI), after the
+       wordline drivers' gates shrank. The rest is not yet built.
+   * - X1
+     - A lighter wordline lets the 12 um drivers ring higher on an unselected row, and four
+       benches kept literal wire figures of the old column.
+     - high
+     - The wire of one column's width for every shared line comes from the drawn column in
+       spice/levels.py, which writes spice/wires.sp for inputs.sp, far_access.sp and droop.sp, and
+       the model bench imports it. The wordline drivers are 5 um (were 12 um), with their gates and
+       header (35 um, was 80 um) sized to match. The control lines became heavier with their drawn
+       wire, so read_ctrl's drivers stay.
+     - inputs at every corner (CI): hold at most 0.0995 ns, setup at most 0.58 ns, 0 capture
+       errors, the largest unselected wordline 288 mV at tt against 300 mV and 229 mV at ff_hot
+       against 330 mV (was 279 mV). Pattern 5 at ff_hot and fs_hot: 0 bit errors (hold case). Fixed.
+   * - X2
+     - A held code that is lost reads as code 0, which every corner calibrates to.
+     - high
+     - Not yet built (the search logic under a header).
+     - Not yet built.
+   * - X3
+     - The narrow pitch saves at most about 0.15 pJ on the wordline, and drawn control lines may give
+       some of it back.
+     - medium
+     - The energy bench splits a near read by block and line, and each cut was chosen from its table
+       (doc/energy.rst).
+     - doc/energy.rst: 0.922 pJ on the signed-off tree, 0.982 pJ with the column first drawn,
+       0.795 pJ after the drivers and read_out's redrawing (energy bench). The drawn control
+       lines gave back 0.043 pJ and read_out's first drawing 0.22 pJ, against 0.20 pJ saved on the
+       wordline.
+   * - X4
+     - Powering the logic off does not reach the standby stretch.
+     - high
+     - Not yet built.
+     - Not yet built.
+   * - X5
+     - About 36 CPU minutes of room were left at 45 minutes on 8 cores, and the new benches add to
+       it.
+     - medium
+     - The bitcell margins run ten cells a deck, two seeded runs a corner. W1 is mended in the
+       circuit, not by reltol 1e-4. Each new bench was timed at tt before its corners went in.
+     - CI on a clean clone of a57e910: 52.9 minutes wall and 364 CPU minutes, exit 0, over the
+       45 minutes aimed at (README, Run time). A macro run takes 11.3 to 14.6 CPU minutes
+       (macro_run_time in signoff/pending).

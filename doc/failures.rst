@@ -501,8 +501,9 @@ because the column's bitline estimates were still added on top of the extracted 
 Fix: far nodes and near bitlines run on Metal4 over the array, the write bitlines step out, the near
 precharge shares its bitline terminal with the fixed keeper, the sense outputs leave on columns of
 their own instead of tracks across the word, the split devices turn so the read bitline leaves
-straight down, and the estimates left spice/column.sp. Far access at ss_cold is 3.35 ns with the
-signed-off periphery.
+straight down, and the estimates left spice/column.sp. Far access at ss_cold was 3.35 ns with the
+signed-off periphery and read_out, and is 3.32 ns with every column block drawn (far_access bench,
+CI of commit a57e910).
 
 First drawings of read_out and the write driver
 -----------------------------------------------

@@ -112,38 +112,39 @@ of mbak_cal or of the model is unknown after reset. The logic bench runs both in
 
 ## Results
 
-Every transistor and model figure below comes from one `.ci/run` on a clean clone of commit 1e2231a
-beside ../shared, with an empty HOME (2026-12-23, 43.3 minutes wall, exit 0, SIGNOFF PASS for
-both configurations), which ran `signoff run signoff/mbak.toml` and `signoff run
-signoff/far_segment.toml`, unless the text names another run. "Drawn" means that every column's far
-segment is its extraction from the drawn layout (capacitance only) and every other block is
-schematic; "schematic" means no block is extracted. "Model" figures come from the SystemVerilog
-model with the table that the model bench made in the same run. signoff's table labels every row
-"on the schematic", because the other blocks of each bench are schematic. The corner is where the
-worst figure lies.
+Every transistor and model figure below comes from one `.ci/run` on a clean clone of commit a57e910
+beside ../shared, with an empty HOME (2026-12-24, 52.9 minutes wall, exit 0), which ran `signoff
+run` on each configuration in signoff/, unless the text names another run. mbak ended SIGNOFF OPEN,
+with only the planted fault listed in `signoff/pending` failing, and far_segment, near_segment,
+read_out and write_driver ended SIGNOFF PASS. "Drawn" means that every block of every bit column
+(far segment, near segment, both read_outs, write driver) is its extraction from the drawn layout
+(capacitance only) and the periphery is schematic; "schematic" means no block is extracted. "Model"
+figures come from the SystemVerilog model with the table that the model bench made in the same run.
+signoff's table labels every row "on the schematic", because the periphery of each bench is
+schematic. The corner is where the worst figure lies.
 
 | Row | Limit | Figure | Corner | Source | Bench | Status |
 |---|---|---|---|---|---|---|
 | function_tt | 0 bit errors | 0 (patterns 0, 1, 2) | tt | drawn | macro, patterns 0 to 2 | met |
 | function | 0 bit errors, every corner | 0 at every corner and pattern | all five | drawn | macro, patterns 0 to 2 | met |
 | invariants | 0 events | 0 | all five | drawn | macro, patterns 0 to 2 | met |
-| far_access | 4.0 ns, extracted | 3.35 ns (2.07 at tt) | ss_cold | drawn | far_access | met |
-| near_energy | 1.5 pJ, extracted | 0.937 pJ | tt | drawn | macro, pattern 4 | met |
-| near_energy_stretch | 0.8 pJ | 0.937 pJ | tt | drawn | macro, pattern 4 | **unmet** (stretch, printed) |
-| power | 1.0 mW | 0.609 mW | tt | drawn | macro, pattern 3 | met |
-| standby | 1 uA | 0.981 uA | ff_hot | drawn, logic as routed kit cells | standby | met |
-| standby_stretch | 0.5 uA | 0.981 uA | ff_hot | drawn, logic as routed kit cells | standby | **unmet** (stretch, printed) |
+| far_access | 4.0 ns, extracted | 3.32 ns (2.06 at tt) | ss_cold | drawn | far_access | met |
+| near_energy | 1.5 pJ, extracted | 0.784 pJ | tt | drawn | macro, pattern 4 | met |
+| near_energy_stretch | 0.8 pJ | 0.784 pJ | tt | drawn | macro, pattern 4 | met (stretch) |
+| power | 1.0 mW | 0.545 mW | tt | drawn | macro, pattern 3 | met |
+| standby | 1 uA | 0.974 uA | ff_hot | drawn, logic as routed kit cells | standby | met |
+| standby_stretch | 0.5 uA | 0.974 uA | ff_hot | drawn, logic as routed kit cells | standby | **unmet** (stretch, printed) |
 | droop | 150 mV | 1.95 mV | ff_hot | drawn | droop | met |
-| droop_mismatch | 150 mV, 20 samples | 1.02 mV | fs_hot, sample 15 | drawn | droop | met |
+| droop_mismatch | 150 mV, 20 samples | 1.01 mV | fs_hot, sample 5 | drawn | droop | met |
 | cal_time | 16 clocks | 4 clocks | all five | schematic | calibration | met |
 | cal_code | 0 codes | 0 | all five | schematic | calibration | met |
-| model_agreement | 15% | 0.35% | tt | model against drawn | model | met |
+| model_agreement | 15% | 1.0% | tt | model against drawn | model | met |
 | logic_bench | 0 failures | 0 | tt | logic | logic | met |
 | logic_reset | 0 unknown outputs | 0 | tt | logic | logic | met |
 | flow_violations | 0 | 0 (15 density markers not counted, see below) | slow and fast | flow | flow | met |
 | flow_setup | slack at least 0 | 3.18 ns | slow | flow | flow | met |
 | flow_hold | slack at least 0 | 0.077 ns | fast | flow | flow | met |
-| far_segment_area | reported (stretch) | 1129.7 um2 | | drawn | far_segment layout | reported |
+| far_segment_area | reported (stretch) | 736.4 um2 | | drawn | far_segment layout | reported |
 
 The flow bench counts the router's violations, the antenna checker's and the markers of the flow's
 KLayout DRC on the routed block. The DRC also reports 15 markers of the global density and fill
@@ -152,14 +153,23 @@ not to a block of 98 um, so they are printed as `density_markers = 15` and not c
 flow_violations. Every other rule counts. The flow extracts one nominal parasitic set, so both
 timing corners read the same SPEF.
 
-Rows of the drawn far segment (`signoff/far_segment.toml`):
+Rows of the drawn blocks, each judged on the block alone at every corner by its own configuration:
 
-| Row | Limit | Figure | Source | Status |
-|---|---|---|---|---|
-| DRC | 0 errors in the kit's deck | 0 errors | drawn | met |
-| LVS | match | match | drawn | met |
-| far_droop | 150 mV, every corner | 3.53 mV at ff_hot (1.31 to 3.53 mV over the five corners) | extracted block alone, far_hold bench | met |
-| layout fault | caught | LVS fails on the patched drawing | far_segment_missing_via.patch | caught |
+| Configuration | Row | Limit | Figure over the five corners | DRC | LVS | Layout fault | Area (um2) |
+|---|---|---|---|---|---|---|---|
+| far_segment | far_droop | 150 mV | 1.14 to 3.24 mV (ff_hot), far_hold | 0 errors | match | caught (`far_segment_missing_via.patch`) | 736.4 |
+| near_segment | near_droop | 150 mV | 2.26 to 3.55 mV (ff_hot), near_hold | 0 errors | match | caught (`bitcell_missing_via.patch`) | 168.5 |
+| read_out | read_out_delay | 0.7 ns | 0.335 to 0.619 ns (ss_cold), sense_delay | 0 errors | match | none | 97.0 |
+| write_driver | write_time | 1.0 ns | 0.453 to 0.856 ns (ss_cold), write_time | 0 errors | match | none | 35.5 |
+
+near_hold reads a zero through a 500 ns evaluate with the other three cells at one and the fixed
+near keeper, with read_out as schematic load. sense_delay drives the read bitline down in 0.3 ns with
+the output latch open, into 10 fF on the pin. write_time switches the data and the write wordline
+together into sixteen cells and 12.8 fF of bitline wire, and takes the worse of a one and a zero.
+The bitcell's planted fault drops the Via1 on the pad that joins the qb storage gates, and LVS of
+the near segment finds the open. The loads of near_hold and write_time (read_out, the bitcells) are
+included by the decks as schematic, not listed as cells, because signoff refuses to judge a row on a
+bench whose listed cells have no layout.
 
 Project rows (`signoff/mbak.toml`), judged at every corner unless a corner is named:
 
@@ -175,47 +185,45 @@ Project rows (`signoff/mbak.toml`), judged at every corner unless a corner is na
 | keeper_order | 0 codes | 0 | drawn | keeper | met |
 | stress_code | at least 1 | 3 (4 at ff_hot) | schematic | keeper | met |
 | stress_code_error | 0 codes | 0 | schematic | keeper | met |
-| model_t_far | 4.0 ns, tt | 2.05 ns | model | model | met |
-| model_near_energy | 1.5 pJ, tt | 0.922 pJ (3 ones in 16) | model | model | met |
+| model_t_far | 4.0 ns, tt | 2.02 ns | model | model | met |
+| model_near_energy | 1.5 pJ, tt | 0.795 pJ (3 ones in 16) | model | model | met |
 | model_cal_clocks | 16 clocks, tt | 4 clocks | model | model | met |
+| write_margin | at least 150 mV, 20 cells a corner | 270 mV at ss_cold (270 to 610 mV) | schematic bitcell, drawn write driver | bitcell_margins | met |
+| hold_margin | at least 200 mV, 20 cells a corner | 422 mV at ff_hot (422 to 470 mV) | schematic bitcell | bitcell_margins | met |
 
-The model bench simulates, at its corner, the keeper current of each code, the stack leakage and
-the capacitance of the far node and the replica node, and the sense inverter's trip point, then one
-bit column with the whole periphery (the other 15 columns as gate loads on the shared lines) for
-the access times and the energies of each kind of cycle. It writes the model's table, runs the
-model in Icarus on a far-read stimulus and runs the same stimulus on the transistors. At tt the
-model's three far reads of a one take 2.053 ns against 2.048 to 2.060 ns on the transistors.
-`make model-params` gave these agreements at the other corners (runs outside CI): 0.69% at
-ss_cold, 0.80% at sf_cold, 0.86% at ff_hot and 0.61% at fs_hot. The bench's column decks run at
-reltol 5e-4, and `make model-convergence` compares them with reltol 1e-4: at tt every parameter
-agrees within 1.1% and the far access within 0.3%.
+The two margin rows were judged at tt alone in that CI run, because a row with samples runs at the
+typical corner unless it names its corners. They name all five since commit 4a35030, and the
+figures above come from `signoff sim signoff/mbak.toml bitcell_margins --corner
+tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 2` on that tree (outside CI; the tt figures equal CI's).
 
 Planted faults, each run by signoff on a patched copy:
 
 | Fault | Patch | Caught by | Result |
 |---|---|---|---|
 | a keeper bank's feedback pull-down loses its Via1 | `far_segment_missing_via.patch` | LVS of the far segment | caught |
-| code_buffer drives kn with the code, not its inverse | `code_buffer_polarity.patch` | keeper_order at every corner | caught (14 codes out of order) |
-| every wordline driver PMOS of the decoder at 0.3 um, not 12 um | `decoder_wordline_driver.patch` | model_t_far at tt | caught (4.63 ns) |
-| the search loses its stop at code 7, so cal_done never rises when no code holds | `mbak_cal_no_done_at_code_7.patch` | logic_bench | caught (6 failures) |
+| the pad that joins a bitcell's qb storage gates loses its Via1 | `bitcell_missing_via.patch` | LVS of the near segment | caught |
+| code_buffer drives kn with the code, not its inverse | `code_buffer_polarity.patch` | keeper_order at every corner | caught |
+| every wordline driver PMOS of the decoder at 0.3 um, not 5 um | `decoder_wordline_driver.patch` | far_access | caught (4.15 ns at ss_cold) |
+| the same patch | `decoder_wordline_driver.patch` | model_t_far at tt | **missed** (2.48 ns), listed in `signoff/pending` |
+| the search loses its stop at code 7, so cal_done never rises when no code holds | `mbak_cal_no_done_at_code_7.patch` | logic_bench | caught |
 
-The four keeper rows come from `signoff sim signoff/mbak.toml keeper` at each corner, runs of this
-circuit outside CI. The planted circuit fault `tests/faults/code_buffer_polarity.patch` (kn follows
-the code instead of its inverse) fails keeper_order with 14 codes out of order at tt and ss_cold,
-and also fails keeper_steps and stress_code (keeper bench on a patched copy, outside CI).
+The decoder fault was caught by model_t_far until the column was drawn. A drawn wordline carries
+about a fifth of the signed-off load, so 0.3 um drivers now slow the model's far access only to
+2.48 ns. The entry stays as a listed miss, and a second entry of the same patch on far_access
+catches it.
 
-Far access at the other corners is 2.96 ns (sf_cold), 1.68 ns (fs_hot) and 1.51 ns (ff_hot), and
-near access 1.98 ns at ss_cold (far_access bench, drawn). Idle clock energy (clock running, both
-ports disabled, no write) is 0.882 pJ a cycle at tt, from the same run as near_energy (drawn).
-Calibration ends at code 0 in 4 clocks at every corner, with the logic in d_cosim and as routed kit
-cells, and the exhaustive sweep agrees. Standby at tt is 0.046 uA (standby bench, `signoff sim
-signoff/mbak.toml standby --corner tt`, a run of this circuit outside CI; the lock judges standby at
-ff_hot alone). At ff_hot the routed logic draws 0.309 uA of the 0.981 uA (calibration_cells bench, schematic).
+Far access at the other corners is 2.95 ns (sf_cold), 1.67 ns (fs_hot) and 1.51 ns (ff_hot), and
+near access 1.98 ns at ss_cold (far_access bench, drawn). An idle cycle (clock running, both ports
+disabled, no write) costs 0.788 pJ at tt, from the same run as near_energy (drawn). Calibration ends
+at code 0 in 4 clocks at every corner, with the logic in d_cosim and as routed kit cells, and the
+exhaustive sweep agrees. Standby at ff_hot was 0.981 uA on the signed-off tree. The drawn column
+and the smaller wordline header bring it to 0.964 uA, and the repair of the hold-case stop adds
+back 12 nA (standby bench runs of those trees outside CI).
 
-The datasheet, `doc/datasheet.md`, gives the pins, the timing and energy at each corner, standby,
-the code table and the area. Its plots are made by `make plots` from the tt run of `make
-model-params`.
-
+Where a near read's energy goes, and how the 0.8 pJ stretch target was reached, is in
+`doc/energy.rst`. The datasheet, `doc/datasheet.md`, gives the pins, the timing and energy at each
+corner, standby, the bitcell's margins, the code table and the area. Its plots are made by `make
+plots` from the tt run of `make model-params`.
 
 ### Keeper currents and the calibration stress case
 
@@ -226,7 +234,7 @@ of the far segment's bank is below, in uA. The replica's bank agrees within 0.4%
 | Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | tt | 0.353 | 0.700 | 1.032 | 1.378 | 1.656 | 2.002 | 2.334 | 2.680 |
-| ss_cold | 0.334 | 0.659 | 0.967 | 1.293 | 1.537 | 1.863 | 2.171 | 2.496 |
+| ss_cold | 0.334 | 0.659 | 0.967 | 1.293 | 1.537 | 1.862 | 2.171 | 2.496 |
 | sf_cold | 0.383 | 0.758 | 1.116 | 1.490 | 1.786 | 2.161 | 2.519 | 2.893 |
 | ff_hot | 0.343 | 0.679 | 1.005 | 1.341 | 1.629 | 1.965 | 2.292 | 2.628 |
 | fs_hot | 0.316 | 0.626 | 0.924 | 1.234 | 1.488 | 1.798 | 2.096 | 2.406 |
@@ -249,16 +257,18 @@ every capture case at the stated setup and hold.
 
 | Corner | Setup (ns) | Hold (ns) | Largest unselected wordline (mV) | Write pulse ends before the falling edge (ns) |
 |---|---|---|---|---|
-| tt | 0.25 | 0.075 | 194 | 2.21 |
-| ss_cold | 0.75 | 0.075 | 1 | 1.42 |
-| sf_cold | 0.45 | 0.0995 | 4 | 1.89 |
-| ff_hot | 0.28 | 0.075 | 279 | 2.54 |
-| fs_hot | 0.23 | 0.050 | 303 | 2.31 |
+| tt | 0.33 | 0.075 | 288 | 2.40 |
+| ss_cold | 0.58 | 0.075 | 2 | 1.76 |
+| sf_cold | 0.35 | 0.0995 | 128 | 2.18 |
+| ff_hot | 0.30 | 0.075 | 229 | 2.66 |
+| fs_hot | 0.33 | 0.050 | 177 | 2.44 |
 
-Every capture case holds at these figures (inputs bench: schematic, with the wordline wire that the
-drawing shows as estimates; 0 capture errors at every corner).
+Every capture case holds at these figures (inputs bench: schematic periphery with 16 columns of the
+drawn column's wire from spice/wires.sp; 0 capture errors at every corner). With the lighter drawn
+wordline and 5 um drivers the largest unselected wordline stays under the vdd/4 bound (270 to
+330 mV with the corner's supply) at every corner, 288 mV at tt against 300 mV being the closest.
 
-The pin timing is 0.75 ns setup and 0.1 ns hold. `make hold-case` runs the walking one with
+The pin timing is 0.75 ns setup and 0.1 ns hold, which covers 0.58 ns at ss_cold. `make hold-case` runs the walking one with
 every input launched 0.1 ns after the rising edge at all five corners, at the macro deck's own
 solver settings: 0 bit errors, 0 invariant errors and calibration in 4 clocks at every corner
 (drawn column, run of commit a57e910 outside CI, about 13 minutes wall a corner with three runs
@@ -271,11 +281,11 @@ keeper holds both droops at a few millivolts, and |Vtp| is most of T at the cold
 
 | Corner | T (mV) | Far droop (mV) | Replica droop (mV) | Ratio |
 |---|---|---|---|---|
-| tt | 472 | 0.60 | 0.98 | 0.61 |
-| ss_cold | 482 | 0.63 | 0.88 | 0.72 |
-| sf_cold | 437 | 0.54 | 0.86 | 0.63 |
-| ff_hot | 439 | 1.95 | 5.51 | 0.35 |
-| fs_hot | 493 | 0.77 | 2.23 | 0.34 |
+| tt | 471 | 0.89 | 1.07 | 0.83 |
+| ss_cold | 483 | 0.93 | 0.95 | 0.97 |
+| sf_cold | 436 | 0.80 | 0.93 | 0.87 |
+| ff_hot | 436 | 1.95 | 5.51 | 0.35 |
+| fs_hot | 491 | 0.92 | 2.24 | 0.41 |
 
 All from the droop bench in the same CI run (drawn).
 
@@ -327,29 +337,38 @@ that CI needs, makes the generated files again and checks them against the commi
 ## Run time
 
 Times are wall times of single-threaded ngspice runs, close to their CPU time since eight runs
-shared this 8-core machine, taken from the run folders of the `.ci/run` of commit 1e2231a unless
+shared this 8-core machine, taken from the run folders of the `.ci/run` of commit a57e910 unless
 the row says otherwise. CI's own figures are from `/usr/bin/time` around `.ci/run`.
 
 | Run | CPU time | Command |
 |---|---|---|
-| one macro run | 10.3 to 12.2 min (617 to 734 s, 17 runs) | `signoff sim signoff/mbak.toml macro --corner tt --at pattern=0` |
-| far_access, one corner | 134 to 150 s | `signoff sim signoff/mbak.toml far_access --corner tt` |
-| droop, one corner or sample | 83 to 107 s (45 runs) | `signoff sim signoff/mbak.toml droop --corner tt --samples 0` |
-| inputs, one corner | 153 to 171 s | `signoff sim signoff/mbak.toml inputs --corner tt` |
-| calibration, one corner | 60 to 71 s | `signoff sim signoff/mbak.toml calibration --corner tt` |
-| calibration_cells, one corner | 94 to 115 s | `make calibration_cells` |
-| keeper, one corner | 44 to 48 s | `signoff sim signoff/mbak.toml keeper --corner tt` |
-| model at tt | 120 s wall, three decks side by side (3.3 CPU min outside CI) | `signoff sim signoff/mbak.toml model --corner tt` |
-| standby at ff_hot | 232 s | `signoff sim signoff/mbak.toml standby --corner ff_hot` |
+| one macro run | 11.3 to 14.6 min (677 to 873 s, 17 runs) | `signoff sim signoff/mbak.toml macro --corner tt --at pattern=0` |
+| far_access, one corner | 159 to 203 s | `signoff sim signoff/mbak.toml far_access --corner tt` |
+| droop, one corner or sample | 90 to 123 s (45 runs) | `signoff sim signoff/mbak.toml droop --corner tt --samples 0` |
+| inputs, one corner | 162 to 182 s | `signoff sim signoff/mbak.toml inputs --corner tt` |
+| calibration, one corner | 60 to 77 s | `signoff sim signoff/mbak.toml calibration --corner tt` |
+| calibration_cells, one corner | 100 to 114 s | `make calibration_cells` |
+| keeper, one corner | 51 to 59 s | `signoff sim signoff/mbak.toml keeper --corner tt` |
+| model at tt | 129 s wall, three decks side by side (4.5 CPU min outside CI) | `signoff sim signoff/mbak.toml model --corner tt` |
+| standby at ff_hot | 247 s | `signoff sim signoff/mbak.toml standby --corner ff_hot` |
+| bitcell_margins, one corner, two samples | 25 to 35 s a sample, 6.4 CPU min for the five corners (outside CI) | `signoff sim signoff/mbak.toml bitcell_margins --corner tt --samples 2` |
+| energy at tt | about 70 s, read by no row, outside CI | `signoff sim signoff/mbak.toml energy --corner tt` |
 | flow bench, routed block built | 2.9 s CPU, 2.1 s wall, outside CI | `signoff sim signoff/mbak.toml flow --corner tt` |
 | logic | 1.3 s (1.17 s user, 0.08 s system), both tops with their compilation, outside CI | `signoff sim signoff/mbak.toml logic --corner tt` |
 | the flow and the cells netlist | about 40 s wall (several threads) | `make flow-netlist` |
-| signoff/far_segment.toml | 8 s wall, DRC, LVS, extraction, far_hold and the layout fault | `signoff run signoff/far_segment.toml` |
-| planted faults of signoff/mbak.toml | 135 s wall, after the rows | part of `signoff run signoff/mbak.toml` |
-| CI | 324 CPU min (19,368 s user, 66 s system), 43.3 min wall, exit 0 | `.ci/run` on a clean clone of 1e2231a beside ../shared, empty HOME |
+| signoff/far_segment.toml | 30 s wall, DRC (17 s), LVS, extraction, far_hold and the layout fault | `signoff run signoff/far_segment.toml` |
+| signoff/near_segment.toml | 30 s wall, with near_hold (2 s a corner) and the bitcell fault | `signoff run signoff/near_segment.toml` |
+| signoff/read_out.toml | about 20 s wall, sense_delay 1 s a corner | `signoff run signoff/read_out.toml` |
+| signoff/write_driver.toml | about 25 s wall, write_time 11 to 14 s a corner | `signoff run signoff/write_driver.toml` |
+| hold case, five corners | 67 CPU min, outside CI | `make hold-case` |
+| planted faults of signoff/mbak.toml | 474 s wall, after the rows | part of `signoff run signoff/mbak.toml` |
+| CI | 364 CPU min (21,781 s user, 91 s system), 52.9 min wall, exit 0 | `.ci/run` on a clean clone of a57e910 beside ../shared, empty HOME |
 
-The run before it, on commit 0d04cf8, passed too but took 48.9 minutes wall (see doc/failures.rst).
-One macro run stays above the 10 CPU minutes that the plan's CI budget assumes (macro_run_time in
-`signoff/pending`). It uses KLU, starts from initial conditions without an operating point, keeps
+CI took 9.6 minutes and 40 CPU minutes more than the signed-off tree's 43.3, over the 45 minutes
+aimed at. The macro runs are 20% dearer (drawn near segment, read_out and write driver, and no
+cshunt), and the decoder fault's far_access entry reruns far_access at five corners (about 5 minutes
+wall after the rows). The hold-case runs of the same tree overlapped the first 5 minutes of that CI
+run. One macro run stays above the 10 CPU minutes that the plan's CI budget assumes (macro_run_time
+in `signoff/pending`). It uses KLU, starts from initial conditions without an operating point, keeps
 two slow cycles after cal_done, and keeps trtol and xtrtol at 7. Every transient gives its step
 and its largest step (50 ns) explicitly.

@@ -8,13 +8,14 @@ no bitline. After reset, a search against a replica leaking column sets the far 
 
 Every figure below says where it comes from:
 
-- **drawn**: transistor-level benches with every column's far segment extracted from the drawn
-  layout (capacitance only) and every other block schematic,
+- **drawn**: transistor-level benches with every block of every bit column (far segment, near
+  segment, read_outs, write driver) extracted from the drawn layout (capacitance only) and the
+  periphery schematic,
 - **schematic**: transistor-level benches with no block extracted,
 - **model**: the parameter tables of the SystemVerilog model (`model/params/CORNER/mbak_params.svh`),
-  which the model bench takes from block simulations at each corner, with the far segment extracted.
+  which the model bench takes from block simulations at each corner, with the column extracted.
 
-Transistor figures come from the `.ci/run` of commit 1e2231a on a clean clone unless a line names
+Transistor figures come from the `.ci/run` of commit a57e910 on a clean clone unless a line names
 another run. Model figures come from `make model-params` on this tree.
 
 ## Pins
@@ -46,21 +47,21 @@ Every input passes a latch that is transparent while clk is low. The output pins
 
 ## Timing
 
-Setup and hold are taken at the rising edge of clk for every input (inputs bench, schematic with
-the wordline wire of the drawing). Access is from clk at 50% to the output pin at 50% into 10 fF
+Setup and hold are taken at the rising edge of clk for every input (inputs bench, schematic
+periphery with the drawn column's wire). Access is from clk at 50% to the output pin at 50% into 10 fF
 (far_access bench, drawn). The model's access times are in the last two columns.
 
 | Corner | Process, supply, temperature | Setup (ns) | Hold (ns) | Near access (ns) | Far access (ns) | Model near (ns) | Model far (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | tt, 1.20 V, 27 C | 0.25 | 0.075 | 1.30 | 2.07 | 1.34 | 2.05 |
-| ss_cold | ss, 1.08 V, -20 C | 0.75 | 0.075 | 1.98 | 3.35 | 2.04 | 3.29 |
-| sf_cold | sf, 1.08 V, -20 C | 0.45 | 0.100 | 1.67 | 2.96 | 1.73 | 2.91 |
-| ff_hot | ff, 1.32 V, 85 C | 0.28 | 0.075 | 0.99 | 1.51 | 1.01 | 1.50 |
-| fs_hot | fs, 1.32 V, 85 C | 0.23 | 0.050 | 1.12 | 1.68 | 1.15 | 1.68 |
+| tt | tt, 1.20 V, 27 C | 0.33 | 0.075 | 1.32 | 2.06 | 1.34 | 2.02 |
+| ss_cold | ss, 1.08 V, -20 C | 0.58 | 0.075 | 1.98 | 3.32 | 2.02 | 3.26 |
+| sf_cold | sf, 1.08 V, -20 C | 0.35 | 0.100 | 1.69 | 2.95 | 1.72 | 2.90 |
+| ff_hot | ff, 1.32 V, 85 C | 0.30 | 0.075 | 1.01 | 1.51 | 1.03 | 1.49 |
+| fs_hot | fs, 1.32 V, 85 C | 0.33 | 0.050 | 1.15 | 1.67 | 1.17 | 1.66 |
 
 The pin timing that covers every corner is 0.75 ns setup, 0.1 ns hold and 3.35 ns far access. The
 specification's limit on far access is 4.0 ns. The model's far access agrees with the transistors
-(extracted far segment) within 0.9% at every corner on the model bench's far-read stimulus.
+(extracted column) within 1.1% at every corner on the model bench's far-read stimulus.
 
 ![Near and far reads of a one at tt](read_waveforms.png)
 
@@ -68,20 +69,21 @@ specification's limit on far access is 4.0 ns. The model's far access agrees wit
 
 Energy is the supply energy of a cycle at 100 MHz. A read's energy is that of a cycle with one port
 reading less that of an idle cycle (clock running, both ports disabled, no write). A near read of a
-word with 82% zero bits takes 0.937 pJ at tt (macro bench, drawn), and an idle cycle 0.882 pJ. The
-specification's limit on the near read is 1.5 pJ, and its stretch target of 0.8 pJ is missed.
+word with 82% zero bits takes 0.784 pJ at tt (macro bench, drawn), and an idle cycle 0.788 pJ. The
+specification's limit on the near read is 1.5 pJ, and its stretch target of 0.8 pJ is met.
+doc/energy.rst splits the near read by block and line.
 
 The model splits each read into a part for a word of zeros and a part for each one bit. At tt:
 
 | Access | All zeros (pJ) | 82% zeros (pJ) | All ones (pJ) |
 |---|---|---|---|
-| Near read | 0.69 | 0.91 | 1.92 |
-| Far read | 1.12 | 1.68 | 4.23 |
+| Near read | 0.55 | 0.79 | 1.86 |
+| Far read | 1.05 | 1.63 | 4.27 |
 
-A write of ones over zeros takes 0.83 pJ above idle, and an idle cycle 0.89 pJ (model, tt). The
+A write of ones over zeros takes 0.44 pJ above idle, and an idle cycle 0.80 pJ (model, tt). The
 clock costs as much as a read, because clock_gen's phase drivers, both read controls and the 31
 input latches toggle in every cycle. A cycle with one near read of 82% zeros therefore takes
-1.82 pJ, of which 48% is the idle clock (macro bench, drawn).
+1.57 pJ, of which half is the idle clock (macro bench, drawn).
 
 ![Read energy against the number of one bits, model, tt](energy_ones.png)
 
@@ -89,14 +91,14 @@ Read energy at 82% zeros at the other corners, from the model tables:
 
 | Corner | Idle (pJ) | Near read (pJ) | Far read (pJ) | Write (pJ) |
 |---|---|---|---|---|
-| tt | 0.89 | 0.91 | 1.68 | 0.83 |
-| ss_cold | 0.69 | 0.71 | 1.29 | 0.67 |
-| sf_cold | 0.72 | 0.73 | 1.36 | 0.68 |
-| ff_hot | 1.18 | 1.17 | 2.20 | 1.05 |
-| fs_hot | 1.11 | 1.12 | 2.07 | 1.03 |
+| tt | 0.80 | 0.79 | 1.63 | 0.44 |
+| ss_cold | 0.61 | 0.61 | 1.26 | 0.37 |
+| sf_cold | 0.64 | 0.63 | 1.32 | 0.35 |
+| ff_hot | 1.06 | 1.01 | 2.13 | 0.55 |
+| fs_hot | 0.99 | 0.97 | 2.01 | 0.55 |
 
 Total power at tt and 100 MHz, with two reads and one write in every cycle, addresses stepping
-through all registers and the same data, is 0.609 mW (macro bench, drawn). The specification's
+through all registers and the same data, is 0.545 mW (macro bench, drawn). The specification's
 limit is 1.0 mW.
 
 ## Standby current
@@ -106,16 +108,40 @@ logic as the routed kit cells.
 
 | Corner | Standby bench (uA) | Model (uA) |
 |---|---|---|
-| tt | 0.046 (drawn, run outside CI) | 0.063 |
-| ss_cold | | 0.014 |
-| sf_cold | | 0.034 |
-| ff_hot | 0.981 (drawn) | 1.006 |
-| fs_hot | | 0.269 |
+| tt | | 0.053 |
+| ss_cold | | 0.010 |
+| sf_cold | | 0.027 |
+| ff_hot | 0.974 (drawn) | 0.993 |
+| fs_hot | | 0.256 |
 
 The specification's limit is 1 uA at the fast corner and 85 C, and its stretch target of 0.5 uA
 is missed. At ff_hot the routed calibration logic draws 0.309 uA of the total (calibration_cells
-bench, schematic). The model's figure sums one simulated column 16 times with the periphery, the
-replica and the logic, and runs 2.5% high at ff_hot.
+bench, schematic, on the signed-off tree). The model's figure sums one simulated column 16 times
+with the periphery, the replica and the logic, and runs 2% high at ff_hot.
+
+## Bitcell margins
+
+The bitcell bench (bitcell_margins, schematic bitcell with the drawn write driver) holds ten cells
+a run, each with its own mismatch draw, and runs two seeded runs a corner, so each corner has 20
+mismatched cells. The write margin is vdd less the write wordline voltage at which a cell flips in
+a DC sweep, in the worse of the two directions. The hold margin is the static noise margin in
+standby, the smaller lobe, from two series noise sources in the cross-coupled loop. The retention
+voltage is the lowest cell supply at which a cell keeps either state. Each column gives the worst
+of the 20 cells, then the mean and sigma over each run of ten.
+
+| Corner | Write margin (mV) | Mean, sigma (mV) | Hold margin (mV) | Mean, sigma (mV) | Retention (mV) | Mean (mV) |
+|---|---|---|---|---|---|---|
+| tt | 407 | 442 to 443, 11 to 18 | 458 | 458 to 480, 0 to 8 | 98 | 79 |
+| ss_cold | 270 | 292 to 303, 9 to 13 | 470 | 474 to 485, 1 to 6 | 106 | 83 to 88 |
+| sf_cold | 306 | 309 to 310, 0 to 4 | 446 | 457 to 461, 4 to 8 | 154 | 126 to 134 |
+| ff_hot | 571 | 604 to 609, 12 to 18 | 422 | 437 to 446, 3 to 10 | 110 | 87 to 89 |
+| fs_hot | 575 | 607 to 618, 9 to 14 | 442 | 465 to 468, 9 to 12 | 154 | 132 to 133 |
+
+A sweep point that fails restarts from a fresh operating point, which can set a cell early into
+the state that the sweep drives it to. That only lowers a margin and raises a retention voltage.
+The project rows ask for a write margin of at least 150 mV and a hold margin of at least 200 mV in
+every cell (`signoff sim signoff/mbak.toml bitcell_margins --corner tt,ss_cold,ff_hot,sf_cold,fs_hot
+--samples 2` on commit 4a35030, outside CI, 6.4 CPU minutes).
 
 ## Calibration and the code table
 
@@ -127,11 +153,11 @@ over a 500 ns evaluate (droop bench, drawn).
 
 | Corner | Code | Replica droop (mV) | T (mV) | Far droop (mV) |
 |---|---|---|---|---|
-| tt | 0 | 0.98 | 472 | 0.60 |
-| ss_cold | 0 | 0.88 | 482 | 0.63 |
-| sf_cold | 0 | 0.86 | 437 | 0.54 |
-| ff_hot | 0 | 5.51 | 439 | 1.95 |
-| fs_hot | 0 | 2.23 | 493 | 0.77 |
+| tt | 0 | 1.07 | 471 | 0.89 |
+| ss_cold | 0 | 0.95 | 483 | 0.93 |
+| sf_cold | 0 | 0.93 | 436 | 0.80 |
+| ff_hot | 0 | 5.51 | 436 | 1.95 |
+| fs_hot | 0 | 2.24 | 491 | 0.92 |
 
 Code n turns on n + 1 keeper units. The keeper current of each code with the far node held 100 mV
 below vdd (keeper bench, drawn far segment) is:
@@ -139,7 +165,7 @@ below vdd (keeper bench, drawn far segment) is:
 | Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | tt | 0.353 | 0.700 | 1.032 | 1.378 | 1.656 | 2.002 | 2.334 | 2.680 |
-| ss_cold | 0.334 | 0.659 | 0.967 | 1.293 | 1.537 | 1.863 | 2.171 | 2.496 |
+| ss_cold | 0.334 | 0.659 | 0.967 | 1.293 | 1.537 | 1.862 | 2.171 | 2.496 |
 | sf_cold | 0.383 | 0.758 | 1.116 | 1.490 | 1.786 | 2.161 | 2.519 | 2.893 |
 | ff_hot | 0.343 | 0.679 | 1.005 | 1.341 | 1.629 | 1.965 | 2.292 | 2.628 |
 | fs_hot | 0.316 | 0.626 | 0.924 | 1.234 | 1.488 | 1.798 | 2.096 | 2.406 |
