@@ -19,7 +19,10 @@ bench, which simulates all 16 columns and the logic, gives about 0.015 pJ more.
 Table
 -----
 
-Energy of one near read in pJ at tt, each column from one run of the energy bench. "Signed off" is
+Energy of one near read in pJ at tt, each column from one run of the energy bench outside CI, on
+the circuits of commits 2185de1, 718f0b6, acf6c0a and df99f04 in turn (the bench itself was added
+after 2185de1, and its first run also dropped from spice/mbak.sp a wire estimate that the drawn far
+segment already carried on its own control lines). "Signed off" is
 the tree as signed off (far segment drawn at the 21.04 um pitch, near segment, read_out and write
 driver schematic with estimated wire). "Drawn" is the column drawn at 8.1 um with every block of it
 extracted, read_out and the write driver in their first drawings at 10 um. "Drivers" adds wordline
