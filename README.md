@@ -192,9 +192,9 @@ Project rows (`signoff/mbak.toml`), judged at every corner unless a corner is na
 | hold_margin | at least 200 mV, 20 cells a corner | 422 mV at ff_hot (422 to 470 mV) | schematic bitcell | bitcell_margins | met |
 
 The two margin rows were judged at tt alone in that CI run, because a row with samples runs at the
-typical corner unless it names its corners. They name all five since commit 4a35030, and the
-figures above come from `signoff sim signoff/mbak.toml bitcell_margins --corner
-tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 2` on that tree (outside CI; the tt figures equal CI's).
+typical corner unless it names its corners. They name all five since commit 4a35030, and a second
+`.ci/run` on a clean clone of 4a35030 judged them at every corner with the figures above, every
+other row giving the same figures as the run of a57e910 (exit 0, 53.4 minutes wall, 377 CPU minutes).
 
 Planted faults, each run by signoff on a patched copy:
 

@@ -140,8 +140,8 @@ of the 20 cells, then the mean and sigma over each run of ten.
 A sweep point that fails restarts from a fresh operating point, which can set a cell early into
 the state that the sweep drives it to. That only lowers a margin and raises a retention voltage.
 The project rows ask for a write margin of at least 150 mV and a hold margin of at least 200 mV in
-every cell (`signoff sim signoff/mbak.toml bitcell_margins --corner tt,ss_cold,ff_hot,sf_cold,fs_hot
---samples 2` on commit 4a35030, outside CI, 6.4 CPU minutes).
+every cell (`.ci/run` on a clean clone of commit 4a35030, about 6.4 CPU minutes for the bench at
+the five corners).
 
 ## Calibration and the code table
 
