@@ -82,7 +82,9 @@ increment `errors`, so that two-state simulators see them too. A write stores it
 
 Each rising edge adds E_IDLE_PJ to `energy_pj`, E_WRITE_PJ for a write, and for each port that
 reads, the partition's read energy plus its energy per one bit read. Read enables are ignored
-before cal_done, so they cost nothing there.
+before cal_done, so they cost nothing there. E_IDLE_PJ leaves out the calibration logic's own
+supply, because the model bench runs the logic in d_cosim. As routed kit cells it is clocked in
+every cycle, so a chip draws more.
 
 Keeper code k acts as a conductance G = I_KEEPER_NA_k / V_KEEPER_MV. A node of capacitance C that
 leaks a current I droops by (I/G)(1 - exp(-tG/C)) over an evaluate of t, the high time of the clock
@@ -131,7 +133,7 @@ schematic. The corner is where the worst figure lies.
 | far_access | 4.0 ns, extracted | 3.32 ns (2.06 at tt) | ss_cold | drawn | far_access | met |
 | near_energy | 1.5 pJ, extracted | 0.784 pJ | tt | drawn | macro, pattern 4 | met |
 | near_energy_stretch | 0.8 pJ | 0.784 pJ | tt | drawn | macro, pattern 4 | met (stretch) |
-| power | 1.0 mW | 0.545 mW | tt | drawn | macro, pattern 3 | met |
+| power | 1.0 mW | 0.545 mW (0xA5A5 in every register and write) | tt | drawn | macro, pattern 3 | met |
 | standby | 1 uA | 0.974 uA | ff_hot | drawn, logic as routed kit cells | standby | met |
 | standby_stretch | 0.5 uA | 0.974 uA | ff_hot | drawn, logic as routed kit cells | standby | **unmet** (stretch, printed) |
 | droop | 150 mV | 1.95 mV | ff_hot | drawn | droop | met |
@@ -214,7 +216,9 @@ catches it.
 
 Far access at the other corners is 2.95 ns (sf_cold), 1.67 ns (fs_hot) and 1.51 ns (ff_hot), and
 near access 1.98 ns at ss_cold (far_access bench, drawn). An idle cycle (clock running, both ports
-disabled, no write) costs 0.788 pJ at tt, from the same run as near_energy (drawn). Calibration ends
+disabled, no write) costs 0.788 pJ at tt, from the same run as near_energy (drawn). This idle
+figure and the power row leave out the calibration logic's own supply, because the macro bench runs
+it in d_cosim. As routed kit cells it is clocked in every cycle, so a chip draws more. Calibration ends
 at code 0 in 4 clocks at every corner, with the logic in d_cosim and as routed kit cells, and the
 exhaustive sweep agrees. Standby at ff_hot was 0.981 uA on the signed-off tree. The drawn column
 and the smaller wordline header bring it to 0.964 uA, and the repair of the hold-case stop adds

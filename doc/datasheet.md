@@ -69,7 +69,10 @@ specification's limit on far access is 4.0 ns. The model's far access agrees wit
 
 Energy is the supply energy of a cycle at 100 MHz. A read's energy is that of a cycle with one port
 reading less that of an idle cycle (clock running, both ports disabled, no write). A near read of a
-word with 82% zero bits takes 0.784 pJ at tt (macro bench, drawn), and an idle cycle 0.788 pJ. The
+word with 82% zero bits takes 0.784 pJ at tt (macro bench, drawn), and an idle cycle 0.788 pJ.
+These idle, cycle and power figures leave out the calibration logic's own supply, because the
+benches run it in d_cosim. As routed kit cells it is clocked in every cycle, so a chip draws more.
+A read's energy is the difference of two cycles, so the logic's share cancels from it. The
 specification's limit on the near read is 1.5 pJ, and its stretch target of 0.8 pJ is met.
 doc/energy.rst splits the near read by block and line.
 
@@ -98,7 +101,8 @@ Read energy at 82% zeros at the other corners, from the model tables:
 | fs_hot | 0.99 | 0.97 | 2.01 | 0.55 |
 
 Total power at tt and 100 MHz, with two reads and one write in every cycle, addresses stepping
-through all registers and the same data, is 0.545 mW (macro bench, drawn). The specification's
+through all registers and 0xA5A5 in every register and write, is 0.545 mW (macro bench, drawn).
+Every one bit read discharges its bitline, so a word with more ones draws more. The specification's
 limit is 1.0 mW.
 
 ## Standby current
