@@ -50,18 +50,20 @@ calibration_cells: flow-netlist
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # STANDBY CONVERGENCE CASE
-# The standby deck runs at reltol 1e-3. Its corner runs again at the project's 1e-4. signoff sim
-# exits non-zero while the standby row is missed, so each run is judged by its printed figure.
+# The standby decks run at reltol 1e-3. Their corner runs again at the project's 1e-4. signoff sim
+# exits non-zero while a standby row is missed, so each run is judged by its printed figures.
 STANDBY_CONVERGENCE := build/standby-convergence
 
 standby-convergence: flow-netlist
 	mkdir -p $(STANDBY_CONVERGENCE)
-	sed 's/^\.option klu reltol=1e-3$$/.option klu reltol=1e-4/' benches/standby.sp > $(STANDBY_CONVERGENCE)/standby.sp
+	sed 's/^\.option klu reltol=1e-3$$/.option klu reltol=1e-4/' benches/standby/standby.sp > $(STANDBY_CONVERGENCE)/standby.sp
 	grep -q '^\.option klu reltol=1e-4$$' $(STANDBY_CONVERGENCE)/standby.sp
-	sed 's|^deck = "benches/standby.sp"|deck = "$(STANDBY_CONVERGENCE)/standby.sp"|' $(CONFIG) > $(STANDBY_CONVERGENCE)/mbak.toml
-	grep -q '^deck = "$(STANDBY_CONVERGENCE)/standby.sp"' $(STANDBY_CONVERGENCE)/mbak.toml
+	sed 's|^command = "python3 benches/standby/run.py"|command = "python3 benches/standby/run.py --template $(STANDBY_CONVERGENCE)/standby.sp"|' $(CONFIG) > $(STANDBY_CONVERGENCE)/mbak.toml
+	grep -q '^command = "python3 benches/standby/run.py --template $(STANDBY_CONVERGENCE)/standby.sp"' $(STANDBY_CONVERGENCE)/mbak.toml
 	$(SIGNOFF) sim $(STANDBY_CONVERGENCE)/mbak.toml standby --corner ff_hot --out $(STANDBY_CONVERGENCE)/reltol_1e-4 || true
 	$(SIGNOFF) sim $(CONFIG) standby --corner ff_hot --out $(STANDBY_CONVERGENCE)/reltol_1e-3 || true
 	@for run in reltol_1e-4 reltol_1e-3; do \
-	  grep -H '^idd_ua = ' $(STANDBY_CONVERGENCE)/$$run/spec/standby/ff_hot/run.log || { echo "error: no standby figure at $$run"; exit 1; }; \
+	  grep -H '^idd_' $(STANDBY_CONVERGENCE)/$$run/spec/standby/ff_hot/command.log \
+	    && grep -q '^idd_ua = ' $(STANDBY_CONVERGENCE)/$$run/spec/standby/ff_hot/command.log \
+	    || { echo "error: no standby figure at $$run"; exit 1; }; \
 	done
