@@ -3,7 +3,7 @@ import math
 import numpy as np
 
 from measure.energy import energy_j
-from measure.waveform import crossings
+from measure.waveform import crossings, window
 
 COLUMNS = 16
 
@@ -76,3 +76,39 @@ def access_error_pct(model_ns, transistor_ns):
     if any(not (math.isfinite(t) and t > 0) for t in list(model_ns) + list(transistor_ns)):
         raise ModelError("an access time is not a positive number")
     return max(abs(m - t) / t * 100 for m, t in zip(model_ns, transistor_ns))
+
+
+# STANDBY
+def average_ua(time, supply_current, start, stop):
+    """Average current drawn over [start, stop] in uA, from ngspice's source current (negative out of the supply)."""
+    instants, current = window(time, -np.asarray(supply_current, dtype=float), start, stop)
+    return float(np.sum((current[1:] + current[:-1]) * np.diff(instants)) / 2 / (stop - start) * 1e6)
+
+
+def standby_ua(time, periphery_current, column_current, logic_ua, start, stop):
+    """Macro standby current over [start, stop] in uA: the periphery, 16 columns drawing as column 0, and the logic."""
+    if not (math.isfinite(logic_ua) and logic_ua >= 0):
+        raise ModelError(f"logic standby current {logic_ua!r} uA is not a current drawn")
+    periphery = average_ua(time, periphery_current, start, stop)
+    column = average_ua(time, column_current, start, stop)
+    if not (periphery > 0 and column > 0):
+        raise ModelError(f"periphery {periphery:.4g} uA and column {column:.4g} uA are not both drawn from the supply")
+    return periphery + COLUMNS * column + logic_ua
+
+
+def worst_standby(currents):
+    """(level, current) of the largest standby current in {level: uA}."""
+    if not currents:
+        raise ModelError("no standby level was measured")
+    bad = [level for level, current in currents.items() if not math.isfinite(current)]
+    if bad:
+        raise ModelError(f"standby current at {', '.join(bad)} is not finite")
+    level = max(currents, key=currents.get)
+    return level, currents[level]
+
+
+def low_cells(time, cells, vdd, start, stop):
+    """Registers whose stored node falls under vdd/2 anywhere in [start, stop], from {register: node voltage}."""
+    if not cells:
+        raise ModelError("no cell node to check")
+    return sorted(register for register, node in cells.items() if np.min(window(time, node, start, stop)[1]) < vdd / 2)

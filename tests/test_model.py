@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from benches.model import circuit
 from measure import model
 from model import params
 
@@ -124,6 +125,89 @@ def test_access_error_refuses_unmatched_or_bad_reads():
         model.access_error_pct([], [])
     with pytest.raises(model.ModelError):
         model.access_error_pct([2.0], [-1.0])
+
+
+# STANDBY
+US = 1e-6
+
+
+def flat(level, stop=4 * US):
+    """ngspice supply current for a flat draw, negative out of the supply."""
+    return np.array([0.0, stop]), np.array([-level, -level])
+
+
+def two_levels(first, second, change=2 * US, stop=4 * US):
+    time = np.array([0.0, change, change + 1e-12, stop])
+    return time, -np.array([first, first, second, second])
+
+
+def test_standby_of_known_currents():
+    time, periphery = flat(0.2e-6)
+    _, column = flat(0.05e-6)
+    assert model.standby_ua(time, periphery, column, 0.1, 1 * US, 2 * US) == pytest.approx(0.2 + 16 * 0.05 + 0.1, rel=1e-9)
+
+
+def test_standby_averages_over_its_window_only():
+    time, periphery = two_levels(0.2e-6, 0.6e-6)
+    _, column = two_levels(0.01e-6, 0.03e-6)
+    assert model.standby_ua(time, periphery, column, 0.0, 0.5 * US, 1.5 * US) == pytest.approx(0.36, rel=1e-6)
+    assert model.standby_ua(time, periphery, column, 0.0, 2.5 * US, 3.5 * US) == pytest.approx(1.08, rel=1e-6)
+    assert model.standby_ua(time, periphery, column, 0.0, 1.5 * US, 2.5 * US) == pytest.approx(0.72, rel=1e-6)
+
+
+def test_standby_refuses_a_swapped_sign_or_bad_inputs():
+    time, periphery = flat(0.2e-6)
+    _, column = flat(0.05e-6)
+    with pytest.raises(model.ModelError):
+        model.standby_ua(time, -periphery, column, 0.1, 1 * US, 2 * US)
+    with pytest.raises(model.ModelError):
+        model.standby_ua(time, periphery, -column, 0.1, 1 * US, 2 * US)
+    with pytest.raises(model.ModelError):
+        model.standby_ua(time, periphery, column, math.nan, 1 * US, 2 * US)
+    with pytest.raises(ValueError):
+        model.standby_ua(time, periphery, column, 0.1, 3 * US, 5 * US)
+    with pytest.raises(ValueError):
+        model.standby_ua(time, periphery, np.array([-1e-6, math.nan]), 0.1, 1 * US, 2 * US)
+
+
+def test_worst_standby_in_either_order():
+    assert model.worst_standby({"low": 1.0, "high": 2.1}) == ("high", 2.1)
+    assert model.worst_standby({"low": 2.1, "high": 1.0}) == ("low", 2.1)
+    with pytest.raises(model.ModelError):
+        model.worst_standby({})
+    with pytest.raises(model.ModelError):
+        model.worst_standby({"low": 1.0, "high": math.nan})
+
+
+def test_low_cells_within_the_window():
+    time = np.array([0.0, 1 * US, 1.1 * US, 1.2 * US, 4 * US])
+    held = np.full(5, VDD)
+    dipped = np.array([VDD, VDD, 0.4 * VDD, VDD, VDD])
+    cells = {0: held, 5: dipped, 9: held}
+    assert model.low_cells(time, cells, VDD, 0.5 * US, 2 * US) == [5]
+    assert model.low_cells(time, cells, VDD, 2 * US, 3 * US) == []
+    assert model.low_cells(time, {0: np.zeros(5), 1: held}, VDD, 2 * US, 3 * US) == [0]
+    with pytest.raises(model.ModelError):
+        model.low_cells(time, {}, VDD, 2 * US, 3 * US)
+    with pytest.raises(ValueError):
+        model.low_cells(time, cells, VDD, 3 * US, 5 * US)
+
+
+# STANDBY STIMULUS
+def test_inputs_high_after_the_rest():
+    cycles = [{}, {"write": (3, 0x0001)}, {"rest": True}]
+    steps = circuit.pin_steps(cycles, inputs_high_ps=2_000_000)
+    assert len(steps) == 2 * 5 + 5 + 16
+    assert all(history[-1] == (2_000_000, 1) for history in steps.values())
+    assert steps["w_data0"] == [(0, 0), (11_000, 1), (21_000, 0), (2_000_000, 1)]
+    assert all(when < 2_000_000 for history in circuit.pin_steps(cycles).values() for when, _ in history)
+
+
+def test_inputs_high_refused_while_the_clock_runs():
+    cycles = [{}, {"rest": True}]
+    assert circuit.clock_stop_ps(cycles) == 25_100
+    with pytest.raises(ValueError):
+        circuit.pin_steps(cycles, inputs_high_ps=25_000)
 
 
 # PARAMETER FILE

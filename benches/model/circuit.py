@@ -126,8 +126,15 @@ def edge_ps(k):
     return FIRST_EDGE_PS + k * PERIOD_PS
 
 
-def pin_steps(cycles):
-    """Per input pin, its (launch time, level) steps. Inputs of cycle k are launched 1 ns after edge k - 1."""
+def clock_stop_ps(cycles):
+    return edge_ps(len(cycles) - 1) + HIGH_PS + EDGE_PS
+
+
+def pin_steps(cycles, inputs_high_ps=None):
+    """Per input pin, its (launch time, level) steps. Inputs of cycle k are launched 1 ns after edge k - 1.
+
+    From inputs_high_ps on, with the clock stopped, every address, enable and data pin is held high.
+    """
     steps = {}
 
     def drive(pin, when, bit):
@@ -157,6 +164,13 @@ def pin_steps(cycles):
             drive(f"w_addr{bit}", when, (address["w"] >> bit) & 1)
         for bit in range(schedule.WORD_BITS):
             drive(f"w_data{bit}", when, (data >> bit) & 1)
+
+    if inputs_high_ps is not None:
+        stop = clock_stop_ps(cycles)
+        if inputs_high_ps <= stop:
+            raise ValueError(f"inputs rise at {_ns(inputs_high_ps)}s, before the clock stops at {_ns(stop)}s")
+        for pin in steps:
+            drive(pin, inputs_high_ps, 1)
     return steps
 
 
@@ -169,7 +183,7 @@ def _pwl(points):
     return f"pwl({pairs})"
 
 
-def sources(cycles):
+def sources(cycles, inputs_high_ps=None):
     level = {0: "0", 1: "{vdd}"}
     lines = ["* CLOCK AND INPUTS"]
     clock = [(0, "0")]
@@ -178,7 +192,7 @@ def sources(cycles):
         clock += [(rise, "0"), (rise + EDGE_PS, "{vdd}"), (rise + HIGH_PS, "{vdd}"), (rise + HIGH_PS + EDGE_PS, "0")]
     lines.append(f"vclk clk_source 0 {_pwl(clock)}")
     lines.append("rclk clk_source clk 200")
-    for pin, history in pin_steps(cycles).items():
+    for pin, history in pin_steps(cycles, inputs_high_ps).items():
         points = [(0, level[history[0][1]])]
         for when, bit in history[1:]:
             points += [(when, level[1 - bit]), (when + EDGE_PS, level[bit])]
@@ -191,18 +205,23 @@ def sources(cycles):
     return "\n".join(lines)
 
 
+def cell_node(register):
+    """Column 0's stored node of a register. Both segments carry the extracted netlist's flat names."""
+    segment = "xnear" if register < schedule.NEAR_REGISTERS else "xfar"
+    return f"xcol0.{segment}.xcell{register}_q"
+
+
 def cell_states(words):
-    """.ic lines for column 0's bitcells, from {register: bit}. Both segments carry the extracted netlist's flat names."""
+    """.ic lines for column 0's bitcells, from {register: bit}."""
     lines = []
     for register, bit in sorted(words.items()):
-        segment = "xnear" if register < schedule.NEAR_REGISTERS else "xfar"
-        q, qb = f"xcol0.{segment}.xcell{register}_q", f"xcol0.{segment}.xcell{register}_qb"
+        q, qb = cell_node(register), cell_node(register) + "b"
         high, low = (q, qb) if bit else (qb, q)
         lines.append(f".ic v({high})={{vdd}} v({low})=0")
     return "\n".join(lines)
 
 
-def deck(title, header, netlist, root, mbak_text, cycles, states, stop_ps, data_file):
+def deck(title, header, netlist, root, mbak_text, cycles, states, stop_ps, data_file, inputs_high_ps=None, probes=()):
     code = [
         "* CALIBRATED CODE",
         "* The code buffer is driven as the logic leaves it after calibration at code 0, so no run",
@@ -213,7 +232,7 @@ def deck(title, header, netlist, root, mbak_text, cycles, states, stop_ps, data_
     loads = ["* PIN LOADS"] + [f"cl_{pin} {pin} 0 10f" for pin in ("ra_data0", "rb_data0", "cal_done")] + [
         f"cl_keeper_code{bit} keeper_code{bit} 0 10f" for bit in range(3)
     ]
-    saved = "v(clk) v(ra_data0) v(rb_data0) v(xcol0.rbla) v(xcol0.fara) i(vdd) i(vdd_column)"
+    saved = " ".join(["v(clk) v(ra_data0) v(rb_data0) v(xcol0.rbla) v(xcol0.fara) i(vdd) i(vdd_column)", *probes])
     return f"""MBAK model: one column with the whole periphery, {title}
 
 .include {header}
@@ -232,7 +251,7 @@ vdd_column vdd_column 0 {{vdd}}
 
 {chr(10).join(loads)}
 
-{sources(cycles)}
+{sources(cycles, inputs_high_ps)}
 
 {cell_states(states)}
 

@@ -7,15 +7,13 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from benches.model import circuit  # noqa: E402
-from measure import model, waveform  # noqa: E402
+from measure import model, schedule, waveform  # noqa: E402
 from measure.environment import setting, supply  # noqa: E402
 from model import params  # noqa: E402
 
 HERE = ROOT / "benches" / "model"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 KEEPER_DROOP_MV = 100.0
-STANDBY_WINDOW_PS = (1_500_000, 2_000_000)
-STOP_PS = 2_000_000
 
 # BLOCK RUN FOR THE PARAMETERS
 # Each measured cycle's window runs from its rising edge to the next, so it holds the launch of the
@@ -29,11 +27,27 @@ PARAMETER_CYCLES = [
     {"read_a": 14}, {"read_a": 6},                      # far zeros
     {"read_a": 15}, {"read_a": 4},                      # far ones
     {"write": (9, 0xFFFF)}, {"write": (10, 0xFFFF)},    # ones over zeros
-    {"rest": True},                                     # standby inputs, as the standby bench holds them
+    {"write": (1, 0xFFFF)}, {"write": (2, 0xFFFF)},     # ones over the zeros read above
+    {"write": (6, 0xFFFF)}, {"write": (14, 0xFFFF)},
+    {"rest": True},                                     # every input low, later every input high
 ]
 PARAMETER_LABELS = {1: "idle", 3: "near_zero", 5: "near_one", 7: "far_zero", 9: "far_one", 11: "write"}
 NEAR_ACCESS_CYCLE = 5
 FAR_ACCESS_CYCLE = 9
+
+# STANDBY WINDOWS
+# With the clock stopped low and every cell storing one, the leakiest word with the data inputs low,
+# every input is held low and then every address, enable and data input high. The larger is taken.
+# Each level settles 1.5 us before its window, past the decoders' clock-activity timer, which turns
+# the wordline headers off about 1 us after the clock stops at ff_hot.
+SETTLE_PS = 1_500_000
+WINDOW_PS = 500_000
+LOW_START_PS = circuit.clock_stop_ps(PARAMETER_CYCLES) + SETTLE_PS
+INPUTS_HIGH_PS = LOW_START_PS + WINDOW_PS
+STANDBY_WINDOWS_PS = {"low": (LOW_START_PS, INPUTS_HIGH_PS),
+                      "high": (INPUTS_HIGH_PS + SETTLE_PS, INPUTS_HIGH_PS + SETTLE_PS + WINDOW_PS)}
+STOP_PS = STANDBY_WINDOWS_PS["high"][1]
+CELL_PROBES = [f"v({circuit.cell_node(register)})" for register in range(schedule.REGISTERS)]
 
 # FAR-READ STIMULUS FOR THE COMPARISON
 # Port A reads far registers, ones and zeros in turn, while port B reads near ones.
@@ -74,11 +88,11 @@ def figures(text):
     return found
 
 
-def column_deck(work, name, cycles, states, header, netlist, stop_ps):
+def column_deck(work, name, cycles, states, header, netlist, stop_ps, **options):
     deck_path = work / f"{name}.sp"
     mbak_text = (ROOT / "spice" / "mbak.sp").read_text()
     deck_path.write_text(circuit.deck(name.replace("_", " "), header, netlist, ROOT, mbak_text, cycles, states,
-                                      stop_ps, f"{name}.dat"))
+                                      stop_ps, f"{name}.dat", **options))
     return deck_path
 
 
@@ -98,7 +112,8 @@ def main():
 
     # The three decks are independent, so they run side by side, one thread each.
     decks = [work / "droop.sp",
-             column_deck(work, "parameters", PARAMETER_CYCLES, PARAMETER_STATES, header, netlist, STOP_PS),
+             column_deck(work, "parameters", PARAMETER_CYCLES, PARAMETER_STATES, header, netlist, STOP_PS,
+                         inputs_high_ps=INPUTS_HIGH_PS, probes=CELL_PROBES),
              column_deck(work, "far_reads", COMPARISON_CYCLES, COMPARISON_WORDS, header, netlist,
                          circuit.edge_ps(len(COMPARISON_CYCLES)) + 1_000)]
     started = [start_ngspice(deck) for deck in decks]
@@ -123,9 +138,19 @@ def main():
     data_a = waveform.vector(waves, "v(ra_data0)")
     t_near = model.access_ns(time, data_a, vdd, edges[NEAR_ACCESS_CYCLE], period)
     t_far = model.access_ns(time, data_a, vdd, edges[FAR_ACCESS_CYCLE], period)
-    start, stop = (t * 1e-12 for t in STANDBY_WINDOW_PS)
-    standby_ua = droop["logic_ua"] + sum(model.cycle_energies_pj(time, waveform.vector(waves, name), vdd, [start, stop])[0] * scale
-                     for name, scale in (("i(vdd)", 1), ("i(vdd_column)", model.COLUMNS))) / vdd / (stop - start) * 1e-6
+
+    # STANDBY
+    cells = {register: waveform.vector(waves, probe) for register, probe in enumerate(CELL_PROBES)}
+    periphery_current, column_current = waveform.vector(waves, "i(vdd)"), waveform.vector(waves, "i(vdd_column)")
+    standby = {}
+    for level, window_ps in STANDBY_WINDOWS_PS.items():
+        start, stop = (t * 1e-12 for t in window_ps)
+        low = model.low_cells(time, cells, vdd, start, stop)
+        if low:
+            raise SystemExit(f"error: column 0 of registers {', '.join(map(str, low))} does not hold one through the "
+                             f"standby window with inputs {level}")
+        standby[level] = model.standby_ua(time, periphery_current, column_current, droop["logic_ua"], start, stop)
+    _, standby_ua = model.worst_standby(standby)
 
     values = {
         "VDD_V": vdd, "T_NEAR_NS": t_near, "T_FAR_NS": t_far, **energies, "I_STANDBY_UA": standby_ua,
@@ -135,6 +160,8 @@ def main():
     (work / "mbak_params.svh").write_text(params.render(corner, values))
     for name in sorted(values):
         print(f"parameter {name} = {values[name]:.6g}")
+    for level, current in standby.items():
+        print(f"standby_{level}_ua = {current:.6g}")
 
     # THE SAME FAR READS ON THE TRANSISTORS
     waves = waveform.read_wrdata(work / "far_reads.dat")
