@@ -1,23 +1,23 @@
 .subckt decoder a0 a1 a2 a3 en phase wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 far vdd vss
 
 * ADDRESS COMPLEMENTS
-XMP_a0 a0_b a0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u               $ three predecoder inputs
+XMP_a0 a0_b a0 vdd vdd sg13_lv_pmos w=0.6u l=0.2u              $ three predecoder inputs, long to cut leakage with the address high
 XMN_a0 a0_b a0 a0_s vss sg13_lv_nmos w=0.3u l=0.13u            $ stacked, a short NMOS alone leaks four times as much
 XMN_a0s a0_s a0 vss vss sg13_lv_nmos w=0.3u l=0.13u            $ stacked
-XMP_a1 a1_b a1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u               $ three predecoder inputs
+XMP_a1 a1_b a1 vdd vdd sg13_lv_pmos w=0.6u l=0.2u              $ three predecoder inputs, long to cut leakage with the address high
 XMN_a1 a1_b a1 a1_s vss sg13_lv_nmos w=0.3u l=0.13u            $ stacked, a short NMOS alone leaks four times as much
 XMN_a1s a1_s a1 vss vss sg13_lv_nmos w=0.3u l=0.13u            $ stacked
-XMP_a2 a2_b a2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u               $ three predecoder inputs
+XMP_a2 a2_b a2 vdd vdd sg13_lv_pmos w=0.6u l=0.2u              $ three predecoder inputs, long to cut leakage with the address high
 XMN_a2 a2_b a2 a2_s vss sg13_lv_nmos w=0.3u l=0.13u            $ stacked, a short NMOS alone leaks four times as much
 XMN_a2s a2_s a2 vss vss sg13_lv_nmos w=0.3u l=0.13u            $ stacked
-XMP_a3 a3_b a3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u               $ three predecoder inputs
+XMP_a3 a3_b a3 vdd vdd sg13_lv_pmos w=0.6u l=0.2u              $ three predecoder inputs, long to cut leakage with the address high
 XMN_a3 a3_b a3 a3_s vss sg13_lv_nmos w=0.3u l=0.13u            $ stacked, a short NMOS alone leaks four times as much
 XMN_a3s a3_s a3 vss vss sg13_lv_nmos w=0.3u l=0.13u            $ stacked
 
 * PREDECODER A1 A0 WITH ENABLE
 XMP_low0_0 low0_b a1_b vdd vdd sg13_lv_pmos w=0.3u l=0.2u      $ parallel pull-up, long because the address path only sets the setup time
 XMP_low0_1 low0_b a0_b vdd vdd sg13_lv_pmos w=0.3u l=0.2u      $ parallel pull-up, long because the address path only sets the setup time
-XMP_low0_2 low0_b en vdd vdd sg13_lv_pmos w=0.6u l=0.13u      $ a late falling enable must still end the row select, on in standby
+XMP_low0_2 low0_b en vdd vdd sg13_lv_pmos w=0.6u l=0.2u     $ a late falling enable must still end the row select, long to cut leakage with the enable high
 XMN_low0_0 low0_b a1_b low0_s1 vss sg13_lv_nmos w=0.4u l=0.13u   $ three in series
 XMN_low0_1 low0_s1 a0_b low0_s2 vss sg13_lv_nmos w=0.4u l=0.13u  $ three in series
 XMN_low0_2 low0_s2 en vss vss sg13_lv_nmos w=0.4u l=0.13u        $ three in series
@@ -25,7 +25,7 @@ XMP_low0 low0 low0_b vdd vdd sg13_lv_pmos w=1.5u l=0.3u          $ four row gate
 XMN_low0 low0 low0_b vss vss sg13_lv_nmos w=0.6u l=0.13u         $ half the PMOS width
 XMP_low1_0 low1_b a1_b vdd vdd sg13_lv_pmos w=0.3u l=0.2u      $ parallel pull-up, long because the address path only sets the setup time
 XMP_low1_1 low1_b a0 vdd vdd sg13_lv_pmos w=0.3u l=0.2u        $ parallel pull-up, long because the address path only sets the setup time
-XMP_low1_2 low1_b en vdd vdd sg13_lv_pmos w=0.6u l=0.13u      $ a late falling enable must still end the row select, on in standby
+XMP_low1_2 low1_b en vdd vdd sg13_lv_pmos w=0.6u l=0.2u     $ a late falling enable must still end the row select, long to cut leakage with the enable high
 XMN_low1_0 low1_b a1_b low1_s1 vss sg13_lv_nmos w=0.4u l=0.13u   $ three in series
 XMN_low1_1 low1_s1 a0 low1_s2 vss sg13_lv_nmos w=0.4u l=0.13u    $ three in series
 XMN_low1_2 low1_s2 en vss vss sg13_lv_nmos w=0.4u l=0.13u        $ three in series
@@ -33,7 +33,7 @@ XMP_low1 low1 low1_b vdd vdd sg13_lv_pmos w=1.5u l=0.3u          $ four row gate
 XMN_low1 low1 low1_b vss vss sg13_lv_nmos w=0.6u l=0.13u         $ half the PMOS width
 XMP_low2_0 low2_b a1 vdd vdd sg13_lv_pmos w=0.3u l=0.2u        $ parallel pull-up, long because the address path only sets the setup time
 XMP_low2_1 low2_b a0_b vdd vdd sg13_lv_pmos w=0.3u l=0.2u      $ parallel pull-up, long because the address path only sets the setup time
-XMP_low2_2 low2_b en vdd vdd sg13_lv_pmos w=0.6u l=0.13u      $ a late falling enable must still end the row select, on in standby
+XMP_low2_2 low2_b en vdd vdd sg13_lv_pmos w=0.6u l=0.2u     $ a late falling enable must still end the row select, long to cut leakage with the enable high
 XMN_low2_0 low2_b a1 low2_s1 vss sg13_lv_nmos w=0.4u l=0.13u     $ three in series
 XMN_low2_1 low2_s1 a0_b low2_s2 vss sg13_lv_nmos w=0.4u l=0.13u  $ three in series
 XMN_low2_2 low2_s2 en vss vss sg13_lv_nmos w=0.4u l=0.13u        $ three in series
@@ -41,7 +41,7 @@ XMP_low2 low2 low2_b vdd vdd sg13_lv_pmos w=1.5u l=0.3u          $ four row gate
 XMN_low2 low2 low2_b vss vss sg13_lv_nmos w=0.6u l=0.13u         $ half the PMOS width
 XMP_low3_0 low3_b a1 vdd vdd sg13_lv_pmos w=0.3u l=0.2u        $ parallel pull-up, long because the address path only sets the setup time
 XMP_low3_1 low3_b a0 vdd vdd sg13_lv_pmos w=0.3u l=0.2u        $ parallel pull-up, long because the address path only sets the setup time
-XMP_low3_2 low3_b en vdd vdd sg13_lv_pmos w=0.6u l=0.13u      $ a late falling enable must still end the row select, on in standby
+XMP_low3_2 low3_b en vdd vdd sg13_lv_pmos w=0.6u l=0.2u     $ a late falling enable must still end the row select, long to cut leakage with the enable high
 XMN_low3_0 low3_b a1 low3_s1 vss sg13_lv_nmos w=0.4u l=0.13u     $ three in series
 XMN_low3_1 low3_s1 a0 low3_s2 vss sg13_lv_nmos w=0.4u l=0.13u    $ three in series
 XMN_low3_2 low3_s2 en vss vss sg13_lv_nmos w=0.4u l=0.13u        $ three in series
@@ -80,13 +80,29 @@ XMP_far1 far a2_b vdd vdd sg13_lv_pmos w=0.8u l=0.2u             $ read_ctrl inp
 XMN_far0 far a3_b far_s vss sg13_lv_nmos w=0.6u l=0.13u          $ two in series
 XMN_far1 far_s a2_b vss vss sg13_lv_nmos w=0.6u l=0.13u          $ two in series
 
+* CLOCK AWAKE
+* Every high phase charges awake and a deliberately off NMOS drains it, so the
+* header stays on through a running low phase and turns off once the clock has
+* stopped: after about 0.3 us at ff_hot, 0.5 us at fs_hot, 10 us at tt and
+* under a millisecond at the cold corners.
+XMP_phase phase_b phase vdd vdd sg13_lv_pmos w=0.3u l=0.13u          $ one gate
+XMN_phase phase_b phase vss vss sg13_lv_nmos w=0.15u l=0.13u         $ one gate
+XMP_set awake phase_b vdd vdd sg13_lv_pmos w=0.15u l=0.5u            $ charges awake within a phase, long so that its off current stays far under the leaker's at sf_cold
+XMN_leak awake vss vss vss sg13_lv_nmos w=1u l=1u                    $ the leaker, 1 um long leaks six times as much per micron as 0.13 um at ff_hot
+
 * WORDLINE SUPPLY HEADER
-* The drivers draw from a header that is off while the decoder is disabled,
-* so their 16 off pull-ups leak through one stacked device in standby.
-XMP_en en_b en vdd vdd sg13_lv_pmos w=0.6u l=0.13u               $ header gate only
-XMN_en en_b en en_s vss sg13_lv_nmos w=2u l=0.13u              $ turns the header on within 0.2 ns of a late enable
-XMN_ens en_s en vss vss sg13_lv_nmos w=2u l=0.13u              $ stacked, because it is off in standby
-XMP_head wl_vdd en_b vdd vdd sg13_lv_pmos w=35u l=0.3u           $ holds wl_vdd within 0.1 V while a 5 um driver charges its wordline, 0.3 um long leaks an eighth as much per micron
+* The drivers draw from a header that follows the enable while the clock runs
+* and is off after a stop, so their 16 off pull-ups leak through one stacked
+* device in standby at any enable. The phase turns it on again at the first
+* edge, which is why a bench that starts from an operating point sees the
+* wordlines of that edge a little late.
+XMP_en head_b en vdd vdd sg13_lv_pmos w=0.6u l=0.13u                 $ header gate only
+XMP_awake head_b awake head_p vdd sg13_lv_pmos w=0.3u l=0.13u        $ series pair, turns the header off after a stop, not timed
+XMP_wake head_p phase vdd vdd sg13_lv_pmos w=0.3u l=0.13u            $ series pair
+XMN_en head_b en head_s vss sg13_lv_nmos w=3u l=0.13u                $ turns the header on within 0.2 ns of a late enable
+XMN_awake head_s awake vss vss sg13_lv_nmos w=0.6u l=0.13u           $ holds the header on through a low phase, narrow because it is off in standby
+XMN_wake head_s phase vss vss sg13_lv_nmos w=3u l=0.13u              $ wakes the header in time for the write wordline at ss_cold
+XMP_head wl_vdd head_b vdd vdd sg13_lv_pmos w=25u l=0.2u             $ holds wl_vdd within 0.1 V while a 5 um driver charges its wordline, 0.2 um long to halve the gate that the phase pulls after a stop
 
 * WORDLINE GATES AND DRIVERS
 * The phase input sits next to the output, so the lower nodes of a selected
