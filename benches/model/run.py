@@ -38,8 +38,8 @@ FAR_ACCESS_CYCLE = 9
 # STANDBY WINDOWS
 # With the clock stopped low and every cell storing one, the leakiest word with the data inputs low,
 # every input is held low and then every address, enable and data input high. The larger is taken.
-# Each level settles 1.5 us before its window, past the decoders' clock-activity timer, which turns
-# the wordline headers off about 1 us after the clock stops at ff_hot.
+# Each level settles 1.5 us before its window, past the decoders' clock-awake timer, which turns
+# the wordline headers off 0.27 us after the clock stops at ff_hot.
 SETTLE_PS = 1_500_000
 WINDOW_PS = 500_000
 LOW_START_PS = circuit.clock_stop_ps(PARAMETER_CYCLES) + SETTLE_PS
