@@ -1,12 +1,10 @@
 .subckt read_ctrl ph_eval ph_pre ph_latch en far cal_done act pren_n pref_n footn footf split latch_clk vdd vss
 
 * Every line idles low in standby, so each output pull-up is off and uses a long channel to cut its leakage.
-* Each gate's clock phase input is a stacked pair, because an enabled port in standby leaves it
-* the only off device of its pull-down.
 
 * PORT ACTIVE
-XMP1 act_b en vdd vdd sg13_lv_pmos w=1u l=0.2u                $ a late falling enable still ends act before the edge, long because it is off with the enable high
-XMP2 act_b cal_done vdd vdd sg13_lv_pmos w=0.3u l=0.2u        $ off in standby, long to cut its leakage
+XMP1 act_b en vdd vdd sg13_lv_pmos w=1u l=0.13u               $ a late falling enable still ends act before the edge, on in standby
+XMP2 act_b cal_done vdd vdd sg13_lv_pmos w=0.3u l=0.13u       $ minimum, off in standby
 XMN1 act_b en act_s vss sg13_lv_nmos w=1u l=0.13u             $ two in series, drives the wide act inverter
 XMN2 act_s cal_done vss vss sg13_lv_nmos w=1u l=0.13u         $ two in series
 XMP3 act act_b vdd vdd sg13_lv_pmos w=4u l=0.3u               $ decoder enable and 15 um of gates here, a late enable must still reach the decoder header, long to cut leakage
@@ -17,9 +15,8 @@ XMN4 far_b far vss vss sg13_lv_nmos w=0.15u l=0.13u           $ one gate
 * NEAR PRECHARGE
 XMP5 pren_b ph_pre vdd vdd sg13_lv_pmos w=1.2u l=0.13u        $ parallel pull-up, on in standby
 XMP6 pren_b act vdd vdd sg13_lv_pmos w=1.2u l=0.13u           $ parallel pull-up, on in standby
-XMN5 pren_b ph_pre pren_t vss sg13_lv_nmos w=3u l=0.13u       $ the phase as a stacked pair, so that an enabled port leaks through two off devices
-XMN5S pren_t ph_pre pren_s vss sg13_lv_nmos w=3u l=0.13u      $ stacked phase
-XMN6 pren_s act vss vss sg13_lv_nmos w=1.5u l=0.13u           $ fast release
+XMN5 pren_b ph_pre pren_s vss sg13_lv_nmos w=1.5u l=0.13u     $ two in series, fast release
+XMN6 pren_s act vss vss sg13_lv_nmos w=1.5u l=0.13u           $ two in series, fast release
 XMP7 pren_n pren_b vdd vdd sg13_lv_pmos w=6u l=0.25u          $ 16 precharge gates and wire, off before the wordline rises, 0.25 um long for leakage
 XMN7 pren_n pren_b vss vss sg13_lv_nmos w=1u l=0.13u          $ precharge start is not critical
 
@@ -27,8 +24,7 @@ XMN7 pren_n pren_b vss vss sg13_lv_nmos w=1u l=0.13u          $ precharge start 
 XMP8 pref_b ph_pre vdd vdd sg13_lv_pmos w=1.2u l=0.13u        $ parallel pull-up, on in standby
 XMP9 pref_b act vdd vdd sg13_lv_pmos w=1.2u l=0.13u           $ parallel pull-up, on in standby
 XMP10 pref_b far vdd vdd sg13_lv_pmos w=1.2u l=0.13u          $ parallel pull-up, on in standby
-XMN8 pref_b ph_pre pref_t vss sg13_lv_nmos w=3.6u l=0.13u     $ stacked phase, fast release
-XMN8S pref_t ph_pre pref_s1 vss sg13_lv_nmos w=3.6u l=0.13u   $ stacked phase
+XMN8 pref_b ph_pre pref_s1 vss sg13_lv_nmos w=1.8u l=0.13u    $ three in series, fast release
 XMN9 pref_s1 act pref_s2 vss sg13_lv_nmos w=1.8u l=0.13u      $ three in series, fast release
 XMN10 pref_s2 far vss vss sg13_lv_nmos w=1.8u l=0.13u         $ three in series, fast release
 XMP11 pref_n pref_b vdd vdd sg13_lv_pmos w=6u l=0.25u         $ 16 precharge gates and wire, off before the wordline rises, 0.25 um long for leakage
@@ -48,8 +44,7 @@ XMN15 footn footn_b vss vss sg13_lv_nmos w=1.5u l=0.13u       $ off before prech
 XMP16 far_on_b ph_eval vdd vdd sg13_lv_pmos w=1.2u l=0.13u    $ parallel pull-up, on in standby
 XMP17 far_on_b act vdd vdd sg13_lv_pmos w=1.2u l=0.13u        $ parallel pull-up, on in standby
 XMP18 far_on_b far vdd vdd sg13_lv_pmos w=1.2u l=0.13u        $ parallel pull-up, on in standby
-XMN16 far_on_b ph_eval far_on_t vss sg13_lv_nmos w=4.8u l=0.13u $ stacked phase, two drivers
-XMN16S far_on_t ph_eval far_on_s1 vss sg13_lv_nmos w=4.8u l=0.13u $ stacked phase
+XMN16 far_on_b ph_eval far_on_s1 vss sg13_lv_nmos w=2.4u l=0.13u $ three in series, two drivers
 XMN17 far_on_s1 act far_on_s2 vss sg13_lv_nmos w=2.4u l=0.13u $ three in series, two drivers
 XMN18 far_on_s2 far vss vss sg13_lv_nmos w=2.4u l=0.13u       $ three in series, two drivers
 XMP19 footf far_on_b vdd vdd sg13_lv_pmos w=8u l=0.3u         $ 16 foot gates of 1.2 um and wire, on before the wordline
@@ -60,8 +55,7 @@ XMN20 split far_on_b vss vss sg13_lv_nmos w=1.5u l=0.13u      $ off before prech
 * OUTPUT LATCH CLOCK
 XMP21 latch_b ph_latch vdd vdd sg13_lv_pmos w=2.5u l=0.13u    $ fast rise closes the latches
 XMP22 latch_b act vdd vdd sg13_lv_pmos w=1.2u l=0.13u         $ parallel pull-up, on in standby
-XMN21 latch_b ph_latch latch_t vss sg13_lv_nmos w=2u l=0.13u  $ stacked phase, fast close
-XMN21S latch_t ph_latch latch_s vss sg13_lv_nmos w=2u l=0.13u $ stacked phase
+XMN21 latch_b ph_latch latch_s vss sg13_lv_nmos w=1u l=0.13u  $ two in series, fast close
 XMN22 latch_s act vss vss sg13_lv_nmos w=1u l=0.13u           $ two in series, fast close
 XMP23 latch_clk latch_b vdd vdd sg13_lv_pmos w=2u l=0.3u      $ 16 read_out latches and wire, opens well ahead of the data
 XMN23 latch_clk latch_b vss vss sg13_lv_nmos w=3u l=0.13u     $ closes before precharge starts
