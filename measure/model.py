@@ -96,17 +96,6 @@ def standby_ua(time, periphery_current, column_current, logic_ua, start, stop):
     return periphery + COLUMNS * column + logic_ua
 
 
-def worst_standby(currents):
-    """(level, current) of the largest standby current in {level: uA}."""
-    if not currents:
-        raise ModelError("no standby level was measured")
-    bad = [level for level, current in currents.items() if not math.isfinite(current)]
-    if bad:
-        raise ModelError(f"standby current at {', '.join(bad)} is not finite")
-    level = max(currents, key=currents.get)
-    return level, currents[level]
-
-
 def low_cells(time, cells, vdd, start, stop):
     """Registers whose stored node falls under vdd/2 anywhere in [start, stop], from {register: node voltage}."""
     if not cells:

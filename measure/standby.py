@@ -53,5 +53,8 @@ def worst(currents):
     """(case, current) of the largest current in {case: current}."""
     if not currents:
         raise StandbyError("no standby case was measured")
+    bad = [case for case, current in currents.items() if not math.isfinite(current)]
+    if bad:
+        raise StandbyError(f"the standby current of {', '.join(bad)} is not finite")
     case = max(currents, key=currents.get)
     return case, currents[case]

@@ -170,15 +170,6 @@ def test_standby_refuses_a_swapped_sign_or_bad_inputs():
         model.standby_ua(time, periphery, np.array([-1e-6, math.nan]), 0.1, 1 * US, 2 * US)
 
 
-def test_worst_standby_in_either_order():
-    assert model.worst_standby({"low": 1.0, "high": 2.1}) == ("high", 2.1)
-    assert model.worst_standby({"low": 2.1, "high": 1.0}) == ("low", 2.1)
-    with pytest.raises(model.ModelError):
-        model.worst_standby({})
-    with pytest.raises(model.ModelError):
-        model.worst_standby({"low": 1.0, "high": math.nan})
-
-
 def test_low_cells_within_the_window():
     time = np.array([0.0, 1 * US, 1.1 * US, 1.2 * US, 4 * US])
     held = np.full(5, VDD)

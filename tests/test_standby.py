@@ -69,3 +69,8 @@ def test_worst_in_any_order(currents):
 def test_worst_of_nothing_fails():
     with pytest.raises(StandbyError):
         standby.worst({})
+
+
+def test_worst_refuses_a_current_that_is_not_finite():
+    with pytest.raises(StandbyError):
+        standby.worst({"low": 1.0, "high": float("nan")})

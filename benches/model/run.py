@@ -8,6 +8,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches.model import circuit  # noqa: E402
 from measure import model, schedule, waveform  # noqa: E402
+from measure import standby as standby_cases  # noqa: E402
 from measure.environment import setting, supply  # noqa: E402
 from model import params  # noqa: E402
 
@@ -150,7 +151,7 @@ def main():
             raise SystemExit(f"error: column 0 of registers {', '.join(map(str, low))} does not hold one through the "
                              f"standby window with inputs {level}")
         standby[level] = model.standby_ua(time, periphery_current, column_current, droop["logic_ua"], start, stop)
-    _, standby_ua = model.worst_standby(standby)
+    _, standby_ua = standby_cases.worst(standby)
 
     values = {
         "VDD_V": vdd, "T_NEAR_NS": t_near, "T_FAR_NS": t_far, **energies, "I_STANDBY_UA": standby_ua,
