@@ -10,6 +10,9 @@ read_out-layout write_driver-layout: %-layout:
 
 layout: read_out-layout write_driver-layout
 
+# The kit's PCell library writes one scratch file in /tmp, so two drawings must not run at once.
+write_driver-layout: | read_out-layout
+
 # One column stacked as assembled, into build/gds/column_stack.gds, for a DRC by hand.
 .PHONY: column-stack
 column-stack: layout
