@@ -304,3 +304,9 @@ Findings
      - CI on a clean clone of a57e910: 52.9 minutes wall and 364 CPU minutes, exit 0, over the
        45 minutes aimed at (README, Run time). A macro run takes 11.3 to 14.6 CPU minutes
        (macro_run_time in signoff/pending).
+   * - Y1
+     - Standby at ff_hot reached 2.22 uA with every input high, as headers followed port enables
+       and latches leaked more high.
+     - high
+     - Decoder headers off after a clock stop, latch stages stacked.
+     - standby bench, six cases: 1.074 uA at worst (pending).

@@ -539,3 +539,52 @@ sized down from 12 to 5 um. Wordline drivers at 0.3 um then moved the model's fa
 2.05 to 2.48 ns at tt, under the 4.0 ns of model_t_far, so that fault was no longer caught. The
 patch stays on model_t_far as a listed miss in signoff/pending, and a second entry of the same patch
 is judged by far_access, which it fails at ss_cold with 4.15 ns.
+
+Standby over 1 uA with an enabled port or high inputs
+-----------------------------------------------------
+
+The standby benches held every input low and started the cells from their power-up states, so no
+run saw an enabled port, a high address or a word of ones with the clock stopped. With the bench's
+six cases (power-up words, every cell one, every cell zero, each with every address, enable and data
+input low and then high) standby at ff_hot was 2.218 uA at worst (every cell zero, inputs high),
+and 1.004 uA with every cell one and every input low (standby bench at commit 73280f5, drawn column,
+logic as routed kit cells). Each decoder's wordline header followed the port enable, so with the enable high and the
+clock stopped the 16 off 5 um driver PMOS leaked from vdd, 311 nA a decoder against 27 nA disabled.
+The input latch leaked 11.0 nA with its input high against 2.4 nA low, from a single short PMOS in
+its first inverter and single short devices in its input and output stages.
+
+Fix, first attempt: a clock-awake node in each decoder, charged by the phase in every high phase
+and drained by an off 1 by 1 um NMOS, keeps the header with the enable while the clock runs and
+turns it off 0.27 us (ff_hot) to 0.8 ms (ss_cold) after a stop. The header gate is NOT(en AND
+(awake OR phase)), so the first edge after a stop wakes it. The input latch has a stacked or long
+device in every stage that is off at either level, 41 nA for 31 latches at either level against
+75 and 342 nA. Worst case 1.074 uA (zeros, inputs high), and 0.978 uA with every cell one and every
+input low (standby bench on this tree, outside CI).
+
+Second attempt: every read_ctrl gate whose only off device in standby is its clock phase input
+when the port is enabled took the phase as a stacked pair, and act_b's pull-ups were 0.2 um long.
+The two read_ctrls drew 80 nA with the port enabled against 103 nA (leakage bench), and the worst
+case fell to 1.051 uA. The wider phase pairs put 76 fJ more on every idle cycle and 19 fJ more on a
+near read at tt (model tables). Added to the 0.789 pJ that the macro bench gave for a near read
+with the decoder change, that is over the 0.8 pJ stretch target, so this attempt was taken out.
+
+Third attempt: read_ctrl held act low once the decoder's timer had expired, which removes the
+enabled-state leakage of both read_ctrls and decoders. The inputs bench starts each case from an
+operating point, so every case is a first cycle after a stop, and at ss_cold the read wordline came
+at 1.27 ns, setup at 0.85 ns and hold at 0.125 ns, with 4 capture errors. This attempt was not kept.
+
+What is left: with the data pins opposite to every stored bit, the write bitlines leak into each
+cell through its off access devices, about 67 nA over the 256 cells (from the four cases of ones
+and zeros), and with every input high the decoders, read_ctrls, write drivers and latches draw
+about 90 nA more than with every input low (leakage bench: 29, 47, 10 and 1 nA, and 3 nA in the
+replica). On a base of 0.905 uA (every cell zero, every input low) the worst case, 1.074 uA, stays
+over the limit, and so do the power-up words (1.041 uA) and every cell one (1.012 uA) with every
+input high. They are listed in signoff/pending.
+
+Two drawings at once lost a PCell scratch file
+----------------------------------------------
+
+``make -j5 model-params`` stopped with a FileNotFoundError for /tmp/via_stack_code_pre.py in the
+kit's PCell library, because read_out and the write driver were drawn at the same time and each
+removes the scratch file that the other still needed. Fix: the write driver's drawing waits for
+read_out's (mk/periph_layout.mk).

@@ -97,7 +97,7 @@ edge, the word's zero bits become X and `$error` is raised.
 | Name | Kind | Meaning |
 |---|---|---|
 | energy_pj | output real | supply energy since time 0 (pJ) |
-| standby_ua | output real | standby current of the corner with the clock stopped low (uA) |
+| standby_ua | output real | standby current of the corner with the clock stopped low, every cell one, the worse of every input low and every input high (uA) |
 | REPLICA_EXTRA_NA | parameter real | leakage added to the replica's far node (nA), 0 in the macro |
 | errors | int | reads reported by `$error` |
 | far_droop_mv | real | droop of the last far read at its falling edge (mV) |
@@ -123,24 +123,26 @@ read_out and write_driver ended SIGNOFF PASS. "Drawn" means that every block of 
 (capacitance only) and the periphery is schematic; "schematic" means no block is extracted. "Model"
 figures come from the SystemVerilog model with the table that the model bench made in the same run.
 signoff's table labels every row "on the schematic", because the periphery of each bench is
-schematic. The corner is where the worst figure lies.
+schematic. The corner is where the worst figure lies. Figures marked * come from runs of this tree
+outside CI (`signoff sim` of the bench at the named corners), after the decoders and input latches
+changed for standby.
 
 | Row | Limit | Figure | Corner | Source | Bench | Status |
 |---|---|---|---|---|---|---|
 | function_tt | 0 bit errors | 0 (patterns 0, 1, 2) | tt | drawn | macro, patterns 0 to 2 | met |
 | function | 0 bit errors, every corner | 0 at every corner and pattern | all five | drawn | macro, patterns 0 to 2 | met |
 | invariants | 0 events | 0 | all five | drawn | macro, patterns 0 to 2 | met |
-| far_access | 4.0 ns, extracted | 3.32 ns (2.06 at tt) | ss_cold | drawn | far_access | met |
+| far_access | 4.0 ns, extracted | 3.32 ns (2.06 at tt)* | ss_cold | drawn | far_access | met |
 | near_energy | 1.5 pJ, extracted | 0.784 pJ | tt | drawn | macro, pattern 4 | met |
 | near_energy_stretch | 0.8 pJ | 0.784 pJ | tt | drawn | macro, pattern 4 | met (stretch) |
 | power | 1.0 mW | 0.545 mW (0xA5A5 in every register and write) | tt | drawn | macro, pattern 3 | met |
-| standby | 1 uA | 0.974 uA | ff_hot | drawn, logic as routed kit cells | standby | met |
-| standby_stretch | 0.5 uA | 0.974 uA | ff_hot | drawn, logic as routed kit cells | standby | **unmet** (stretch, printed) |
+| standby | 1 uA | 1.074 uA*, worst of six cases (every cell zero, every input high) | ff_hot | drawn, logic as routed kit cells | standby | **unmet**, listed in `signoff/pending` |
+| standby_stretch | 0.5 uA | 1.074 uA* | ff_hot | drawn, logic as routed kit cells | standby | **unmet** (stretch, printed) |
 | droop | 150 mV | 1.95 mV | ff_hot | drawn | droop | met |
 | droop_mismatch | 150 mV, 20 samples | 1.01 mV | fs_hot, sample 5 | drawn | droop | met |
 | cal_time | 16 clocks | 4 clocks | all five | schematic | calibration | met |
 | cal_code | 0 codes | 0 | all five | schematic | calibration | met |
-| model_agreement | 15% | 1.0% | tt | model against drawn | model | met |
+| model_agreement | 15% | 1.3%* | tt | model against drawn | model | met |
 | logic_bench | 0 failures | 0 | tt | logic | logic | met |
 | logic_reset | 0 unknown outputs | 0 | tt | logic | logic | met |
 | flow_violations | 0 | 0 (15 density markers not counted, see below) | slow and fast | flow | flow | met |
@@ -177,7 +179,7 @@ Project rows (`signoff/mbak.toml`), judged at every corner unless a corner is na
 
 | Row | Limit | Figure | Source | Bench | Status |
 |---|---|---|---|---|---|
-| input_hold | 0.1 ns | 0.0995 ns at sf_cold (0.050 to 0.0995 ns) | schematic | inputs | met |
+| input_hold | 0.1 ns | -0.001 ns at sf_cold (-0.051 to -0.001 ns)* | schematic | inputs | met |
 | input_capture | 0 cases | 0 | schematic | inputs | met |
 | cal_edges | 0 edges | 0 | schematic | calibration | met |
 | cal_time_cells | 16 clocks | 4 clocks | schematic, logic as routed kit cells | calibration_cells | met |
@@ -187,11 +189,16 @@ Project rows (`signoff/mbak.toml`), judged at every corner unless a corner is na
 | keeper_order | 0 codes | 0 | drawn | keeper | met |
 | stress_code | at least 1 | 3 (4 at ff_hot) | schematic | keeper | met |
 | stress_code_error | 0 codes | 0 | schematic | keeper | met |
-| model_t_far | 4.0 ns, tt | 2.02 ns | model | model | met |
-| model_near_energy | 1.5 pJ, tt | 0.795 pJ (3 ones in 16) | model | model | met |
+| model_t_far | 4.0 ns, tt | 2.04 ns* | model | model | met |
+| model_near_energy | 1.5 pJ, tt | 0.795 pJ (3 ones in 16)* | model | model | met |
 | model_cal_clocks | 16 clocks, tt | 4 clocks | model | model | met |
 | write_margin | at least 150 mV, 20 cells a corner | 270 mV at ss_cold (270 to 610 mV) | schematic bitcell, drawn write driver | bitcell_margins | met |
 | hold_margin | at least 200 mV, 20 cells a corner | 422 mV at ff_hot (422 to 470 mV) | schematic bitcell | bitcell_margins | met |
+| standby_inputs_high | 1 uA, ff_hot | 1.041 uA* (power-up words) | drawn, logic as routed kit cells | standby | **unmet**, listed in `signoff/pending` |
+| standby_ones | 1 uA, ff_hot | 0.978 uA* (every cell one, every input low) | drawn, logic as routed kit cells | standby | met |
+| standby_ones_inputs_high | 1 uA, ff_hot | 1.012 uA* | drawn, logic as routed kit cells | standby | **unmet**, listed in `signoff/pending` |
+| standby_zeros | 1 uA, ff_hot | 0.905 uA* | drawn, logic as routed kit cells | standby | met |
+| standby_zeros_inputs_high | 1 uA, ff_hot | 1.074 uA* | drawn, logic as routed kit cells | standby | **unmet**, listed in `signoff/pending` |
 
 The two margin rows were judged at tt alone in that CI run, because a row with samples runs at the
 typical corner unless it names its corners. They name all five since commit 4a35030, and a second
@@ -214,15 +221,24 @@ about a fifth of the signed-off load, so 0.3 um drivers now slow the model's far
 2.48 ns. The entry stays as a listed miss, and a second entry of the same patch on far_access
 catches it.
 
-Far access at the other corners is 2.95 ns (sf_cold), 1.67 ns (fs_hot) and 1.51 ns (ff_hot), and
-near access 1.98 ns at ss_cold (far_access bench, drawn). An idle cycle (clock running, both ports
-disabled, no write) costs 0.788 pJ at tt, from the same run as near_energy (drawn). This idle
-figure and the power row leave out the calibration logic's own supply, because the macro bench runs
-it in d_cosim. As routed kit cells it is clocked in every cycle, so a chip draws more. Calibration ends
-at code 0 in 4 clocks at every corner, with the logic in d_cosim and as routed kit cells, and the
-exhaustive sweep agrees. Standby at ff_hot was 0.981 uA on the signed-off tree. The drawn column
-and the smaller wordline header bring it to 0.964 uA, and the repair of the hold-case stop adds
-back 12 nA (standby bench runs of those trees outside CI).
+Far access at the other corners is 2.95 ns (sf_cold), 1.68 ns (fs_hot) and 1.51 ns (ff_hot), and
+near access 1.99 ns at ss_cold (far_access bench, drawn, runs of this tree outside CI). An idle cycle
+(clock running, both ports disabled, no write) cost 0.788 pJ at tt in the CI run of a57e910, from
+the same run as near_energy (drawn). The model's idle cycle at tt rose from 0.80 to 0.84 pJ with
+the decoders' clock-awake inverters. This idle figure and the power row leave out the calibration
+logic's own supply, because the macro bench runs it in d_cosim. As routed kit cells it is clocked in
+every cycle, so a chip draws more. Calibration ends at code 0 in 4 clocks at every corner, with the
+logic in d_cosim and as routed kit cells, and the exhaustive sweep agrees.
+
+Standby depends on the stored words and on the levels at which the inputs are left. The standby
+bench runs three decks side by side, with the power-up words, every cell one and every cell zero,
+and measures each with every address, enable and data input low and then high, so six cases. At
+ff_hot they range from 0.905 uA (every cell zero, every input low) to 1.074 uA (every cell zero,
+every input high), a run of this tree outside CI, and every case with every input high is over the
+1 uA limit. Each decoder's wordline header turns off once the clock has stopped (after 0.27 us at
+ff_hot), and the input latches stack or lengthen every device that is off at either input level.
+What is left is the write bitlines' leakage into cells that hold the opposite of the data pins and
+the enabled read controls and decoders. doc/failures.rst gives the three attempts.
 
 Where a near read's energy goes, and how the 0.8 pJ stretch target was reached, is in
 `doc/energy.rst`. The datasheet, `doc/datasheet.md`, gives the pins, the timing and energy at each
@@ -261,18 +277,21 @@ every capture case at the stated setup and hold.
 
 | Corner | Setup (ns) | Hold (ns) | Largest unselected wordline (mV) | Write pulse ends before the falling edge (ns) |
 |---|---|---|---|---|
-| tt | 0.33 | 0.075 | 288 | 2.40 |
-| ss_cold | 0.58 | 0.075 | 2 | 1.76 |
-| sf_cold | 0.35 | 0.0995 | 128 | 2.18 |
-| ff_hot | 0.30 | 0.075 | 229 | 2.66 |
-| fs_hot | 0.33 | 0.050 | 177 | 2.44 |
+| tt | 0.35 | -0.051 | 252 | 2.40 |
+| ss_cold | 0.60 | -0.051 | 17 | 1.75 |
+| sf_cold | 0.38 | -0.001 | 183 | 2.17 |
+| ff_hot | 0.28 | -0.025 | 194 | 2.66 |
+| fs_hot | 0.35 | -0.050 | 280 | 2.44 |
 
 Every capture case holds at these figures (inputs bench: schematic periphery with 16 columns of the
-drawn column's wire from spice/wires.sp; 0 capture errors at every corner). With the lighter drawn
-wordline and 5 um drivers the largest unselected wordline stays under the vdd/4 bound (270 to
-330 mV with the corner's supply) at every corner, 288 mV at tt against 300 mV being the closest.
+drawn column's wire from spice/wires.sp; 0 capture errors at every corner; runs of this tree outside
+CI). A negative hold means that an input may change that long before the edge. The bench starts
+each case from an operating point, where the decoders' wordline headers are off, so every case is
+the first cycle after a clock stop. The largest unselected wordline stays under the vdd/4 bound
+(270 to 330 mV with the corner's supply) at every corner, 280 mV at fs_hot against 330 mV and
+252 mV at tt against 300 mV being the closest.
 
-The pin timing is 0.75 ns setup and 0.1 ns hold, which covers 0.58 ns at ss_cold. `make hold-case` runs the walking one with
+The pin timing is 0.75 ns setup and 0.1 ns hold, which covers 0.60 ns at ss_cold. `make hold-case` runs the walking one with
 every input launched 0.1 ns after the rising edge at all five corners, at the macro deck's own
 solver settings: 0 bit errors, 0 invariant errors and calibration in 4 clocks at every corner
 (drawn column, run of commit a57e910 outside CI, about 13 minutes wall a corner with three runs
@@ -325,7 +344,7 @@ one corner. Other targets:
 | `make flow-drc`, `make flow-timing` | runs the flow's KLayout DRC on the routed block, and its timing with one corner's Liberty to a session, for the flow bench (`benches/flow.py`) |
 | `make hold-case` | the walking one with every input launched at the edge plus the stated hold, at all five corners |
 | `make convergence` | the macro at ss_cold, patterns 0 to 2, and at sf_cold, pattern 5, with the default solver settings (reltol 1e-4) and with the deck's (reltol 1e-3) |
-| `make standby-convergence` | standby at ff_hot at reltol 1e-4 and 1e-3 |
+| `make standby-convergence` | the six standby cases at ff_hot at reltol 1e-4 and 1e-3 |
 | `make model-convergence` | the model bench at tt at reltol 1e-4 and at the deck's 5e-4 |
 | `make logic-bench` | the model's testbench and reset test in Icarus, with the tt table (the logic bench) |
 | `make model-lint` | Verilator's lint of the model and mbak_cal |
@@ -353,8 +372,8 @@ the row says otherwise. CI's own figures are from `/usr/bin/time` around `.ci/ru
 | calibration, one corner | 60 to 77 s | `signoff sim signoff/mbak.toml calibration --corner tt` |
 | calibration_cells, one corner | 100 to 114 s | `make calibration_cells` |
 | keeper, one corner | 51 to 59 s | `signoff sim signoff/mbak.toml keeper --corner tt` |
-| model at tt | 129 s wall, three decks side by side (4.5 CPU min outside CI) | `signoff sim signoff/mbak.toml model --corner tt` |
-| standby at ff_hot | 247 s | `signoff sim signoff/mbak.toml standby --corner ff_hot` |
+| model at tt | 129 s wall, three decks side by side, in the CI run of a57e910; the parameters deck now takes 262 s CPU against 206 s before its four writes and two standby windows (outside CI, same load) | `signoff sim signoff/mbak.toml model --corner tt` |
+| standby at ff_hot | 20.0 CPU min, 6.8 min wall, three decks side by side (run of commit 73280f5 outside CI) | `signoff sim signoff/mbak.toml standby --corner ff_hot` |
 | bitcell_margins, one corner, two samples | 25 to 35 s a sample, 6.4 CPU min for the five corners (outside CI) | `signoff sim signoff/mbak.toml bitcell_margins --corner tt --samples 2` |
 | energy at tt | about 70 s, read by no row, outside CI | `signoff sim signoff/mbak.toml energy --corner tt` |
 | flow bench, routed block built | 2.9 s CPU, 2.1 s wall, outside CI | `signoff sim signoff/mbak.toml flow --corner tt` |

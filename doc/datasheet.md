@@ -49,19 +49,20 @@ Every input passes a latch that is transparent while clk is low. The output pins
 
 Setup and hold are taken at the rising edge of clk for every input (inputs bench, schematic
 periphery with the drawn column's wire). Access is from clk at 50% to the output pin at 50% into 10 fF
-(far_access bench, drawn). The model's access times are in the last two columns.
+(far_access bench, drawn). Both are runs of this tree outside CI. A negative hold means that an
+input may change that long before the edge. The model's access times are in the last two columns.
 
 | Corner | Process, supply, temperature | Setup (ns) | Hold (ns) | Near access (ns) | Far access (ns) | Model near (ns) | Model far (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | tt, 1.20 V, 27 C | 0.33 | 0.075 | 1.32 | 2.06 | 1.34 | 2.02 |
-| ss_cold | ss, 1.08 V, -20 C | 0.58 | 0.075 | 1.98 | 3.32 | 2.02 | 3.26 |
-| sf_cold | sf, 1.08 V, -20 C | 0.35 | 0.100 | 1.69 | 2.95 | 1.72 | 2.90 |
-| ff_hot | ff, 1.32 V, 85 C | 0.30 | 0.075 | 1.01 | 1.51 | 1.03 | 1.49 |
-| fs_hot | fs, 1.32 V, 85 C | 0.33 | 0.050 | 1.15 | 1.67 | 1.17 | 1.66 |
+| tt | tt, 1.20 V, 27 C | 0.35 | -0.051 | 1.33 | 2.06 | 1.35 | 2.04 |
+| ss_cold | ss, 1.08 V, -20 C | 0.60 | -0.051 | 1.99 | 3.32 | 2.02 | 3.27 |
+| sf_cold | sf, 1.08 V, -20 C | 0.38 | -0.001 | 1.70 | 2.95 | 1.73 | 2.91 |
+| ff_hot | ff, 1.32 V, 85 C | 0.28 | -0.025 | 1.02 | 1.51 | 1.04 | 1.50 |
+| fs_hot | fs, 1.32 V, 85 C | 0.35 | -0.050 | 1.15 | 1.68 | 1.18 | 1.67 |
 
 The pin timing that covers every corner is 0.75 ns setup, 0.1 ns hold and 3.35 ns far access. The
 specification's limit on far access is 4.0 ns. The model's far access agrees with the transistors
-(extracted column) within 1.1% at every corner on the model bench's far-read stimulus.
+(extracted column) within 1.3% at every corner on the model bench's far-read stimulus.
 
 ![Near and far reads of a one at tt](read_waveforms.png)
 
@@ -80,10 +81,10 @@ The model splits each read into a part for a word of zeros and a part for each o
 
 | Access | All zeros (pJ) | 82% zeros (pJ) | All ones (pJ) |
 |---|---|---|---|
-| Near read | 0.55 | 0.79 | 1.86 |
-| Far read | 1.05 | 1.63 | 4.27 |
+| Near read | 0.55 | 0.79 | 1.87 |
+| Far read | 1.05 | 1.66 | 4.28 |
 
-A write of ones over zeros takes 0.44 pJ above idle, and an idle cycle 0.80 pJ (model, tt). The
+A write of ones over zeros takes 0.44 pJ above idle, and an idle cycle 0.84 pJ (model, tt). The
 clock costs as much as a read, because clock_gen's phase drivers, both read controls and the 31
 input latches toggle in every cycle. A cycle with one near read of 82% zeros therefore takes
 1.57 pJ, of which half is the idle clock (macro bench, drawn).
@@ -94,11 +95,11 @@ Read energy at 82% zeros at the other corners, from the model tables:
 
 | Corner | Idle (pJ) | Near read (pJ) | Far read (pJ) | Write (pJ) |
 |---|---|---|---|---|
-| tt | 0.80 | 0.79 | 1.63 | 0.44 |
-| ss_cold | 0.61 | 0.61 | 1.26 | 0.37 |
-| sf_cold | 0.64 | 0.63 | 1.32 | 0.35 |
-| ff_hot | 1.06 | 1.01 | 2.13 | 0.55 |
-| fs_hot | 0.99 | 0.97 | 2.01 | 0.55 |
+| tt | 0.84 | 0.79 | 1.66 | 0.44 |
+| ss_cold | 0.64 | 0.62 | 1.27 | 0.37 |
+| sf_cold | 0.67 | 0.64 | 1.34 | 0.36 |
+| ff_hot | 1.11 | 1.02 | 2.16 | 0.55 |
+| fs_hot | 1.04 | 0.98 | 2.04 | 0.55 |
 
 Total power at tt and 100 MHz, with two reads and one write in every cycle, addresses stepping
 through all registers and 0xA5A5 in every register and write, is 0.545 mW (macro bench, drawn).
@@ -108,20 +109,42 @@ limit is 1.0 mW.
 ## Standby current
 
 Standby is the supply current with the clock stopped low after calibration, with the calibration
-logic as the routed kit cells.
+logic as the routed kit cells. It depends on the stored words and on the levels at which the
+controller leaves the inputs. At ff_hot (standby bench, drawn, run of this tree):
 
-| Corner | Standby bench (uA) | Model (uA) |
+| Stored words | Every input low (uA) | Every input high (uA) |
 |---|---|---|
-| tt | | 0.053 |
-| ss_cold | | 0.010 |
-| sf_cold | | 0.027 |
-| ff_hot | 0.974 (drawn) | 0.993 |
-| fs_hot | | 0.256 |
+| power-up states (seed 1) | 0.947 | 1.041 |
+| every cell one | 0.978 | 1.012 |
+| every cell zero | 0.905 | 1.074 |
 
-The specification's limit is 1 uA at the fast corner and 85 C, and its stretch target of 0.5 uA
-is missed. At ff_hot the routed calibration logic draws 0.309 uA of the total (calibration_cells
-bench, schematic, on the signed-off tree). The model's figure sums one simulated column 16 times
-with the periphery, the replica and the logic, and runs 2% high at ff_hot.
+"Every input high" means every address, enable and data pin at vdd. The worst case, every cell
+zero with every input high, draws 1.074 uA, over the specification's limit of 1 uA at the fast
+corner and 85 C, and so does every case with every input high. A data pin opposite to the
+stored bits makes the write bitlines leak into the cells, about 67 nA when every cell is opposite,
+and an enabled port's read control and decoder draw more than a disabled one. The stretch target
+of 0.5 uA is missed. At ff_hot the routed calibration logic draws 0.309 uA of the total
+(calibration_cells bench, schematic, on the signed-off tree).
+
+Each decoder turns its wordline header off once the clock has stopped, after 0.27 us at ff_hot,
+0.51 us at fs_hot, about 10 us at tt and under a millisecond at the cold corners. Until then an
+enabled port's decoder draws about 0.3 uA more at ff_hot. The first edge after a stop turns the
+header on again. In that cycle a far read at ff_hot took 1.53 ns against 1.51 ns with the clock
+running (a deck outside CI, before the input latch changed).
+
+The model's standby current is the worse of every input low and every input high, with every cell
+storing one. It sums one simulated column 16 times with the periphery, the replica and the logic.
+At ff_hot it gives 1.019 uA against the standby bench's 1.012 uA for the same case. At tt the
+headers are still on in the model bench's windows, so its inputs-high figure there includes two
+enabled decoders.
+
+| Corner | Model (uA) |
+|---|---|
+| tt | 0.284 |
+| ss_cold | 0.010 |
+| sf_cold | 0.026 |
+| ff_hot | 1.019 |
+| fs_hot | 0.256 |
 
 ## Bitcell margins
 
