@@ -133,8 +133,8 @@ changed for standby.
 | function | 0 bit errors, every corner | 0 at every corner and pattern | all five | drawn | macro, patterns 0 to 2 | met |
 | invariants | 0 events | 0 | all five | drawn | macro, patterns 0 to 2 | met |
 | far_access | 4.0 ns, extracted | 3.32 ns (2.06 at tt)* | ss_cold | drawn | far_access | met |
-| near_energy | 1.5 pJ, extracted | 0.784 pJ | tt | drawn | macro, pattern 4 | met |
-| near_energy_stretch | 0.8 pJ | 0.784 pJ | tt | drawn | macro, pattern 4 | met (stretch) |
+| near_energy | 1.5 pJ, extracted | 0.785 pJ* | tt | drawn | macro, pattern 4 | met |
+| near_energy_stretch | 0.8 pJ | 0.785 pJ* | tt | drawn | macro, pattern 4 | met (stretch) |
 | power | 1.0 mW | 0.545 mW (0xA5A5 in every register and write) | tt | drawn | macro, pattern 3 | met |
 | standby | 1 uA | 1.074 uA*, worst of six cases (every cell zero, every input high) | ff_hot | drawn, logic as routed kit cells | standby | **unmet**, listed in `signoff/pending` |
 | standby_stretch | 0.5 uA | 1.074 uA* | ff_hot | drawn, logic as routed kit cells | standby | **unmet** (stretch, printed) |
@@ -212,20 +212,20 @@ Planted faults, each run by signoff on a patched copy:
 | a keeper bank's feedback pull-down loses its Via1 | `far_segment_missing_via.patch` | LVS of the far segment | caught |
 | the pad that joins a bitcell's qb storage gates loses its Via1 | `bitcell_missing_via.patch` | LVS of the near segment | caught |
 | code_buffer drives kn with the code, not its inverse | `code_buffer_polarity.patch` | keeper_order at every corner | caught |
-| every wordline driver PMOS of the decoder at 0.3 um, not 5 um | `decoder_wordline_driver.patch` | far_access | caught (4.15 ns at ss_cold) |
-| the same patch | `decoder_wordline_driver.patch` | model_t_far at tt | **missed** (2.48 ns), listed in `signoff/pending` |
+| every wordline driver PMOS of the decoder at 0.3 um, not 5 um | `decoder_wordline_driver.patch` | far_access | caught (4.21 ns at ss_cold)* |
+| the same patch | `decoder_wordline_driver.patch` | model_t_far at tt | **missed** (2.53 ns)*, listed in `signoff/pending` |
 | the search loses its stop at code 7, so cal_done never rises when no code holds | `mbak_cal_no_done_at_code_7.patch` | logic_bench | caught |
 
 The decoder fault was caught by model_t_far until the column was drawn. A drawn wordline carries
 about a fifth of the signed-off load, so 0.3 um drivers now slow the model's far access only to
-2.48 ns. The entry stays as a listed miss, and a second entry of the same patch on far_access
+2.53 ns (run of this tree outside CI). The entry stays as a listed miss, and a second entry of the same patch on far_access
 catches it.
 
 Far access at the other corners is 2.95 ns (sf_cold), 1.68 ns (fs_hot) and 1.51 ns (ff_hot), and
 near access 1.99 ns at ss_cold (far_access bench, drawn, runs of this tree outside CI). An idle cycle
-(clock running, both ports disabled, no write) cost 0.788 pJ at tt in the CI run of a57e910, from
-the same run as near_energy (drawn). The model's idle cycle at tt rose from 0.80 to 0.84 pJ with
-the decoders' clock-awake inverters. This idle figure and the power row leave out the calibration
+(clock running, both ports disabled, no write) costs 0.823 pJ at tt, from the same run as
+near_energy (drawn, run of this tree outside CI), against 0.788 pJ before the decoders' clock-awake
+inverters loaded the phases. This idle figure and the power row leave out the calibration
 logic's own supply, because the macro bench runs it in d_cosim. As routed kit cells it is clocked in
 every cycle, so a chip draws more. Calibration ends at code 0 in 4 clocks at every corner, with the
 logic in d_cosim and as routed kit cells, and the exhaustive sweep agrees.

@@ -70,7 +70,8 @@ specification's limit on far access is 4.0 ns. The model's far access agrees wit
 
 Energy is the supply energy of a cycle at 100 MHz. A read's energy is that of a cycle with one port
 reading less that of an idle cycle (clock running, both ports disabled, no write). A near read of a
-word with 82% zero bits takes 0.784 pJ at tt (macro bench, drawn), and an idle cycle 0.788 pJ.
+word with 82% zero bits takes 0.785 pJ at tt (macro bench, drawn, run of this tree outside CI), and
+an idle cycle 0.823 pJ.
 These idle, cycle and power figures leave out the calibration logic's own supply, because the
 benches run it in d_cosim. As routed kit cells it is clocked in every cycle, so a chip draws more.
 A read's energy is the difference of two cycles, so the logic's share cancels from it. The
