@@ -218,8 +218,8 @@ Planted faults, each run by signoff on a patched copy:
 
 The decoder fault was caught by model_t_far until the column was drawn. A drawn wordline carries
 about a fifth of the signed-off load, so 0.3 um drivers now slow the model's far access only to
-2.53 ns (run of this tree outside CI). The entry stays as a listed miss, and a second entry of the same patch on far_access
-catches it.
+2.53 ns (run of this tree outside CI). The entry stays as a listed miss, and a second entry of the
+same patch on far_access catches it.
 
 Far access at the other corners is 2.95 ns (sf_cold), 1.68 ns (fs_hot) and 1.51 ns (ff_hot), and
 near access 1.99 ns at ss_cold (far_access bench, drawn, runs of this tree outside CI). An idle cycle

@@ -135,9 +135,9 @@ running (a deck outside CI, before the input latch changed).
 
 The model's standby current is the worse of every input low and every input high, with every cell
 storing one. It sums one simulated column 16 times with the periphery, the replica and the logic.
-At ff_hot it gives 1.019 uA against the standby bench's 1.012 uA for the same case. At tt the
-headers are still on in the model bench's windows, so its inputs-high figure there includes two
-enabled decoders.
+At ff_hot it gives 1.019 uA against the standby bench's 1.012 uA for the same case. At tt and the
+cold corners the headers are still on in the model bench's windows, so its inputs-high figures
+there include three enabled decoders.
 
 | Corner | Model (uA) |
 |---|---|
