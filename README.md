@@ -365,7 +365,7 @@ the row says otherwise. CI's own figures are from `/usr/bin/time` around `.ci/ru
 
 | Run | CPU time | Command |
 |---|---|---|
-| one macro run | 11.3 to 14.6 min (677 to 873 s, 17 runs) | `signoff sim signoff/mbak.toml macro --corner tt --at pattern=0` |
+| one macro run | 13.5 to 23 min in the clean-clone CI run of 6c9f322 (first eight of 17 runs, eight side by side); 11.3 to 14.6 min (677 to 873 s, 17 runs) in the CI run of a57e910 | `signoff sim signoff/mbak.toml macro --corner tt --at pattern=0` |
 | far_access, one corner | 159 to 203 s | `signoff sim signoff/mbak.toml far_access --corner tt` |
 | droop, one corner or sample | 90 to 123 s (45 runs) | `signoff sim signoff/mbak.toml droop --corner tt --samples 0` |
 | inputs, one corner | 162 to 182 s | `signoff sim signoff/mbak.toml inputs --corner tt` |
@@ -386,9 +386,10 @@ the row says otherwise. CI's own figures are from `/usr/bin/time` around `.ci/ru
 | hold case, five corners | 67 CPU min, outside CI | `make hold-case` |
 | planted faults of signoff/mbak.toml | 474 s wall, after the rows | part of `signoff run signoff/mbak.toml` |
 | CI | 364 CPU min (21,781 s user, 91 s system), 52.9 min wall, exit 0 | `.ci/run` on a clean clone of a57e910 beside ../shared, empty HOME |
+| CI of this tree | not finished when it was last read: after 25 minutes the first eight macro runs had ended, and the rows took more than the 60 minutes aimed at by that rate | `.ci/run` on a clean clone of 6c9f322 beside ../shared, empty HOME |
 
-CI took 9.6 minutes and 40 CPU minutes more than the signed-off tree's 43.3, over the 45 minutes
-aimed at. The macro runs are 20% dearer (drawn near segment, read_out and write driver, and no
+The CI run of a57e910 took 9.6 minutes and 40 CPU minutes more than the signed-off tree's 43.3, over
+the 45 minutes aimed at then. The macro runs are 20% dearer (drawn near segment, read_out and write driver, and no
 cshunt), and the decoder fault's far_access entry reruns far_access at five corners (about 5 minutes
 wall after the rows). The hold-case runs of the same tree overlapped the first 5 minutes of that CI
 run. One macro run stays above the 10 CPU minutes that the plan's CI budget assumes (macro_run_time
