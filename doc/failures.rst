@@ -588,3 +588,14 @@ Two drawings at once lost a PCell scratch file
 kit's PCell library, because read_out and the write driver were drawn at the same time and each
 removes the scratch file that the other still needed. Fix: the write driver's drawing waits for
 read_out's (mk/periph_layout.mk).
+
+Macro stop at ss_cold with the decoder timer and the stacked latch
+------------------------------------------------------------------
+
+In the clean-clone CI run of 6c9f322 the macro bench at ss_cold, pattern 0, stopped with "timestep
+too small" at 8.068 us, 2.7 ns after the falling edge of fast cycle 6, after 13.5 CPU minutes.
+Patterns 1 and 2 at ss_cold and patterns 0 to 2 at tt and ff_hot ran to the end with 0 bit errors.
+The decoder's clock-awake timer and the input latch's stacks add inner nodes that float while both
+devices of a stack are off, as the stacks in clock_gen's write pulse delay did before (the hold-case
+stop above), and each macro run became 50% dearer. Not fixed yet: the next step is to find the
+node that stops the step, with the stacks' inner nodes held by a leg or merged into long devices.
