@@ -386,7 +386,7 @@ the row says otherwise. CI's own figures are from `/usr/bin/time` around `.ci/ru
 | hold case, five corners | 67 CPU min, outside CI | `make hold-case` |
 | planted faults of signoff/mbak.toml | 474 s wall, after the rows | part of `signoff run signoff/mbak.toml` |
 | CI | 364 CPU min (21,781 s user, 91 s system), 52.9 min wall, exit 0 | `.ci/run` on a clean clone of a57e910 beside ../shared, empty HOME |
-| CI of this tree | not finished when it was last read: after 25 minutes the first eight macro runs had ended, and the rows took more than the 60 minutes aimed at by that rate | `.ci/run` on a clean clone of 6c9f322 beside ../shared, empty HOME |
+| CI of this tree | failed and was stopped after 44 minutes: the macro bench at ss_cold, pattern 0, stopped with timestep too small (doc/failures.rst); the first eight macro runs had ended by minute 25 | `.ci/run` on a clean clone of 6c9f322 beside ../shared, empty HOME |
 
 The CI run of a57e910 took 9.6 minutes and 40 CPU minutes more than the signed-off tree's 43.3, over
 the 45 minutes aimed at then. The macro runs are 20% dearer (drawn near segment, read_out and write driver, and no
