@@ -599,8 +599,7 @@ The decoder's clock-awake timer and the input latch's stacks add inner nodes tha
 devices of a stack are off, as the stacks in clock_gen's write pulse delay did before (the hold-case
 stop above), and each macro run became 50% dearer. The same run of this tree on a free machine
 stops at the same 8.068 us after 12.5 CPU minutes. With the old input latch and the decoder timer
-the same case runs to the end with 0 bit errors and 0 invariant errors. With the old decoder and the
-stacked latch it ran on past 19 CPU minutes without the stop, but had not ended when that session
-did.
+the same case runs to the end with 0 bit errors and 0 invariant errors, and so it does with the old
+decoder and the stacked latch. Only the two together stop.
 Not fixed yet: the next step is to find the node that stops the step, with the stacks' inner nodes
 held by a leg or merged into long devices.
