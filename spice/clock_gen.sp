@@ -51,10 +51,14 @@ XMN15 clk_b_end write_delay_c vss vss sg13_lv_nmos w=0.15u l=0.75u $ sets the pu
 
 * WRITE PULSE
 * Gating with clk_buf ends the pulse at the falling edge at the latest.
+* clk_b_end's device sits next to the output, so the rise of clk_b_end after
+* a falling edge charges the inner node from write_b rather than discharging
+* it while the far precharge starts. Removing that charge at the rising edge
+* costs about 60 ps of pulse start at ss_cold.
 XMP16 write_b clk_buf vdd vdd sg13_lv_pmos w=1u l=0.13u     $ drives the pulse inverter
 XMP17 write_b clk_b_end vdd vdd sg13_lv_pmos w=1u l=0.13u   $ drives the pulse inverter
-XMN16 write_b clk_buf write_stack vss sg13_lv_nmos w=1u l=0.13u $ series pair
-XMN17 write_stack clk_b_end vss vss sg13_lv_nmos w=1u l=0.13u   $ series pair
+XMN17 write_b clk_b_end write_stack vss sg13_lv_nmos w=1u l=0.13u $ series pair
+XMN16 write_stack clk_buf vss vss sg13_lv_nmos w=1u l=0.13u     $ series pair
 XMP18 wpulse write_b vdd vdd sg13_lv_pmos w=5u l=0.2u       $ write decoder phase input and wire, long to cut leakage
 XMN18 wpulse write_b vss vss sg13_lv_nmos w=2u l=0.13u      $ half the PMOS width
 

@@ -5,8 +5,7 @@
 * path carries a matching delay to keep the hold time near zero. Every stage
 * that is off at either input level is stacked or long, because the pin may
 * rest high or low through standby.
-XMP1 d_b d mp1_s1 vdd sg13_lv_pmos w=0.15u l=0.13u          $ small load on the input pin, stacked pull-up
-XMP1S mp1_s1 d vdd vdd sg13_lv_pmos w=0.15u l=0.13u         $ stacked
+XMP1 d_b d vdd vdd sg13_lv_pmos w=0.15u l=0.3u             $ small load on the input pin, long rather than stacked, so no inner node floats over vdd
 XMN1 d_b d mn1_s1 vss sg13_lv_nmos w=0.15u l=0.13u          $ small load on the input pin, stacked pull-down
 XMN1S mn1_s1 d vss vss sg13_lv_nmos w=0.15u l=0.13u         $ stacked
 XMP2 d_late d_b vdd vdd sg13_lv_pmos w=0.3u l=0.4u          $ long, slows the data
