@@ -111,8 +111,9 @@ Findings
      - medium
      - Every transient gives TSTEP and TMAX. The macro uses KLU, trtol and xtrtol at 7, and starts
        from its initial conditions without an operating point.
-     - CPU time of one macro run and of CI, in the README. One macro run takes 9.7 to 11.8 CPU
-       minutes in CI, above the 10 minutes planned (macro_run_time in signoff/pending).
+     - CPU time of one macro run and of CI, in the README. One macro run takes 18.5 to 23.8 CPU
+       minutes in the CI run of b16bd08, above the 10 minutes planned (macro_run_time in
+       signoff/pending).
    * - S1
      - A late address can write or read the wrong register. w_addr changes from 7 to 8 just before
        the edge. The latch captures 8, but the predecoders still select 7 (or a mix such as 0 or 15)

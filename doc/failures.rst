@@ -595,11 +595,40 @@ Macro stop at ss_cold with the decoder timer and the stacked latch
 In the clean-clone CI run of 6c9f322 the macro bench at ss_cold, pattern 0, stopped with "timestep
 too small" at 8.068 us, 2.7 ns after the falling edge of fast cycle 6, after 13.5 CPU minutes.
 Patterns 1 and 2 at ss_cold and patterns 0 to 2 at tt and ff_hot ran to the end with 0 bit errors.
-The decoder's clock-awake timer and the input latch's stacks add inner nodes that float while both
-devices of a stack are off, as the stacks in clock_gen's write pulse delay did before (the hold-case
-stop above), and each macro run became 50% dearer. The same run of this tree on a free machine
-stops at the same 8.068 us after 12.5 CPU minutes. With the old input latch and the decoder timer
-the same case runs to the end with 0 bit errors and 0 invariant errors, and so it does with the old
-decoder and the stacked latch. Only the two together stop.
-Not fixed yet: the next step is to find the node that stops the step, with the stacks' inner nodes
-held by a leg or merged into long devices.
+The same run of this tree stopped at the same 8.068 us again. With the input latch of a57e910 and
+the decoder timer the same case ran to the end with 0 bit errors and 0 invariant errors, and so it
+did with the decoder of a57e910 and the stacked latch.
+
+A copy of the run that saved every node from 8.05 us stopped at the same time, and ngspice again
+named no node ("cause unrecorded"; Newton failed at every step down to 6e-20 s). At the last good
+point clk_b_end, the end of clock_gen's write pulse delay, was rising through 0.58 V at 1.6 V/ns,
+the far keeper banks' leg nodes were falling at about 0.9 V/ns as the far nodes precharged, the
+inner nodes of the 31 latches' stacked input pull-ups sat at 1.37 V, 0.29 V over vdd, and the
+inner nodes of their stacked pull-downs at -0.29 V. This is the same point of the cycle as the two
+earlier stops above. Each of the following was tried on that case, each run in its own folder:
+
+- cshunt=1e-17: the stop moved to 8.148 us, the same point eight cycles later;
+- the latch's d_late pull-down stack as one 0.15/0.5 um device: the stop stayed at 8.068 us;
+- the latch's input pull-up stack as one 0.15/0.3 um device, its output pull-down stack as one
+  0.15/0.26 um device, or clock_gen's clk_b_end pull-up at 0.5 um long instead of 1 um: each ran to
+  the end with 0 bit errors and 0 invariant errors.
+
+The input pull-up as one 0.15/0.3 um device was kept, since its inner node rose highest over vdd,
+and it leaks 0.03 nA more per latch with the input high at ff_hot (operating point of one latch).
+With it, ss_cold patterns 0 and 2 and patterns 0 to 2 at tt and ff_hot ran to the end with 0 bit
+errors, and ss_cold pattern 1 stopped at 8.078 us, the same point of another cycle. On that case
+the write pulse NAND with clk_b_end's device next to the output, and clk_b_end's pull-up at 0.5 um,
+each ran to the end with 0 bit errors. In a transient of clock_gen with a write decoder at ss_cold
+the reordered NAND moves the write wordline's rise 58 ps later and its fall 6 ps earlier, and the
+shorter pull-up moves the fall 187 ps earlier.
+
+The reordered NAND went first, into a clean-clone CI run of b16bd08. All 17 macro runs ran to the
+end with 0 bit errors and 0 invariant errors, but the inputs bench at ss_cold failed: the selected
+write wordline crossed vdd/2 1.007 ns after the edge (0.930 ns before), past the end of each capture
+run 1 ns after the edge, so no write setup or hold step passed (4 capture errors, hold 0.124 ns).
+That run was stopped in the planted faults.
+
+Fix: the latch's input pull-up is one 0.15/0.3 um PMOS, and clock_gen's clk_b_end pull-up is
+0.5 um long. The node that fails was not found: the stop follows this point of the cycle at the
+cold corners, and any change near it moves the stop to another cycle or removes it, so only the
+full set of macro runs shows that a tree is free of it.

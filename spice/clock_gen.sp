@@ -46,19 +46,15 @@ XMP13 write_delay_b write_delay_a vdd vdd sg13_lv_pmos w=0.3u l=1u $ sets the pu
 XMN13 write_delay_b write_delay_a vss vss sg13_lv_nmos w=0.15u l=0.75u $ sets the pulse width, as long as three 0.25 um devices in series
 XMP14 write_delay_c write_delay_b vdd vdd sg13_lv_pmos w=0.3u l=1u $ sets the pulse width
 XMN14 write_delay_c write_delay_b vss vss sg13_lv_nmos w=0.15u l=1u $ sets the pulse width
-XMP15 clk_b_end write_delay_c vdd vdd sg13_lv_pmos w=0.3u l=1u $ sets the pulse width
+XMP15 clk_b_end write_delay_c vdd vdd sg13_lv_pmos w=0.3u l=0.5u $ returns clk_b_end after a falling edge, on in standby; 0.5 um halves its gate on write_delay_c, which ends the pulse 0.19 ns sooner at ss_cold
 XMN15 clk_b_end write_delay_c vss vss sg13_lv_nmos w=0.15u l=0.75u $ sets the pulse width, as long as three 0.25 um devices in series
 
 * WRITE PULSE
 * Gating with clk_buf ends the pulse at the falling edge at the latest.
-* clk_b_end's device sits next to the output, so the rise of clk_b_end after
-* a falling edge charges the inner node from write_b rather than discharging
-* it while the far precharge starts. Removing that charge at the rising edge
-* costs about 60 ps of pulse start at ss_cold.
 XMP16 write_b clk_buf vdd vdd sg13_lv_pmos w=1u l=0.13u     $ drives the pulse inverter
 XMP17 write_b clk_b_end vdd vdd sg13_lv_pmos w=1u l=0.13u   $ drives the pulse inverter
-XMN17 write_b clk_b_end write_stack vss sg13_lv_nmos w=1u l=0.13u $ series pair
-XMN16 write_stack clk_buf vss vss sg13_lv_nmos w=1u l=0.13u     $ series pair
+XMN16 write_b clk_buf write_stack vss sg13_lv_nmos w=1u l=0.13u $ series pair
+XMN17 write_stack clk_b_end vss vss sg13_lv_nmos w=1u l=0.13u   $ series pair
 XMP18 wpulse write_b vdd vdd sg13_lv_pmos w=5u l=0.2u       $ write decoder phase input and wire, long to cut leakage
 XMN18 wpulse write_b vss vss sg13_lv_nmos w=2u l=0.13u      $ half the PMOS width
 

@@ -123,9 +123,10 @@ read_out and write_driver ended SIGNOFF PASS. "Drawn" means that every block of 
 (capacitance only) and the periphery is schematic; "schematic" means no block is extracted. "Model"
 figures come from the SystemVerilog model with the table that the model bench made in the same run.
 signoff's table labels every row "on the schematic", because the periphery of each bench is
-schematic. The corner is where the worst figure lies. Figures marked * come from runs of this tree
-outside CI (`signoff sim` of the bench at the named corners), after the decoders and input latches
-changed for standby.
+schematic. The corner is where the worst figure lies. Figures marked * come from runs outside CI
+(`signoff sim` of the bench at the named corners) after the decoders and input latches changed for
+standby, or, for the standby rows, from the clean-clone CI run of b16bd08, whose clock_gen differs
+from this tree's in two write pulse devices that are on or off alike in standby.
 
 | Row | Limit | Figure | Corner | Source | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -179,7 +180,7 @@ Project rows (`signoff/mbak.toml`), judged at every corner unless a corner is na
 
 | Row | Limit | Figure | Source | Bench | Status |
 |---|---|---|---|---|---|
-| input_hold | 0.1 ns | -0.001 ns at sf_cold (-0.051 to -0.001 ns)* | schematic | inputs | met |
+| input_hold | 0.1 ns | -0.050 ns at fs_hot (-0.051 to -0.050 ns)* | schematic | inputs | met |
 | input_capture | 0 cases | 0 | schematic | inputs | met |
 | cal_edges | 0 edges | 0 | schematic | calibration | met |
 | cal_time_cells | 16 clocks | 4 clocks | schematic, logic as routed kit cells | calibration_cells | met |
@@ -196,7 +197,7 @@ Project rows (`signoff/mbak.toml`), judged at every corner unless a corner is na
 | hold_margin | at least 200 mV, 20 cells a corner | 422 mV at ff_hot (422 to 470 mV) | schematic bitcell | bitcell_margins | met |
 | standby_inputs_high | 1 uA, ff_hot | 1.041 uA* (power-up words) | drawn, logic as routed kit cells | standby | **unmet**, listed in `signoff/pending` |
 | standby_ones | 1 uA, ff_hot | 0.978 uA* (every cell one, every input low) | drawn, logic as routed kit cells | standby | met |
-| standby_ones_inputs_high | 1 uA, ff_hot | 1.012 uA* | drawn, logic as routed kit cells | standby | **unmet**, listed in `signoff/pending` |
+| standby_ones_inputs_high | 1 uA, ff_hot | 1.013 uA* | drawn, logic as routed kit cells | standby | **unmet**, listed in `signoff/pending` |
 | standby_zeros | 1 uA, ff_hot | 0.905 uA* | drawn, logic as routed kit cells | standby | met |
 | standby_zeros_inputs_high | 1 uA, ff_hot | 1.074 uA* | drawn, logic as routed kit cells | standby | **unmet**, listed in `signoff/pending` |
 
@@ -234,7 +235,7 @@ Standby depends on the stored words and on the levels at which the inputs are le
 bench runs three decks side by side, with the power-up words, every cell one and every cell zero,
 and measures each with every address, enable and data input low and then high, so six cases. At
 ff_hot they range from 0.905 uA (every cell zero, every input low) to 1.074 uA (every cell zero,
-every input high), a run of this tree outside CI, and every case with every input high is over the
+every input high), in the CI run of b16bd08, and every case with every input high is over the
 1 uA limit. Each decoder's wordline header turns off once the clock has stopped (after 0.27 us at
 ff_hot), and the input latches stack or lengthen every device that is off at either input level.
 What is left is the write bitlines' leakage into cells that hold the opposite of the data pins and
@@ -277,19 +278,20 @@ every capture case at the stated setup and hold.
 
 | Corner | Setup (ns) | Hold (ns) | Largest unselected wordline (mV) | Write pulse ends before the falling edge (ns) |
 |---|---|---|---|---|
-| tt | 0.35 | -0.051 | 252 | 2.40 |
-| ss_cold | 0.60 | -0.051 | 17 | 1.75 |
-| sf_cold | 0.38 | -0.001 | 183 | 2.17 |
-| ff_hot | 0.28 | -0.025 | 194 | 2.66 |
-| fs_hot | 0.35 | -0.050 | 280 | 2.44 |
+| tt | 0.40 | -0.050 | 161 | 2.56 |
+| ss_cold | 0.60 | -0.051 | 38 | 1.94 |
+| sf_cold | 0.40 | -0.051 | 227 | 2.34 |
+| ff_hot | 0.30 | -0.050 | 307 | 2.81 |
+| fs_hot | 0.38 | -0.050 | 324 | 2.60 |
 
 Every capture case holds at these figures (inputs bench: schematic periphery with 16 columns of the
-drawn column's wire from spice/wires.sp; 0 capture errors at every corner; runs of this tree outside
-CI). A negative hold means that an input may change that long before the edge. The bench starts
+drawn column's wire from spice/wires.sp; 0 capture errors at every corner; `signoff sim
+signoff/mbak.toml inputs` of this tree outside CI). A negative hold means that an input may change that long before the edge. The bench starts
 each case from an operating point, where the decoders' wordline headers are off, so every case is
 the first cycle after a clock stop. The largest unselected wordline stays under the vdd/4 bound
-(270 to 330 mV with the corner's supply) at every corner, 280 mV at fs_hot against 330 mV and
-252 mV at tt against 300 mV being the closest.
+(270 to 330 mV with the corner's supply) at every corner, 324 mV at fs_hot and 307 mV at ff_hot
+against 330 mV being the closest. The input latch's first pull-up, one 0.15/0.3 um device, is
+faster than the stacked pair it replaced, and raised these two from 280 and 194 mV.
 
 The pin timing is 0.75 ns setup and 0.1 ns hold, which covers 0.60 ns at ss_cold. `make hold-case` runs the walking one with
 every input launched 0.1 ns after the rising edge at all five corners, at the macro deck's own
@@ -360,12 +362,15 @@ that CI needs, makes the generated files again and checks them against the commi
 ## Run time
 
 Times are wall times of single-threaded ngspice runs, close to their CPU time since eight runs
-shared this 8-core machine, taken from the run folders of the `.ci/run` of commit a57e910 unless
-the row says otherwise. CI's own figures are from `/usr/bin/time` around `.ci/run`.
+shared an 8-core machine, taken from the run folders of the `.ci/run` of commit a57e910 unless
+the row says otherwise. CI's own figures are from `/usr/bin/time` around `.ci/run`. The machine of
+the later runs is slower than the one of a57e910's run: there the deck with a57e910's decoder and
+input latch takes 18.1 minutes at tt, pattern 0 (five to seven runs side by side, outside CI), against 11.3 to
+14.6 minutes in a57e910's CI run.
 
 | Run | CPU time | Command |
 |---|---|---|
-| one macro run | 13.5 to 23 min in the clean-clone CI run of 6c9f322 (first eight of 17 runs, eight side by side); 11.3 to 14.6 min (677 to 873 s, 17 runs) in the CI run of a57e910 | `signoff sim signoff/mbak.toml macro --corner tt --at pattern=0` |
+| one macro run | 18.5 to 23.8 min (1,111 to 1,425 s, 17 runs, eight side by side) in the clean-clone CI run of b16bd08; 11.3 to 14.6 min (677 to 873 s, 17 runs) in the CI run of a57e910. At tt, pattern 0, outside CI with five to seven runs side by side: 19.4 min for this tree before the latch's input pull-up and the write pulse NAND changed, 18.1 min with a57e910's decoder and input latch, so the decoder timer and the latch stacks add 7%. In a tt run the calibration (0 to 8 us) takes 341 s and each fast cycle about 42 s | `signoff sim signoff/mbak.toml macro --corner tt --at pattern=0` |
 | far_access, one corner | 159 to 203 s | `signoff sim signoff/mbak.toml far_access --corner tt` |
 | droop, one corner or sample | 90 to 123 s (45 runs) | `signoff sim signoff/mbak.toml droop --corner tt --samples 0` |
 | inputs, one corner | 162 to 182 s | `signoff sim signoff/mbak.toml inputs --corner tt` |
@@ -386,7 +391,8 @@ the row says otherwise. CI's own figures are from `/usr/bin/time` around `.ci/ru
 | hold case, five corners | 67 CPU min, outside CI | `make hold-case` |
 | planted faults of signoff/mbak.toml | 474 s wall, after the rows | part of `signoff run signoff/mbak.toml` |
 | CI | 364 CPU min (21,781 s user, 91 s system), 52.9 min wall, exit 0 | `.ci/run` on a clean clone of a57e910 beside ../shared, empty HOME |
-| CI of this tree | failed and was stopped after 44 minutes: the macro bench at ss_cold, pattern 0, stopped with timestep too small (doc/failures.rst); the first eight macro runs had ended by minute 25 | `.ci/run` on a clean clone of 6c9f322 beside ../shared, empty HOME |
+| CI of 6c9f322 | failed and was stopped after 44 minutes: the macro bench at ss_cold, pattern 0, stopped with timestep too small (doc/failures.rst) | `.ci/run` on a clean clone of 6c9f322 beside ../shared, empty HOME |
+| CI of b16bd08 | stopped after 88 minutes, in the planted faults: every row had been judged by minute 84, the 17 macro runs (ended by minute 63) had 0 bit errors, and the inputs bench failed at ss_cold (doc/failures.rst). This tree differs from b16bd08 in clock_gen's write pulse and was not run through CI | `.ci/run` on a clean clone of b16bd08 beside ../shared, empty HOME |
 
 The CI run of a57e910 took 9.6 minutes and 40 CPU minutes more than the signed-off tree's 43.3, over
 the 45 minutes aimed at then. The macro runs are 20% dearer (drawn near segment, read_out and write driver, and no

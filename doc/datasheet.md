@@ -49,16 +49,19 @@ Every input passes a latch that is transparent while clk is low. The output pins
 
 Setup and hold are taken at the rising edge of clk for every input (inputs bench, schematic
 periphery with the drawn column's wire). Access is from clk at 50% to the output pin at 50% into 10 fF
-(far_access bench, drawn). Both are runs of this tree outside CI. A negative hold means that an
-input may change that long before the edge. The model's access times are in the last two columns.
+(far_access bench, drawn). Setup and hold are runs of this tree outside CI. The access figures are
+runs outside CI from before the input latch's first pull-up and clock_gen's clk_b_end pull-up
+changed; the CI run of b16bd08, with the new latch, gave the same far access at ss_cold (3.32 ns)
+and ff_hot (1.51 ns). A negative hold means that an input may change that long before the edge.
+The model's access times are in the last two columns.
 
 | Corner | Process, supply, temperature | Setup (ns) | Hold (ns) | Near access (ns) | Far access (ns) | Model near (ns) | Model far (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | tt, 1.20 V, 27 C | 0.35 | -0.051 | 1.33 | 2.06 | 1.35 | 2.04 |
+| tt | tt, 1.20 V, 27 C | 0.40 | -0.050 | 1.33 | 2.06 | 1.35 | 2.04 |
 | ss_cold | ss, 1.08 V, -20 C | 0.60 | -0.051 | 1.99 | 3.32 | 2.02 | 3.27 |
-| sf_cold | sf, 1.08 V, -20 C | 0.38 | -0.001 | 1.70 | 2.95 | 1.73 | 2.91 |
-| ff_hot | ff, 1.32 V, 85 C | 0.28 | -0.025 | 1.02 | 1.51 | 1.04 | 1.50 |
-| fs_hot | fs, 1.32 V, 85 C | 0.35 | -0.050 | 1.15 | 1.68 | 1.18 | 1.67 |
+| sf_cold | sf, 1.08 V, -20 C | 0.40 | -0.051 | 1.70 | 2.95 | 1.73 | 2.91 |
+| ff_hot | ff, 1.32 V, 85 C | 0.30 | -0.050 | 1.02 | 1.51 | 1.04 | 1.50 |
+| fs_hot | fs, 1.32 V, 85 C | 0.38 | -0.050 | 1.15 | 1.68 | 1.18 | 1.67 |
 
 The pin timing that covers every corner is 0.75 ns setup, 0.1 ns hold and 3.35 ns far access. The
 specification's limit on far access is 4.0 ns. The model's far access agrees with the transistors
@@ -111,12 +114,14 @@ limit is 1.0 mW.
 
 Standby is the supply current with the clock stopped low after calibration, with the calibration
 logic as the routed kit cells. It depends on the stored words and on the levels at which the
-controller leaves the inputs. At ff_hot (standby bench, drawn, run of this tree):
+controller leaves the inputs. At ff_hot (standby bench, drawn, in the clean-clone CI run of b16bd08,
+whose clock_gen differs from this tree's in two write pulse devices that are on or off alike in
+standby; not run again on this tree):
 
 | Stored words | Every input low (uA) | Every input high (uA) |
 |---|---|---|
 | power-up states (seed 1) | 0.947 | 1.041 |
-| every cell one | 0.978 | 1.012 |
+| every cell one | 0.978 | 1.013 |
 | every cell zero | 0.905 | 1.074 |
 
 "Every input high" means every address, enable and data pin at vdd. The worst case, every cell
@@ -135,7 +140,7 @@ running (a deck outside CI, before the input latch changed).
 
 The model's standby current is the worse of every input low and every input high, with every cell
 storing one. It sums one simulated column 16 times with the periphery, the replica and the logic.
-At ff_hot it gives 1.019 uA against the standby bench's 1.012 uA for the same case. At tt and the
+At ff_hot it gives 1.019 uA against the standby bench's 1.013 uA for the same case. At tt and the
 cold corners the headers are still on in the model bench's windows, so its inputs-high figures
 there include three enabled decoders.
 
