@@ -629,6 +629,8 @@ run 1 ns after the edge, so no write setup or hold step passed (4 capture errors
 That run was stopped in the planted faults.
 
 Fix: the latch's input pull-up is one 0.15/0.3 um PMOS, and clock_gen's clk_b_end pull-up is
-0.5 um long. The node that fails was not found: the stop follows this point of the cycle at the
+0.5 um long. On this tree the macro bench's patterns 0 to 2 at ss_cold and sf_cold ran to the end
+with 0 bit errors and 0 invariant errors, and the inputs bench passed at every corner (runs
+outside CI). The node that fails was not found: the stop follows this point of the cycle at the
 cold corners, and any change near it moves the stop to another cycle or removes it, so only the
 full set of macro runs shows that a tree is free of it.
