@@ -286,7 +286,8 @@ every capture case at the stated setup and hold.
 
 Every capture case holds at these figures (inputs bench: schematic periphery with 16 columns of the
 drawn column's wire from spice/wires.sp; 0 capture errors at every corner; `signoff sim
-signoff/mbak.toml inputs` of this tree outside CI). A negative hold means that an input may change that long before the edge. The bench starts
+signoff/mbak.toml inputs` of this tree outside CI). A negative hold means that an input may change
+that long before the edge. The bench starts
 each case from an operating point, where the decoders' wordline headers are off, so every case is
 the first cycle after a clock stop. The largest unselected wordline stays under the vdd/4 bound
 (270 to 330 mV with the corner's supply) at every corner, 324 mV at fs_hot and 307 mV at ff_hot
@@ -365,8 +366,8 @@ Times are wall times of single-threaded ngspice runs, close to their CPU time si
 shared an 8-core machine, taken from the run folders of the `.ci/run` of commit a57e910 unless
 the row says otherwise. CI's own figures are from `/usr/bin/time` around `.ci/run`. The machine of
 the later runs is slower than the one of a57e910's run: there the deck with a57e910's decoder and
-input latch takes 18.1 minutes at tt, pattern 0 (five to seven runs side by side, outside CI), against 11.3 to
-14.6 minutes in a57e910's CI run.
+input latch takes 18.1 minutes at tt, pattern 0 (five to seven runs side by side, outside CI),
+against 11.3 to 14.6 minutes in a57e910's CI run.
 
 | Run | CPU time | Command |
 |---|---|---|
