@@ -14,6 +14,7 @@ MBAK whole macro, calibrate at 1 MHz then write and read at 100 MHz
 .include $ROOT/spice/read_ctrl.sp
 .include $ROOT/spice/replica.sp
 .include $ROOT/spice/code_buffer.sp
+.include $ROOT/spice/cal_header.sp
 .include $ROOT/spice/mbak_cal.sp
 .include $ROOT/spice/column.sp
 .include $ROOT/spice/mbak.sp

@@ -134,7 +134,10 @@ xclock clk ph_eval ph_pre ph_latch wpulse clk_in_n vdd vss clock_gen
 {newline.join(decoders)}
 
 * CALIBRATION
-xlogic ph_eval rst_n replica_fail code0 code1 code2 done replica_en edge_toggle vdd vss mbak_cal_logic
+xlogic ph_eval rst_n replica_fail logic_code0 logic_code1 logic_code2 logic_done logic_replica_en edge_toggle
++ vdd_logic vss mbak_cal_logic
+xheader rst_n logic_code0 logic_code1 logic_code2 logic_done logic_replica_en code0 code1 code2 done replica_en
++ vdd_logic vdd vss cal_header
 xreplica ph_eval ph_pre replica_en kn0 kn1 kn2 replica_fail replica_far vdd vss replica
 xcode code0 code1 code2 done kn0 kn1 kn2 keeper_code0 keeper_code1 keeper_code2 cal_done vdd vss code_buffer
 
