@@ -244,10 +244,11 @@ Findings
    * - W3
      - Standby at ff_hot met 1 uA by 19 nA, and two of five mismatch samples exceeded it.
      - high
-     - The narrow column must not add to it. The search logic under a header, with the code in held
-       latches, and a project row over five mismatch samples are not yet built.
-     - standby at ff_hot: 0.974 uA on the drawn column (standby bench, CI), at most the 0.981 uA
-       of the signed-off tree. The rest is not yet built.
+     - The narrow column must not add to it. The search logic sits under a header once calibrated,
+       with the code in held latches (cal_header). A project row over five mismatch samples is not
+       yet built.
+     - standby at ff_hot: 0.768 uA at worst of six cases (standby bench, drawn, run of this tree
+       outside CI). The mismatch row is not yet built.
    * - W4
      - The main figure was taken on a near path that was schematic with estimated wire, and the
        21.04 um pitch put 165 fF of wire on each near read wordline.
@@ -294,8 +295,10 @@ Findings
    * - X4
      - Powering the logic off does not reach the standby stretch.
      - high
-     - Not yet built.
-     - Not yet built.
+     - The logic is powered off. The stretch needs the periphery's own leakage cut, which is not yet
+       built.
+     - standby at ff_hot: 0.768 uA at worst with the logic off, over the 0.5 uA stretch (standby
+       bench, run of this tree outside CI).
    * - X5
      - About 36 CPU minutes of room were left at 45 minutes on 8 cores, and the new benches add to
        it.
@@ -309,5 +312,6 @@ Findings
      - Standby at ff_hot reached 2.22 uA with every input high, as headers followed port enables
        and latches leaked more high.
      - high
-     - Decoder headers off after a clock stop, latch stages stacked.
-     - standby bench, six cases: 1.074 uA at worst (pending).
+     - Decoder headers off after a clock stop, latch stages stacked, logic supply off once
+       calibrated.
+     - standby bench, six cases at ff_hot: 0.768 uA at worst (run of this tree outside CI). Fixed.

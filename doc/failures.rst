@@ -573,13 +573,19 @@ enabled-state leakage of both read_ctrls and decoders. The inputs bench starts e
 operating point, so every case is a first cycle after a stop, and at ss_cold the read wordline came
 at 1.27 ns, setup at 0.85 ns and hold at 0.125 ns, with 4 capture errors. This attempt was not kept.
 
-What is left: with the data pins opposite to every stored bit, the write bitlines leak into each
-cell through its off access devices, about 67 nA over the 256 cells (from the four cases of ones
-and zeros), and with every input high the decoders, read_ctrls, write drivers and latches draw
-about 90 nA more than with every input low (leakage bench: 29, 47, 10 and 1 nA, and 3 nA in the
-replica). On a base of 0.905 uA (every cell zero, every input low) the worst case, 1.074 uA, stays
-over the limit, and so do the power-up words (1.041 uA) and every cell one (1.012 uA) with every
-input high. They are listed in signoff/pending.
+With the data pins opposite to every stored bit, the write bitlines leak into each cell through its
+off access devices, about 67 nA over the 256 cells (from the four cases of ones and zeros), and
+with every input high the decoders, read_ctrls, write drivers and latches draw about 90 nA more
+than with every input low (leakage bench: 29, 47, 10 and 1 nA, and 3 nA in the replica). On a base
+of 0.905 uA (every cell zero, every input low) that left the worst case at 1.074 uA.
+
+Fix, fourth attempt: the routed calibration logic, which drew about 0.31 uA of every case, takes its
+supply through a 3/0.3 um PMOS header in a new block, cal_header. A latch set by the logic's done
+and cleared while rst_n is low turns the header off once calibration ends and drives cal_done.
+Three latches close on the code at the same moment, and the replica enable is forced low, so no
+always-on gate sees the logic's falling outputs. rst_n low turns the header on again, and the
+logic resets as its rail rises. The six cases at ff_hot then gave 0.599 to 0.768 uA, the worst
+being every cell zero with every input high (standby bench on this tree, outside CI).
 
 Two drawings at once lost a PCell scratch file
 ----------------------------------------------

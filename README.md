@@ -54,7 +54,7 @@ of one column's width from the extraction, in one place, `spice/levels.py`:
 
 Each figure is the sum of every capacitor on the net in the extraction, coupling counted in full,
 for a middle register and the worse port. The periphery (decoders, read controls, clock generator,
-input latches, replica, code buffer) is schematic, and the run from a driver to the first column is
+input latches, replica, code buffer, logic header) is schematic, and the run from a driver to the first column is
 not counted.
 
 ![One bit column as assembled](doc/column_layout.png)
@@ -62,7 +62,10 @@ not counted.
 The calibration logic is `rtl/mbak_cal.sv`. The macro, far_access, droop and calibration benches
 simulate it inside ngspice by d_cosim with Icarus. `flow/` takes it through OpenROAD's stock flow
 (ihp-sg13g2, sg13g2_stdcell) to a routed block of 31 cells, and the standby and calibration_cells
-benches simulate that routed netlist as the kit's transistor-level cells.
+benches simulate that routed netlist as the kit's transistor-level cells. The logic takes its supply
+through cal_header, a PMOS header with a latch that turns it off once the logic raises done and on
+again while rst_n is low. Three latches in the same block hold the code while the logic is off, and
+its replica enable is forced low.
 
 ## Model
 
@@ -82,9 +85,9 @@ increment `errors`, so that two-state simulators see them too. A write stores it
 
 Each rising edge adds E_IDLE_PJ to `energy_pj`, E_WRITE_PJ for a write, and for each port that
 reads, the partition's read energy plus its energy per one bit read. Read enables are ignored
-before cal_done, so they cost nothing there. E_IDLE_PJ leaves out the calibration logic's own
-supply, because the model bench runs the logic in d_cosim. As routed kit cells it is clocked in
-every cycle, so a chip draws more.
+before cal_done, so they cost nothing there. The model bench runs the calibration logic in
+d_cosim, so E_IDLE_PJ holds no logic supply. After calibration the logic's header is off, which
+leaves only the load of its clock input, about 3 fJ a cycle at tt.
 
 Keeper code k acts as a conductance G = I_KEEPER_NA_k / V_KEEPER_MV. A node of capacitance C that
 leaks a current I droops by (I/G)(1 - exp(-tG/C)) over an evaluate of t, the high time of the clock
@@ -125,8 +128,8 @@ figures come from the SystemVerilog model with the table that the model bench ma
 signoff's table labels every row "on the schematic", because the periphery of each bench is
 schematic. The corner is where the worst figure lies. Figures marked * come from runs outside CI
 (`signoff sim` of the bench at the named corners) after the decoders and input latches changed for
-standby, or, for the standby rows, from the clean-clone CI run of b16bd08, whose clock_gen differs
-from this tree's in two write pulse devices that are on or off alike in standby.
+standby. Those of near_energy and of the standby rows come from runs of this tree, with the
+calibration logic behind its header.
 
 | Row | Limit | Figure | Corner | Source | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -134,11 +137,11 @@ from this tree's in two write pulse devices that are on or off alike in standby.
 | function | 0 bit errors, every corner | 0 at every corner and pattern | all five | drawn | macro, patterns 0 to 2 | met |
 | invariants | 0 events | 0 | all five | drawn | macro, patterns 0 to 2 | met |
 | far_access | 4.0 ns, extracted | 3.32 ns (2.06 at tt)* | ss_cold | drawn | far_access | met |
-| near_energy | 1.5 pJ, extracted | 0.785 pJ* | tt | drawn | macro, pattern 4 | met |
-| near_energy_stretch | 0.8 pJ | 0.785 pJ* | tt | drawn | macro, pattern 4 | met (stretch) |
+| near_energy | 1.5 pJ, extracted | 0.784 pJ* | tt | drawn | macro, pattern 4 | met |
+| near_energy_stretch | 0.8 pJ | 0.784 pJ* | tt | drawn | macro, pattern 4 | met (stretch) |
 | power | 1.0 mW | 0.545 mW (0xA5A5 in every register and write) | tt | drawn | macro, pattern 3 | met |
-| standby | 1 uA | 1.074 uA*, worst of six cases (every cell zero, every input high) | ff_hot | drawn, logic as routed kit cells | standby | **unmet**, listed in `signoff/pending` |
-| standby_stretch | 0.5 uA | 1.074 uA* | ff_hot | drawn, logic as routed kit cells | standby | **unmet** (stretch, printed) |
+| standby | 1 uA | 0.768 uA*, worst of six cases (every cell zero, every input high) | ff_hot | drawn, logic as routed kit cells behind its header | standby | met |
+| standby_stretch | 0.5 uA | 0.768 uA* | ff_hot | drawn, logic as routed kit cells behind its header | standby | **unmet** (stretch, printed) |
 | droop | 150 mV | 1.95 mV | ff_hot | drawn | droop | met |
 | droop_mismatch | 150 mV, 20 samples | 1.01 mV | fs_hot, sample 5 | drawn | droop | met |
 | cal_time | 16 clocks | 4 clocks | all five | schematic | calibration | met |
@@ -195,11 +198,11 @@ Project rows (`signoff/mbak.toml`), judged at every corner unless a corner is na
 | model_cal_clocks | 16 clocks, tt | 4 clocks | model | model | met |
 | write_margin | at least 150 mV, 20 cells a corner | 270 mV at ss_cold (270 to 610 mV) | schematic bitcell, drawn write driver | bitcell_margins | met |
 | hold_margin | at least 200 mV, 20 cells a corner | 422 mV at ff_hot (422 to 470 mV) | schematic bitcell | bitcell_margins | met |
-| standby_inputs_high | 1 uA, ff_hot | 1.041 uA* (power-up words) | drawn, logic as routed kit cells | standby | **unmet**, listed in `signoff/pending` |
-| standby_ones | 1 uA, ff_hot | 0.978 uA* (every cell one, every input low) | drawn, logic as routed kit cells | standby | met |
-| standby_ones_inputs_high | 1 uA, ff_hot | 1.013 uA* | drawn, logic as routed kit cells | standby | **unmet**, listed in `signoff/pending` |
-| standby_zeros | 1 uA, ff_hot | 0.905 uA* | drawn, logic as routed kit cells | standby | met |
-| standby_zeros_inputs_high | 1 uA, ff_hot | 1.074 uA* | drawn, logic as routed kit cells | standby | **unmet**, listed in `signoff/pending` |
+| standby_inputs_high | 1 uA, ff_hot | 0.735 uA* (power-up words) | drawn, logic as routed kit cells behind its header | standby | met |
+| standby_ones | 1 uA, ff_hot | 0.672 uA* (every cell one, every input low) | drawn, logic as routed kit cells behind its header | standby | met |
+| standby_ones_inputs_high | 1 uA, ff_hot | 0.707 uA* | drawn, logic as routed kit cells behind its header | standby | met |
+| standby_zeros | 1 uA, ff_hot | 0.599 uA* | drawn, logic as routed kit cells behind its header | standby | met |
+| standby_zeros_inputs_high | 1 uA, ff_hot | 0.768 uA* | drawn, logic as routed kit cells behind its header | standby | met |
 
 The two margin rows were judged at tt alone in that CI run, because a row with samples runs at the
 typical corner unless it names its corners. They name all five since commit 4a35030, and a second
@@ -224,22 +227,24 @@ same patch on far_access catches it.
 
 Far access at the other corners is 2.95 ns (sf_cold), 1.68 ns (fs_hot) and 1.51 ns (ff_hot), and
 near access 1.99 ns at ss_cold (far_access bench, drawn, runs of this tree outside CI). An idle cycle
-(clock running, both ports disabled, no write) costs 0.823 pJ at tt, from the same run as
+(clock running, both ports disabled, no write) costs 0.824 pJ at tt, from the same run as
 near_energy (drawn, run of this tree outside CI), against 0.788 pJ before the decoders' clock-awake
-inverters loaded the phases. This idle figure and the power row leave out the calibration
-logic's own supply, because the macro bench runs it in d_cosim. As routed kit cells it is clocked in
-every cycle, so a chip draws more. Calibration ends at code 0 in 4 clocks at every corner, with the
+inverters loaded the phases. The macro bench runs the calibration logic in d_cosim, which draws no
+supply. After calibration the logic's header is off, so in a chip the logic adds only the load of
+its clock input to this idle figure and the power row, one kit buffer of 2.3 fF in the typical
+Liberty, about 3 fJ a cycle at tt (estimated, not simulated). Calibration ends at code 0 in 4 clocks at every corner, with the
 logic in d_cosim and as routed kit cells, and the exhaustive sweep agrees.
 
 Standby depends on the stored words and on the levels at which the inputs are left. The standby
 bench runs three decks side by side, with the power-up words, every cell one and every cell zero,
 and measures each with every address, enable and data input low and then high, so six cases. At
-ff_hot they range from 0.905 uA (every cell zero, every input low) to 1.074 uA (every cell zero,
-every input high), in the CI run of b16bd08, and every case with every input high is over the
-1 uA limit. Each decoder's wordline header turns off once the clock has stopped (after 0.27 us at
-ff_hot), and the input latches stack or lengthen every device that is off at either input level.
-What is left is the write bitlines' leakage into cells that hold the opposite of the data pins and
-the enabled read controls and decoders. doc/failures.rst gives the three attempts.
+ff_hot they range from 0.599 uA (every cell zero, every input low) to 0.768 uA (every cell zero,
+every input high), in a run of this tree outside CI, against the 1 uA limit. The calibration logic
+takes its supply through a header that turns off once calibration ends (spice/cal_header.sp), each
+decoder's wordline header turns off once the clock has stopped (after 0.27 us at ff_hot), and the
+input latches stack or lengthen every device that is off at either input level. The spread between
+the cases comes from the write bitlines' leakage into cells that hold the opposite of the data pins
+and from the enabled read controls and decoders.
 
 Where a near read's energy goes, and how the 0.8 pJ stretch target was reached, is in
 `doc/energy.rst`. The datasheet, `doc/datasheet.md`, gives the pins, the timing and energy at each

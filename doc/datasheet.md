@@ -73,11 +73,11 @@ specification's limit on far access is 4.0 ns. The model's far access agrees wit
 
 Energy is the supply energy of a cycle at 100 MHz. A read's energy is that of a cycle with one port
 reading less that of an idle cycle (clock running, both ports disabled, no write). A near read of a
-word with 82% zero bits takes 0.785 pJ at tt (macro bench, drawn, run of this tree outside CI), and
-an idle cycle 0.823 pJ.
-These idle, cycle and power figures leave out the calibration logic's own supply, because the
-benches run it in d_cosim. As routed kit cells it is clocked in every cycle, so a chip draws more.
-A read's energy is the difference of two cycles, so the logic's share cancels from it. The
+word with 82% zero bits takes 0.784 pJ at tt (macro bench, drawn, run of this tree outside CI), and
+an idle cycle 0.824 pJ. The benches run the calibration logic in d_cosim, which draws no supply.
+After calibration the logic's header is off, so in a chip the logic adds only the load of its clock
+input to these idle, cycle and power figures, one kit buffer of 2.3 fF in the typical Liberty,
+about 3 fJ a cycle at tt (estimated, not simulated). The
 specification's limit on the near read is 1.5 pJ, and its stretch target of 0.8 pJ is met.
 doc/energy.rst splits the near read by block and line.
 
@@ -91,7 +91,7 @@ The model splits each read into a part for a word of zeros and a part for each o
 A write of ones over zeros takes 0.44 pJ above idle, and an idle cycle 0.84 pJ (model, tt). The
 clock costs as much as a read, because clock_gen's phase drivers, both read controls and the 31
 input latches toggle in every cycle. A cycle with one near read of 82% zeros therefore takes
-1.57 pJ, of which half is the idle clock (macro bench, drawn).
+1.61 pJ, of which half is the idle clock (macro bench, drawn, the run above).
 
 ![Read energy against the number of one bits, model, tt](energy_ones.png)
 
@@ -112,25 +112,22 @@ limit is 1.0 mW.
 
 ## Standby current
 
-Standby is the supply current with the clock stopped low after calibration, with the calibration
-logic as the routed kit cells. It depends on the stored words and on the levels at which the
-controller leaves the inputs. At ff_hot (standby bench, drawn, in the clean-clone CI run of b16bd08,
-whose clock_gen differs from this tree's in two write pulse devices that are on or off alike in
-standby; not run again on this tree):
+Standby is the supply current with the clock stopped low after calibration. The calibration
+logic, as the routed kit cells, then sits behind its switched-off header. Standby depends on the
+stored words and on the levels at which the controller leaves the inputs. At ff_hot (standby bench,
+drawn, run of this tree outside CI):
 
 | Stored words | Every input low (uA) | Every input high (uA) |
 |---|---|---|
-| power-up states (seed 1) | 0.947 | 1.041 |
-| every cell one | 0.978 | 1.013 |
-| every cell zero | 0.905 | 1.074 |
+| power-up states (seed 1) | 0.640 | 0.735 |
+| every cell one | 0.672 | 0.707 |
+| every cell zero | 0.599 | 0.768 |
 
 "Every input high" means every address, enable and data pin at vdd. The worst case, every cell
-zero with every input high, draws 1.074 uA, over the specification's limit of 1 uA at the fast
-corner and 85 C, and so does every case with every input high. A data pin opposite to the
-stored bits makes the write bitlines leak into the cells, about 67 nA when every cell is opposite,
-and an enabled port's read control and decoder draw more than a disabled one. The stretch target
-of 0.5 uA is missed. At ff_hot the routed calibration logic draws 0.309 uA of the total
-(calibration_cells bench, schematic, on the signed-off tree).
+zero with every input high, draws 0.768 uA against the specification's limit of 1 uA at the fast
+corner and 85 C. A data pin opposite to the stored bits makes the write bitlines leak into the
+cells, about 67 nA when every cell is opposite, and an enabled port's read control and decoder draw
+more than a disabled one. The stretch target of 0.5 uA is missed.
 
 Each decoder turns its wordline header off once the clock has stopped, after 0.27 us at ff_hot,
 0.51 us at fs_hot, about 10 us at tt and under a millisecond at the cold corners. Until then an
