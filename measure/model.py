@@ -78,6 +78,18 @@ def access_error_pct(model_ns, transistor_ns):
     return max(abs(m - t) / t * 100 for m, t in zip(model_ns, transistor_ns))
 
 
+# CALIBRATED STATE
+def off_level(time, nets, levels, vdd, start, stop):
+    """Nets that are anywhere in [start, stop] on the wrong side of vdd/2, from {net: trace} and {net: 0 or 1}."""
+    wrong = []
+    for net, values in nets.items():
+        _, inside = window(time, values, start, stop)
+        held = inside > vdd / 2 if levels[net] else inside < vdd / 2
+        if not held.all():
+            wrong.append(net)
+    return sorted(wrong)
+
+
 # STANDBY
 def average_ua(time, supply_current, start, stop):
     """Average current drawn over [start, stop] in uA, from ngspice's source current (negative out of the supply)."""

@@ -127,6 +127,21 @@ def test_access_error_refuses_unmatched_or_bad_reads():
         model.access_error_pct([2.0], [-1.0])
 
 
+# CALIBRATED STATE
+def test_off_level_from_the_start_on():
+    time = np.array([0.0, 5 * NS, 10 * NS, 30 * NS])
+    done = np.array([0.0, VDD, VDD, VDD])
+    code = np.array([0.0, 0.0, 0.0, 0.0])
+    dipped = np.array([0.0, 0.0, 0.7 * VDD, 0.0])
+    nets = {"v(cal_done)": done, "v(keeper_code0)": code, "v(keeper_code1)": dipped}
+    levels = {"v(cal_done)": 1, "v(keeper_code0)": 0, "v(keeper_code1)": 0}
+    assert model.off_level(time, nets, levels, VDD, 5 * NS, 30 * NS) == ["v(keeper_code1)"]
+    assert model.off_level(time, nets, levels, VDD, 0.0, 30 * NS) == ["v(cal_done)", "v(keeper_code1)"]
+    assert model.off_level(time, nets, levels, VDD, 20 * NS, 30 * NS) == []
+    with pytest.raises(ValueError):
+        model.off_level(time, nets, levels, VDD, 20 * NS, 40 * NS)
+
+
 # STANDBY
 US = 1e-6
 
@@ -225,3 +240,40 @@ def test_parameter_file_refuses_missing_unknown_or_bad_values():
         params.render("tt", complete_values() | {"E_IDLE_PJ": math.inf})
     with pytest.raises(ValueError):
         params.render('tt"; bad', complete_values())
+
+
+# DECK
+MBAK = """.subckt mbak clk rst_n vdd vss
+xlogic ph_eval rst_n replica_fail logic_code0 logic_code1 logic_code2 logic_done logic_replica_en edge_toggle
++ vdd_logic vss mbak_cal_logic
+xheader rst_n logic_code0 logic_code1 logic_code2 logic_done logic_replica_en code0 code1 code2 done replica_en
++ vdd_logic vdd vss cal_header
+xcol0 rwla0 rwlb0 vdd vss column
+xcol1 rwla0 rwlb0 vdd vss column
+.ends mbak
+"""
+
+
+def test_periphery_keeps_the_header_and_drops_the_logic():
+    body = circuit.periphery(MBAK)
+    assert "xheader rst_n logic_code0 logic_code1 logic_code2 logic_done logic_replica_en code0" in body
+    assert "vdd_logic vdd 0 cal_header" in body
+    assert "xlogic" not in body and "xcol1" not in body
+    assert "xcol0 rwla0 rwlb0 vdd_column 0 column" in body
+
+
+def test_periphery_refuses_a_missing_header():
+    without = "\n".join(line for line in MBAK.splitlines() if not line.startswith(("xheader", "+ vdd_logic vdd")))
+    with pytest.raises(ValueError):
+        circuit.periphery(without)
+
+
+def test_deck_drives_the_logic_side_and_resets_the_header():
+    text = circuit.deck("test", "header.spice", "cells.spice", "/root", MBAK, [{}, {}], {0: 1}, 30_000, "test.dat")
+    assert "vlogic_done logic_done 0 {vdd}" in text
+    assert all(f"vlogic_code{bit} logic_code{bit} 0 0" in text for bit in range(3))
+    assert "vlogic_replica_en logic_replica_en 0 0" in text
+    assert not any(line.split()[:2] in (["vdone", "done"], ["vcode0", "code0"]) for line in text.splitlines() if line)
+    assert "vrst_n rst_n 0 pwl(0n 0 2n 0 2.1n {vdd})" in text
+    assert circuit.RESET_RELEASE_PS + circuit.EDGE_PS < circuit.edge_ps(0)
+    assert all(probe in text.split("save ", 1)[1].splitlines()[0] for probe in circuit.CALIBRATED_LEVELS)

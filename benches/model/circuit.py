@@ -29,7 +29,11 @@ COLUMN_GATES = {
 LATCH_CLOCK_UM = {"sg13_lv_pmos": 0.3, "sg13_lv_nmos": 0.6}     # read_out's latch clock gates
 WRITE_DATA_UM = {"sg13_lv_pmos": 0.3, "sg13_lv_nmos": 0.6}      # write_driver input
 
-CODE_DRIVE = ("code0", "code1", "code2", "done", "replica_en")
+# Logic outputs as the logic leaves them after calibration at code 0
+LOGIC_DRIVE = {"logic_code0": "0", "logic_code1": "0", "logic_code2": "0", "logic_done": "{vdd}",
+               "logic_replica_en": "0"}
+# Pins that the header's latches must hold from the first clock edge on, as logic levels
+CALIBRATED_LEVELS = {"v(cal_done)": 1, "v(keeper_code0)": 0, "v(keeper_code1)": 0, "v(keeper_code2)": 0}
 SOLVER_OPTIONS = ".option klu reltol=5e-4"
 
 
@@ -44,7 +48,7 @@ def logical_lines(text):
 
 
 def periphery(mbak_text):
-    """The body of spice/mbak.sp at the top level, with column 0 on its own supply and no logic."""
+    """The body of spice/mbak.sp at the top level, with column 0 on its own supply and the header without its logic."""
     lines = logical_lines(mbak_text)
     try:
         start = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt mbak "))
@@ -53,7 +57,7 @@ def periphery(mbak_text):
         raise ValueError("spice/mbak.sp holds no .subckt mbak ... .ends mbak") from None
 
     body = []
-    found_column = found_logic = False
+    found_column = found_logic = found_header = False
     for line in lines[start + 1:stop]:
         words = line.split()
         if not words or line.startswith("*"):
@@ -65,14 +69,16 @@ def periphery(mbak_text):
         if name == "xlogic":
             found_logic = True
             continue
+        if name == "xheader":
+            found_header = True
         if name == "xcol0":
             if words[-3:] != ["vdd", "vss", "column"]:
                 raise ValueError("xcol0 of spice/mbak.sp does not end in 'vdd vss column'")
             words[-3] = "vdd_column"
             found_column = True
         body.append(" ".join("0" if word == "vss" else word for word in words))
-    if not (found_column and found_logic):
-        raise ValueError("spice/mbak.sp lacks xcol0 or xlogic")
+    if not (found_column and found_logic and found_header):
+        raise ValueError("spice/mbak.sp lacks xcol0, xlogic or xheader")
     return "\n".join(body)
 
 
@@ -120,6 +126,7 @@ FIRST_EDGE_PS = 10_000
 EDGE_PS = schedule.EDGE_PS
 LAUNCH_PS = schedule.LAUNCH_DELAY_PS
 ADDRESS_BITS = 4
+RESET_RELEASE_PS = 2_000
 
 
 def edge_ps(k):
@@ -201,7 +208,13 @@ def sources(cycles, inputs_high_ps=None):
         else:
             lines.append(f"v{pin} {pin}_source 0 {_pwl(points)}")
         lines.append(f"r{pin} {pin}_source {pin} 1k")
-    lines.append("vrst_n rst_n 0 {vdd}")
+    lines += [
+        "* RESET",
+        "* The run starts from uic, where the header's code latches would settle either way once closed.",
+        f"* rst_n is held low for the first {_ns(RESET_RELEASE_PS)}s so that they pass code 0 and close as it rises.",
+    ]
+    reset = [(0, "0"), (RESET_RELEASE_PS, "0"), (RESET_RELEASE_PS + EDGE_PS, "{vdd}")]
+    lines.append(f"vrst_n rst_n 0 {_pwl(reset)}")
     return "\n".join(lines)
 
 
@@ -224,15 +237,16 @@ def cell_states(words):
 def deck(title, header, netlist, root, mbak_text, cycles, states, stop_ps, data_file, inputs_high_ps=None, probes=()):
     code = [
         "* CALIBRATED CODE",
-        "* The code buffer is driven as the logic leaves it after calibration at code 0, so no run",
+        "* The logic's outputs are driven as it leaves them after calibration at code 0, so no run",
         "* spends microseconds calibrating. The replica stays disabled.",
     ]
-    for node in CODE_DRIVE:
-        code.append(f"v{node} {node} 0 {'{vdd}' if node == 'done' else 0}")
+    for node, level in LOGIC_DRIVE.items():
+        code.append(f"v{node} {node} 0 {level}")
     loads = ["* PIN LOADS"] + [f"cl_{pin} {pin} 0 10f" for pin in ("ra_data0", "rb_data0", "cal_done")] + [
         f"cl_keeper_code{bit} keeper_code{bit} 0 10f" for bit in range(3)
     ]
-    saved = " ".join(["v(clk) v(ra_data0) v(rb_data0) v(xcol0.rbla) v(xcol0.fara) i(vdd) i(vdd_column)", *probes])
+    saved = " ".join(["v(clk) v(ra_data0) v(rb_data0) v(xcol0.rbla) v(xcol0.fara) i(vdd) i(vdd_column)",
+                      *CALIBRATED_LEVELS, *probes])
     return f"""MBAK model: one column with the whole periphery, {title}
 
 .include {header}

@@ -89,6 +89,14 @@ def figures(text):
     return found
 
 
+def check_calibrated(waves, time, vdd, first_edge, name):
+    nets = {probe: waveform.vector(waves, probe) for probe in circuit.CALIBRATED_LEVELS}
+    wrong = model.off_level(time, nets, circuit.CALIBRATED_LEVELS, vdd, first_edge, time[-1])
+    if wrong:
+        raise SystemExit(f"error: in the {name} run, {', '.join(wrong)} leave the calibrated levels after the first "
+                         "clock edge, so the header's latches did not hold done and code 0")
+
+
 def column_deck(work, name, cycles, states, header, netlist, stop_ps, **options):
     deck_path = work / f"{name}.sp"
     mbak_text = (ROOT / "spice" / "mbak.sp").read_text()
@@ -121,7 +129,8 @@ def main():
     logs = [finish_ngspice(deck, run) for deck, run in zip(decks, started)]
 
     droop = figures(logs[0])
-    wanted = [f"keeper_na_{code}" for code in range(8)] + ["stack_na", "c_far_ff", "c_replica_ff", "trip_margin_mv", "logic_ua"]
+    wanted = [f"keeper_na_{code}" for code in range(8)] + ["stack_na", "c_far_ff", "c_replica_ff", "trip_margin_mv",
+                                                           "logic_ua", "logic_rail_mv"]
     missing = [name for name in wanted if name not in droop]
     if missing:
         raise SystemExit(f"error: the droop run printed no {', '.join(missing)}")
@@ -132,6 +141,7 @@ def main():
     waves = waveform.read_wrdata(work / "parameters.dat")
     time = waveform.vector(waves, "time")
     edges = model.clock_edges(time, waveform.vector(waves, "v(clk)"), vdd, len(PARAMETER_CYCLES))
+    check_calibrated(waves, time, vdd, edges[0], "parameters")
     periphery = model.cycle_energies_pj(time, waveform.vector(waves, "i(vdd)"), vdd, edges)
     column = model.cycle_energies_pj(time, waveform.vector(waves, "i(vdd_column)"), vdd, edges)
     energies = model.energy_parameters({label: periphery[k] for k, label in PARAMETER_LABELS.items()},
@@ -163,11 +173,14 @@ def main():
         print(f"parameter {name} = {values[name]:.6g}")
     for level, current in standby.items():
         print(f"standby_{level}_ua = {current:.6g}")
+    print(f"logic_ua = {droop['logic_ua']:.6g}")
+    print(f"logic_rail_mv = {droop['logic_rail_mv']:.6g}")
 
     # THE SAME FAR READS ON THE TRANSISTORS
     waves = waveform.read_wrdata(work / "far_reads.dat")
     time = waveform.vector(waves, "time")
     edges = model.clock_edges(time, waveform.vector(waves, "v(clk)"), vdd, len(COMPARISON_CYCLES))
+    check_calibrated(waves, time, vdd, edges[0], "far_reads")
     data_a = waveform.vector(waves, "v(ra_data0)")
     ones = [k for k, cycle in enumerate(COMPARISON_CYCLES) if COMPARISON_WORDS.get(cycle.get("read_a"), 0)]
     transistor_ns = [model.access_ns(time, data_a, vdd, edges[k], period) for k in ones]
