@@ -13,9 +13,11 @@ MBAK standby leakage by block, each block at its standby biases
 .include $ROOT/spice/read_ctrl.sp
 .include $ROOT/spice/replica.sp
 .include $ROOT/spice/code_buffer.sp
+.include $ROOT/spice/cal_header.sp
 
 * STANDBY LEVELS
 * Clock low, ports and writes disabled, inputs low, bitlines precharged, code 0 and cal_done high.
+* The calibration logic is off, and its outputs and rail sit at 0 V behind the header.
 vhigh high 0 {vdd}
 
 * BLOCKS, EACH ON ITS OWN SUPPLY
@@ -42,6 +44,8 @@ vreplica replica_supply 0 {vdd}
 xreplica 0 0 0 high high high replica_fail replica_far replica_supply 0 replica
 vbuffer buffer_supply 0 {vdd}
 xbuffer 0 0 0 high kn0 kn1 kn2 code0 code1 code2 cal_done buffer_supply 0 code_buffer
+vheader header_supply 0 {vdd}
+xheader high 0 0 0 0 0 header_code0 header_code1 header_code2 header_done header_replica_en 0 header_supply 0 cal_header
 
 * CELL STATES
 * Even registers hold one and odd registers zero, as half of the random power-up states do. The
@@ -64,6 +68,13 @@ xbuffer 0 0 0 high kn0 kn1 kn2 code0 code1 code2 cal_done buffer_supply 0 code_b
 .ic v(xfar.xcell14.q)={vdd} v(xfar.xcell14.qb)=0
 .ic v(xfar.xcell15.q)=0 v(xfar.xcell15.qb)={vdd}
 
+* HEADER STATE
+* Calibrated, with done latched high and code 0 held. The header's off current into the logic counts here.
+.ic v(header_done)={vdd} v(xheader.sleep_b)=0
+.ic v(header_code0)=0 v(xheader.code0_b)={vdd}
+.ic v(header_code1)=0 v(xheader.code1_b)={vdd}
+.ic v(header_code2)=0 v(xheader.code2_b)={vdd}
+
 .control
 set num_threads=1
 tran 10p 1n 0 10p
@@ -80,7 +91,12 @@ let read_ctrls_na = -i(vcontrol)[last]*2e9
 let write_drivers_na = -i(vwrite)[last]*16e9
 let replica_na = -i(vreplica)[last]*1e9
 let code_buffer_na = -i(vbuffer)[last]*1e9
-let total_na = near_segments_na + far_segments_na + read_outs_na + input_latches_na + clock_gen_na + decoders_na + read_ctrls_na + write_drivers_na + replica_na + code_buffer_na
+let cal_header_na = -i(vheader)[last]*1e9
+let done_held = v(header_done)[last] gt v(high)[last]/2
+if done_held = 0
+  echo "ERROR: the header's done latch did not hold, so cal_header_na and total_na are not printed"
+end
+let total_na = near_segments_na + far_segments_na + read_outs_na + input_latches_na + clock_gen_na + decoders_na + read_ctrls_na + write_drivers_na + replica_na + code_buffer_na + cal_header_na
 echo "near_segments_na = $&near_segments_na"
 echo "far_segments_na = $&far_segments_na"
 echo "read_outs_na = $&read_outs_na"
@@ -91,6 +107,9 @@ echo "read_ctrls_na = $&read_ctrls_na"
 echo "write_drivers_na = $&write_drivers_na"
 echo "replica_na = $&replica_na"
 echo "code_buffer_na = $&code_buffer_na"
-echo "total_na = $&total_na"
+if done_held = 1
+  echo "cal_header_na = $&cal_header_na"
+  echo "total_na = $&total_na"
+end
 .endc
 .end

@@ -62,7 +62,9 @@ not counted.
 The calibration logic is `rtl/mbak_cal.sv`. The macro, far_access, droop and calibration benches
 simulate it inside ngspice by d_cosim with Icarus. `flow/` takes it through OpenROAD's stock flow
 (ihp-sg13g2, sg13g2_stdcell) to a routed block of 31 cells, and the standby and calibration_cells
-benches simulate that routed netlist as the kit's transistor-level cells.
+benches simulate that routed netlist as the kit's transistor-level cells. calibration_cells powers it
+through cal_header as the macro does, and calibrates twice, the second time after a reset that wakes
+the switched-off logic.
 
 ## Model
 
@@ -376,7 +378,7 @@ against 11.3 to 14.6 minutes in a57e910's CI run.
 | droop, one corner or sample | 90 to 123 s (45 runs) | `signoff sim signoff/mbak.toml droop --corner tt --samples 0` |
 | inputs, one corner | 162 to 182 s | `signoff sim signoff/mbak.toml inputs --corner tt` |
 | calibration, one corner | 60 to 77 s | `signoff sim signoff/mbak.toml calibration --corner tt` |
-| calibration_cells, one corner | 100 to 114 s | `make calibration_cells` |
+| calibration_cells, one corner | 204 to 297 s (six runs at tt, ff_hot and ss_cold outside CI, with one to seven other runs on the machine). Under one load the two calibrations and the sleep took 260 s against 141 s for the single calibration before them | `make calibration_cells` |
 | keeper, one corner | 51 to 59 s | `signoff sim signoff/mbak.toml keeper --corner tt` |
 | model at tt | 129 s wall, three decks side by side, in the CI run of a57e910; the parameters deck now takes 262 s CPU against 206 s before its four writes and two standby windows (outside CI, same load) | `signoff sim signoff/mbak.toml model --corner tt` |
 | standby at ff_hot | 20.0 CPU min, 6.8 min wall, three decks side by side (run of commit 73280f5 outside CI) | `signoff sim signoff/mbak.toml standby --corner ff_hot` |
