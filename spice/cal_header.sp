@@ -15,9 +15,9 @@ XMND done sleep_b done_stack vss sg13_lv_nmos w=0.3u l=0.13u        $ stacked, o
 XMNDS done_stack sleep_b vss vss sg13_lv_nmos w=0.3u l=0.13u        $ stacked
 
 * LOGIC SUPPLY HEADER
-* The logic switches at 1 MHz only, so the header is sized for its leakage, not its edges. The
-* logic's own gates hold its rail through each clock edge.
-XMHEAD vdd_logic done vdd vdd sg13_lv_pmos w=3u l=0.3u              $ about 1.4 kohm on, 1.6 nA off at ff_hot
+* Each clock edge dips the logic's rail by about 0.17 V at tt. A wider header buys little there,
+* because the cells take each edge's charge from their own capacitance first.
+XMHEAD vdd_logic done vdd vdd sg13_lv_pmos w=12u l=0.3u             $ about 0.35 kohm on, long for about 5 nA off at ff_hot
 
 * CODE LATCHES
 * Transparent while the logic runs, closed from calibration on. The pass gate is the only device

@@ -54,8 +54,8 @@ of one column's width from the extraction, in one place, `spice/levels.py`:
 
 Each figure is the sum of every capacitor on the net in the extraction, coupling counted in full,
 for a middle register and the worse port. The periphery (decoders, read controls, clock generator,
-input latches, replica, code buffer, logic header) is schematic, and the run from a driver to the first column is
-not counted.
+input latches, replica, code buffer, logic header) is schematic, and the run from a driver to the
+first column is not counted.
 
 ![One bit column as assembled](doc/column_layout.png)
 
@@ -65,8 +65,8 @@ simulate it inside ngspice by d_cosim with Icarus. `flow/` takes it through Open
 benches simulate that routed netlist as the kit's transistor-level cells. The logic takes its supply
 through cal_header, a PMOS header with a latch that turns it off once the logic raises done and on
 again while rst_n is low. Three latches in the same block hold the code while the logic is off, and
-its replica enable is forced low. The calibration_cells
-bench calibrates twice, the second time after a reset that wakes the switched-off logic.
+its replica enable is forced low. The calibration_cells bench calibrates twice, the second time
+after a reset that wakes the switched-off logic.
 
 ## Model
 

@@ -16,14 +16,15 @@ Every figure below says where it comes from:
   which the model bench takes from block simulations at each corner, with the column extracted.
 
 Transistor figures come from the `.ci/run` of commit a57e910 on a clean clone unless a line names
-another run. Model figures come from `make model-params` on this tree.
+another run. Model figures come from the tables that the model bench made on this tree at each
+corner (`signoff sim signoff/mbak.toml model`, outside CI).
 
 ## Pins
 
 | Pin | Direction | Width | Function |
 |---|---|---|---|
 | clk | in | 1 | 1 to 100 MHz, 50% duty. The high phase evaluates, the low phase precharges |
-| rst_n | in | 1 | Low resets the calibration and holds both read ports off. Release starts calibration |
+| rst_n | in | 1 | Low resets the calibration, powers the calibration logic and holds both read ports off. Release starts calibration |
 | ra_addr, rb_addr | in | 4 each | Read addresses, captured at the rising edge |
 | ra_en, rb_en | in | 1 each | Read enables. A disabled port keeps its last output and swings no bitline |
 | w_addr, w_en, w_data | in | 4, 1, 16 | Write address, enable and data, captured at the rising edge |
@@ -43,6 +44,9 @@ Every input passes a latch that is transparent while clk is low. The output pins
   keeper_code of 7 means that the keeper range was exceeded.
 - A read of the register written in the same cycle returns undefined data, so the controller must
   bypass it.
+- Once calibration ends, the calibration logic's supply is switched off and the code is held in
+  latches. A low pulse on rst_n powers the logic again and starts a new calibration. A pulse of
+  1 us at 1 MHz was tested (calibration_cells bench).
 - After a large temperature rise the controller should pulse rst_n to calibrate again.
 
 ## Timing
@@ -88,7 +92,7 @@ The model splits each read into a part for a word of zeros and a part for each o
 | Near read | 0.55 | 0.79 | 1.87 |
 | Far read | 1.05 | 1.66 | 4.28 |
 
-A write of ones over zeros takes 0.44 pJ above idle, and an idle cycle 0.84 pJ (model, tt). The
+A write of ones over zeros takes 0.44 pJ above idle, and an idle cycle 0.83 pJ (model, tt). The
 clock costs as much as a read, because clock_gen's phase drivers, both read controls and the 31
 input latches toggle in every cycle. A cycle with one near read of 82% zeros therefore takes
 1.61 pJ, of which half is the idle clock (macro bench, drawn, the run above).
@@ -99,11 +103,11 @@ Read energy at 82% zeros at the other corners, from the model tables:
 
 | Corner | Idle (pJ) | Near read (pJ) | Far read (pJ) | Write (pJ) |
 |---|---|---|---|---|
-| tt | 0.84 | 0.79 | 1.66 | 0.44 |
+| tt | 0.83 | 0.79 | 1.66 | 0.44 |
 | ss_cold | 0.64 | 0.62 | 1.27 | 0.37 |
 | sf_cold | 0.67 | 0.64 | 1.34 | 0.36 |
-| ff_hot | 1.11 | 1.02 | 2.16 | 0.55 |
-| fs_hot | 1.04 | 0.98 | 2.04 | 0.55 |
+| ff_hot | 1.11 | 1.02 | 2.16 | 0.54 |
+| fs_hot | 1.04 | 0.98 | 2.03 | 0.55 |
 
 Total power at tt and 100 MHz, with two reads and one write in every cycle, addresses stepping
 through all registers and 0xA5A5 in every register and write, is 0.545 mW (macro bench, drawn).
@@ -136,18 +140,19 @@ header on again. In that cycle a far read at ff_hot took 1.53 ns against 1.51 ns
 running (a deck outside CI, before the input latch changed).
 
 The model's standby current is the worse of every input low and every input high, with every cell
-storing one. It sums one simulated column 16 times with the periphery, the replica and the logic.
-At ff_hot it gives 1.019 uA against the standby bench's 1.013 uA for the same case. At tt and the
+storing one. It sums one simulated column 16 times with the periphery, the replica and the logic behind its
+switched-off header.
+At ff_hot it gives 0.731 uA against the standby bench's 0.707 uA for the same case. At tt and the
 cold corners the headers are still on in the model bench's windows, so its inputs-high figures
 there include three enabled decoders.
 
 | Corner | Model (uA) |
 |---|---|
-| tt | 0.284 |
-| ss_cold | 0.010 |
-| sf_cold | 0.026 |
-| ff_hot | 1.019 |
-| fs_hot | 0.256 |
+| tt | 0.286 |
+| ss_cold | 0.009 |
+| sf_cold | 0.025 |
+| ff_hot | 0.731 |
+| fs_hot | 0.214 |
 
 ## Bitcell margins
 
