@@ -10,7 +10,7 @@ XMPS3 set_p done vdd vdd sg13_lv_pmos w=0.15u l=0.3u                $ series pai
 XMNS1 sleep_b rst_n set_n vss sg13_lv_nmos w=0.3u l=0.13u
 XMNS2 set_n logic_done vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMNS3 set_n done vss vss sg13_lv_nmos w=0.3u l=0.13u                $ holds the latch
-XMPD done sleep_b vdd vdd sg13_lv_pmos w=0.6u l=0.3u                $ drives the code buffer and the code latches, long because it is off while the logic runs
+XMPD done sleep_b vdd vdd sg13_lv_pmos w=1u l=0.13u                $ header gate and latch clocks, about 60 fF, on in standby
 XMND done sleep_b done_stack vss sg13_lv_nmos w=0.3u l=0.13u        $ stacked, off once calibrated
 XMNDS done_stack sleep_b vss vss sg13_lv_nmos w=0.3u l=0.13u        $ stacked
 
