@@ -247,7 +247,7 @@ Findings
      - The narrow column must not add to it. The search logic sits under a header once calibrated,
        with the code in held latches (cal_header). A project row over five mismatch samples is not
        yet built.
-     - standby at ff_hot: 0.768 uA at worst of six cases (standby bench, drawn, run of this tree
+     - standby at ff_hot: 0.771 uA at worst of six cases (standby bench, drawn, run of this tree
        outside CI). The mismatch row is not yet built.
    * - W4
      - The main figure was taken on a near path that was schematic with estimated wire, and the
@@ -297,7 +297,7 @@ Findings
      - high
      - The logic is powered off. The stretch needs the periphery's own leakage cut, which is not yet
        built.
-     - standby at ff_hot: 0.768 uA at worst with the logic off, over the 0.5 uA stretch (standby
+     - standby at ff_hot: 0.771 uA at worst with the logic off, over the 0.5 uA stretch (standby
        bench, run of this tree outside CI).
    * - X5
      - About 36 CPU minutes of room were left at 45 minutes on 8 cores, and the new benches add to
@@ -314,4 +314,4 @@ Findings
      - high
      - Decoder headers off after a clock stop, latch stages stacked, logic supply off once
        calibrated.
-     - standby bench, six cases at ff_hot: 0.768 uA at worst (run of this tree outside CI). Fixed.
+     - standby bench, six cases at ff_hot: 0.771 uA at worst (run of this tree outside CI). Fixed.

@@ -580,12 +580,15 @@ than with every input low (leakage bench: 29, 47, 10 and 1 nA, and 3 nA in the r
 of 0.905 uA (every cell zero, every input low) that left the worst case at 1.074 uA.
 
 Fix, fourth attempt: the routed calibration logic, which drew about 0.31 uA of every case, takes its
-supply through a 3/0.3 um PMOS header in a new block, cal_header. A latch set by the logic's done
+supply through a 12/0.3 um PMOS header in a new block, cal_header. A latch set by the logic's done
 and cleared while rst_n is low turns the header off once calibration ends and drives cal_done.
 Three latches close on the code at the same moment, and the replica enable is forced low, so no
 always-on gate sees the logic's falling outputs. rst_n low turns the header on again, and the
-logic resets as its rail rises. The six cases at ff_hot then gave 0.599 to 0.768 uA, the worst
-being every cell zero with every input high (standby bench on this tree, outside CI).
+logic resets as its rail rises. With a 3/0.3 um header the six cases at ff_hot gave 0.599 to
+0.768 uA, the worst being every cell zero with every input high (standby bench, outside CI), but
+the logic's rail dipped to 0.93 V at tt on each clock edge (calibration_cells bench). The 12 um
+header dips it to 1.03 V, and the six cases then gave 0.602 to 0.771 uA (standby bench on this
+tree, outside CI). A 0.5 pF MOS capacitor on the rail with the 3 um header gave the same dip.
 
 Two drawings at once lost a PCell scratch file
 ----------------------------------------------

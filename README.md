@@ -141,8 +141,8 @@ calibration logic behind its header.
 | near_energy | 1.5 pJ, extracted | 0.784 pJ* | tt | drawn | macro, pattern 4 | met |
 | near_energy_stretch | 0.8 pJ | 0.784 pJ* | tt | drawn | macro, pattern 4 | met (stretch) |
 | power | 1.0 mW | 0.545 mW (0xA5A5 in every register and write) | tt | drawn | macro, pattern 3 | met |
-| standby | 1 uA | 0.768 uA*, worst of six cases (every cell zero, every input high) | ff_hot | drawn, logic as routed kit cells behind its header | standby | met |
-| standby_stretch | 0.5 uA | 0.768 uA* | ff_hot | drawn, logic as routed kit cells behind its header | standby | **unmet** (stretch, printed) |
+| standby | 1 uA | 0.771 uA*, worst of six cases (every cell zero, every input high) | ff_hot | drawn, logic as routed kit cells behind its header | standby | met |
+| standby_stretch | 0.5 uA | 0.771 uA* | ff_hot | drawn, logic as routed kit cells behind its header | standby | **unmet** (stretch, printed) |
 | droop | 150 mV | 1.95 mV | ff_hot | drawn | droop | met |
 | droop_mismatch | 150 mV, 20 samples | 1.01 mV | fs_hot, sample 5 | drawn | droop | met |
 | cal_time | 16 clocks | 4 clocks | all five | schematic | calibration | met |
@@ -199,11 +199,11 @@ Project rows (`signoff/mbak.toml`), judged at every corner unless a corner is na
 | model_cal_clocks | 16 clocks, tt | 4 clocks | model | model | met |
 | write_margin | at least 150 mV, 20 cells a corner | 270 mV at ss_cold (270 to 610 mV) | schematic bitcell, drawn write driver | bitcell_margins | met |
 | hold_margin | at least 200 mV, 20 cells a corner | 422 mV at ff_hot (422 to 470 mV) | schematic bitcell | bitcell_margins | met |
-| standby_inputs_high | 1 uA, ff_hot | 0.735 uA* (power-up words) | drawn, logic as routed kit cells behind its header | standby | met |
-| standby_ones | 1 uA, ff_hot | 0.672 uA* (every cell one, every input low) | drawn, logic as routed kit cells behind its header | standby | met |
-| standby_ones_inputs_high | 1 uA, ff_hot | 0.707 uA* | drawn, logic as routed kit cells behind its header | standby | met |
-| standby_zeros | 1 uA, ff_hot | 0.599 uA* | drawn, logic as routed kit cells behind its header | standby | met |
-| standby_zeros_inputs_high | 1 uA, ff_hot | 0.768 uA* | drawn, logic as routed kit cells behind its header | standby | met |
+| standby_inputs_high | 1 uA, ff_hot | 0.738 uA* (power-up words) | drawn, logic as routed kit cells behind its header | standby | met |
+| standby_ones | 1 uA, ff_hot | 0.675 uA* (every cell one, every input low) | drawn, logic as routed kit cells behind its header | standby | met |
+| standby_ones_inputs_high | 1 uA, ff_hot | 0.710 uA* | drawn, logic as routed kit cells behind its header | standby | met |
+| standby_zeros | 1 uA, ff_hot | 0.602 uA* | drawn, logic as routed kit cells behind its header | standby | met |
+| standby_zeros_inputs_high | 1 uA, ff_hot | 0.771 uA* | drawn, logic as routed kit cells behind its header | standby | met |
 
 The two margin rows were judged at tt alone in that CI run, because a row with samples runs at the
 typical corner unless it names its corners. They name all five since commit 4a35030, and a second
@@ -239,7 +239,7 @@ logic in d_cosim and as routed kit cells, and the exhaustive sweep agrees.
 Standby depends on the stored words and on the levels at which the inputs are left. The standby
 bench runs three decks side by side, with the power-up words, every cell one and every cell zero,
 and measures each with every address, enable and data input low and then high, so six cases. At
-ff_hot they range from 0.599 uA (every cell zero, every input low) to 0.768 uA (every cell zero,
+ff_hot they range from 0.602 uA (every cell zero, every input low) to 0.771 uA (every cell zero,
 every input high), in a run of this tree outside CI, against the 1 uA limit. The calibration logic
 takes its supply through a header that turns off once calibration ends (spice/cal_header.sp), each
 decoder's wordline header turns off once the clock has stopped (after 0.27 us at ff_hot), and the
@@ -385,7 +385,7 @@ against 11.3 to 14.6 minutes in a57e910's CI run.
 | calibration_cells, one corner | 204 to 297 s (six runs at tt, ff_hot and ss_cold outside CI, with one to seven other runs on the machine). Under one load the two calibrations and the sleep took 260 s against 141 s for the single calibration before them | `make calibration_cells` |
 | keeper, one corner | 51 to 59 s | `signoff sim signoff/mbak.toml keeper --corner tt` |
 | model at tt | 129 s wall, three decks side by side, in the CI run of a57e910; the parameters deck now takes 262 s CPU against 206 s before its four writes and two standby windows (outside CI, same load) | `signoff sim signoff/mbak.toml model --corner tt` |
-| standby at ff_hot | 20.0 CPU min, 6.8 min wall, three decks side by side (run of commit 73280f5 outside CI) | `signoff sim signoff/mbak.toml standby --corner ff_hot` |
+| standby at ff_hot | 13.3 CPU min, 4.5 min wall, three decks side by side (run of this tree with a 3 um logic header, outside CI) | `signoff sim signoff/mbak.toml standby --corner ff_hot` |
 | bitcell_margins, one corner, two samples | 25 to 35 s a sample, 6.4 CPU min for the five corners (outside CI) | `signoff sim signoff/mbak.toml bitcell_margins --corner tt --samples 2` |
 | energy at tt | about 70 s, read by no row, outside CI | `signoff sim signoff/mbak.toml energy --corner tt` |
 | flow bench, routed block built | 2.9 s CPU, 2.1 s wall, outside CI | `signoff sim signoff/mbak.toml flow --corner tt` |

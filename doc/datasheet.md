@@ -123,12 +123,12 @@ drawn, run of this tree outside CI):
 
 | Stored words | Every input low (uA) | Every input high (uA) |
 |---|---|---|
-| power-up states (seed 1) | 0.640 | 0.735 |
-| every cell one | 0.672 | 0.707 |
-| every cell zero | 0.599 | 0.768 |
+| power-up states (seed 1) | 0.644 | 0.738 |
+| every cell one | 0.675 | 0.710 |
+| every cell zero | 0.602 | 0.771 |
 
 "Every input high" means every address, enable and data pin at vdd. The worst case, every cell
-zero with every input high, draws 0.768 uA against the specification's limit of 1 uA at the fast
+zero with every input high, draws 0.771 uA against the specification's limit of 1 uA at the fast
 corner and 85 C. A data pin opposite to the stored bits makes the write bitlines leak into the
 cells, about 67 nA when every cell is opposite, and an enabled port's read control and decoder draw
 more than a disabled one. The stretch target of 0.5 uA is missed.
@@ -142,7 +142,7 @@ running (a deck outside CI, before the input latch changed).
 The model's standby current is the worse of every input low and every input high, with every cell
 storing one. It sums one simulated column 16 times with the periphery, the replica and the logic behind its
 switched-off header.
-At ff_hot it gives 0.731 uA against the standby bench's 0.707 uA for the same case. At tt and the
+At ff_hot it gives 0.734 uA against the standby bench's 0.710 uA for the same case. At tt and the
 cold corners the headers are still on in the model bench's windows, so its inputs-high figures
 there include three enabled decoders.
 
@@ -151,7 +151,7 @@ there include three enabled decoders.
 | tt | 0.286 |
 | ss_cold | 0.009 |
 | sf_cold | 0.025 |
-| ff_hot | 0.731 |
+| ff_hot | 0.734 |
 | fs_hot | 0.214 |
 
 ## Bitcell margins
