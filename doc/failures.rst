@@ -643,3 +643,14 @@ with 0 bit errors and 0 invariant errors, and the inputs bench passed at every c
 outside CI). The node that fails was not found: the stop follows this point of the cycle at the
 cold corners, and any change near it moves the stop to another cycle or removes it, so only the
 full set of macro runs shows that a tree is free of it.
+
+A stress calibration that stopped on the logic's rail
+-----------------------------------------------------
+
+Every corner calibrates to code 0, so a held code that is lost while the logic is off would read as
+code 0 and pass. A copy of the calibration_cells bench made its second calibration a stress case,
+with three keeper-sized leakers on the calibrating replica and on the sweep replica, so that the
+search stops at code 3 and the header's latches must hold that code. With the 3 um header it ended
+at code 3 with 0 code error at tt, sf_cold and fs_hot, but at ff_hot ngspice stopped at 31.0 us,
+in the second search, with "timestep too small" at vdd_logic. The cause is not known, so the stress
+case is not in the bench, and a lost code is still not seen by any bench.

@@ -186,6 +186,10 @@ calibration_cells bench with the routed logic). The keeper's margin is in the ta
 vdd less the sense inverter's switching point. The replica's droop at the calibrated code is taken
 over a 500 ns evaluate (droop bench, drawn).
 
+The logic runs from a switched rail. While it searches, each clock edge dips that rail to about
+1.03 V at tt (calibration_cells bench, run of this tree outside CI). Once calibration ends, the
+switched-off header passes 4.7 nA into the logic at ff_hot and 0.08 nA at tt (model bench).
+
 | Corner | Code | Replica droop (mV) | T (mV) | Far droop (mV) |
 |---|---|---|---|---|
 | tt | 0 | 1.07 | 471 | 0.89 |
