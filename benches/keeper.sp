@@ -120,10 +120,11 @@ xsweep_fail_wire sweep_fail 0 cparasitic c=5f
 * SOLVER
 * trtol stays at 7 as in the macro deck. ngspice otherwise lowers it to 1 for the logic's bridges,
 * which doubles the run time. Both settings give the same figures at tt and ss_cold.
-* cshunt puts 0.01 fF from every node to ground. Without it the stress case
+* cshunt puts 0.02 fF from every node to ground. Without it the stress case
 * stops with a timestep too small at fs_hot, 19 ns into the 7 us evaluate, while the stress
-* replica's sense inverter switches. The operating points do not see it.
-.option trtol=7 xtrtol=7 cshunt=1e-17
+* replica's sense inverter switches, and at 0.01 fF the code_buffer polarity fault stops at ff_hot
+* as the sweep code steps. The operating points do not see it.
+.option trtol=7 xtrtol=7 cshunt=2e-17
 
 .control
 set num_threads=1

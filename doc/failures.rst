@@ -432,6 +432,14 @@ replica's sense inverter switched. A larger itl4 and KLU did not help. Fix: the 
 cshunt=1e-17, as the macro deck does. The deck before that change, which carried no cshunt, gave
 the same keeper currents, stress codes and sweeps at all five corners.
 
+In the clean-clone CI run of d73596c the code_buffer polarity fault, which reruns the keeper bench
+with the leg enables inverted, stopped at ff_hot with "timestep too small" at 9.0 us, as the sweep
+code stepped, so keeper_order gave no value there and the fault was not counted as caught. The
+keeper rows of the same run passed at every corner. Fix: the keeper deck sets cshunt=2e-17. With it
+the keeper bench passed at all five corners, with the same stress codes (3, and 4 at ff_hot) and
+keeper currents, and with the fault applied it ran to the end at all five and missed keeper_order
+by 14 codes at each (runs outside CI). 1e-16 gave the same results.
+
 CI over its 45-minute ceiling
 -----------------------------
 
