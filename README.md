@@ -400,7 +400,7 @@ against 11.3 to 14.6 minutes in a57e910's CI run.
 | CI | 364 CPU min (21,781 s user, 91 s system), 52.9 min wall, exit 0 | `.ci/run` on a clean clone of a57e910 beside ../shared, empty HOME |
 | CI of 6c9f322 | failed and was stopped after 44 minutes: the macro bench at ss_cold, pattern 0, stopped with timestep too small (doc/failures.rst) | `.ci/run` on a clean clone of 6c9f322 beside ../shared, empty HOME |
 | CI of b16bd08 | stopped after 88 minutes, in the planted faults: every row had been judged by minute 84, the 17 macro runs (ended by minute 63) had 0 bit errors, and the inputs bench failed at ss_cold (doc/failures.rst) | `.ci/run` on a clean clone of b16bd08 beside ../shared, empty HOME |
-| CI of d73596c | 462 CPU min (27,581 s user, 111 s system), 87.2 min wall, exit 2. Every row of mbak passed (37 of 37, judged by minute 77), with 0 bit errors in all 17 macro runs (16 to 24 min wall each, eight side by side, and up to five runs of another bench on the machine). The code_buffer polarity fault's keeper run stopped at ff_hot, so mbak ended SIGNOFF FAIL. This tree differs from d73596c in the keeper deck's cshunt only (doc/failures.rst) and was not run through CI | `.ci/run` on a clean clone of d73596c beside ../shared, empty HOME |
+| CI of d73596c | 462 CPU min (27,581 s user, 111 s system), 87.2 min wall, exit 2. Every row of mbak passed (37 of 37, a spec stage of 4,635 s), with 0 bit errors in all 17 macro runs (16 to 24 min wall each, eight side by side, and up to five runs of another bench on the machine). The code_buffer polarity fault's keeper run stopped at ff_hot, so mbak ended SIGNOFF FAIL. This tree differs from d73596c in the keeper deck's cshunt only (doc/failures.rst) and was not run through CI | `.ci/run` on a clean clone of d73596c beside ../shared, empty HOME |
 
 The CI run of a57e910 took 9.6 minutes and 40 CPU minutes more than the signed-off tree's 43.3, over
 the 45 minutes aimed at then. The macro runs are 20% dearer (drawn near segment, read_out and write driver, and no
