@@ -660,5 +660,8 @@ code 0 and pass. A copy of the calibration_cells bench made its second calibrati
 with three keeper-sized leakers on the calibrating replica and on the sweep replica, so that the
 search stops at code 3 and the header's latches must hold that code. With the 3 um header it ended
 at code 3 with 0 code error at tt, sf_cold and fs_hot, but at ff_hot ngspice stopped at 31.0 us,
-in the second search, with "timestep too small" at vdd_logic. The cause is not known, so the stress
+in the second search, with "timestep too small" at vdd_logic. The named node moved when the netlist
+was reordered, and the stop did not. With chgtol=1e-16 the copy ran to the end at all five corners,
+held code 3 (code 4 at ff_hot) with the logic off and agreed with a second sweep, but took about
+twice the CPU time (550 to 607 s a corner, runs outside CI). The cause is not known, so the stress
 case is not in the bench, and a lost code is still not seen by any bench.
