@@ -129,8 +129,8 @@ figures come from the SystemVerilog model with the table that the model bench ma
 signoff's table labels every row "on the schematic", because the periphery of each bench is
 schematic. The corner is where the worst figure lies. Figures marked * come from runs outside CI
 (`signoff sim` of the bench at the named corners) after the decoders and input latches changed for
-standby. Those of near_energy and of the standby rows come from runs of this tree, with the
-calibration logic behind its header.
+standby. Those of near_energy and of the standby rows come from the clean-clone CI run of d73596c,
+whose circuits are this tree's.
 
 | Row | Limit | Figure | Corner | Source | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -229,7 +229,7 @@ same patch on far_access catches it.
 Far access at the other corners is 2.95 ns (sf_cold), 1.68 ns (fs_hot) and 1.51 ns (ff_hot), and
 near access 1.99 ns at ss_cold (far_access bench, drawn, runs of this tree outside CI). An idle cycle
 (clock running, both ports disabled, no write) costs 0.824 pJ at tt, from the same run as
-near_energy (drawn, run of this tree outside CI), against 0.788 pJ before the decoders' clock-awake
+near_energy (drawn, CI run of d73596c), against 0.788 pJ before the decoders' clock-awake
 inverters loaded the phases. The macro bench runs the calibration logic in d_cosim, which draws no
 supply. After calibration the logic's header is off, so in a chip the logic adds only the load of
 its clock input to this idle figure and the power row, one kit buffer of 2.3 fF in the typical
@@ -240,7 +240,7 @@ Standby depends on the stored words and on the levels at which the inputs are le
 bench runs three decks side by side, with the power-up words, every cell one and every cell zero,
 and measures each with every address, enable and data input low and then high, so six cases. At
 ff_hot they range from 0.602 uA (every cell zero, every input low) to 0.771 uA (every cell zero,
-every input high), in a run of this tree outside CI, against the 1 uA limit. The calibration logic
+every input high), in the clean-clone CI run of d73596c, against the 1 uA limit. The calibration logic
 takes its supply through a header that turns off once calibration ends (spice/cal_header.sp), each
 decoder's wordline header turns off once the clock has stopped (after 0.27 us at ff_hot), and the
 input latches stack or lengthen every device that is off at either input level. The spread between

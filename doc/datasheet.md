@@ -77,7 +77,7 @@ specification's limit on far access is 4.0 ns. The model's far access agrees wit
 
 Energy is the supply energy of a cycle at 100 MHz. A read's energy is that of a cycle with one port
 reading less that of an idle cycle (clock running, both ports disabled, no write). A near read of a
-word with 82% zero bits takes 0.784 pJ at tt (macro bench, drawn, run of this tree outside CI), and
+word with 82% zero bits takes 0.784 pJ at tt (macro bench, drawn, clean-clone CI run of d73596c), and
 an idle cycle 0.824 pJ. The benches run the calibration logic in d_cosim, which draws no supply.
 After calibration the logic's header is off, so in a chip the logic adds only the load of its clock
 input to these idle, cycle and power figures, one kit buffer of 2.3 fF in the typical Liberty,
@@ -119,7 +119,7 @@ limit is 1.0 mW.
 Standby is the supply current with the clock stopped low after calibration. The calibration
 logic, as the routed kit cells, then sits behind its switched-off header. Standby depends on the
 stored words and on the levels at which the controller leaves the inputs. At ff_hot (standby bench,
-drawn, run of this tree outside CI):
+drawn, clean-clone CI run of d73596c, whose circuits are this tree's):
 
 | Stored words | Every input low (uA) | Every input high (uA) |
 |---|---|---|
